@@ -1,0 +1,164 @@
+Design review
+=============
+
+This table follows every finding of the plan's design review, and of later reviews, to the test or run that
+covers it. A row stays open until that test exists and passes. The step is the step of the plan's order of work
+that builds the covering test.
+
+Findings of the plan's review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 20 5
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (step)
+     - Status
+   * - O1
+     - C_A sampling y[n-2] crossed makes P3 inject C_A (u[n] + y[n-2]). The impulse then gives y[2] = 1 + a^2
+       and the null is a 13 dB dip at 36.16 kHz, with the ratio reading 1.9 % high.
+     - blocks
+     - C_A samples y[n-2] plain. The phase table names plain and crossed for every transfer.
+     - behavioural model within 1e-4 of H(z) and y[2] = 1 - a^2 for an impulse (7)
+     - open
+   * - O2
+     - An adder that samples in P4 sees only u[n] and -y[n], so it forms 1/2 (F(z^2) + 1). The null then sits
+       at fs/4 for any ratio and the open C_A unit moves nothing.
+     - blocks
+     - The u-capacitor samples OTA1's P1 read-out of S_u crossed, the y-capacitor samples -y[n] crossed in P4,
+       and OTA2 averages in P2 and P3. The output is H(z) one period late.
+     - behavioural model at a = 6/14 and 5/14, 36.614 kHz and 42.82 kHz (7)
+     - open
+   * - O3
+     - Obligations taken from the generator vanish with the ring that the fault removes, so the check passes
+       the fault.
+     - blocks
+     - A committed list of obligations that no generator writes, with devices found in the GDS. Fault patches
+       switch the generator's option off as a user would.
+     - faults array_off_centroid (2) and guard_ring_removed (3), with GDS cases for present, absent, open and
+       wrong-type rings
+     - open
+   * - O4
+     - Mirror-image half-arrays cancel a linear gradient along the mirror axis in the differential null.
+     - degrades the tile and the gradient study
+     - The two half-arrays are translated copies with the same orientation. Only their wiring is mirrored.
+     - analysis test of the pair-averaged ratio error from unit positions read from the GDS, equal to the
+       single-array figure for plain 6/14 (9)
+     - open
+   * - O5
+     - A 40-period record truncates the 8/10 response (pole radius 0.894): null -0.10 %, ratio +0.27 % and
+       44.6 dB of depth from truncation alone.
+     - degrades margin
+     - The record is long enough that sqrt(a)^N is under 1e-7: 40 periods for 6/14, 80 for 8/10.
+     - post-script tests against the ideal H(z) for all four ratios (7)
+     - open
+   * - L1
+     - Regular-Vt complementary switches at VCMO, ss, 1.62 V, -40 C reach 385 kOhm for 1 um devices.
+     - blocks
+     - LVT devices in every complementary switch, W of 3 um or more.
+     - switch bench at ss_1v62_m40c with points at VCMO +-0.15 V, pedestal at ff_1v98 at 0.3 V and 1.68 V,
+       sf and fs crossing runs (3)
+     - open
+   * - L2
+     - The step method depends on the state before the step. Empty banks at power-up turn OTA1's pair off,
+       and the leftover state decays only by 0.655 a period.
+     - blocks
+     - RST clears the banks. The bench waits 20 periods, records a baseline, and the post script fails
+       without it.
+     - post-script tests with a 1 mV offset, random starting banks and a missing baseline, and one run at
+       ss_1v62_m40c with 20 and 30 periods before the step (7, 8)
+     - open
+   * - L3
+     - The adder has no way to obtain u[n-1] from the bank schedule (the cause of O2).
+     - blocks
+     - As O2.
+     - as O2 (7)
+     - open
+   * - L4
+     - A regular-Vt PMOS pair at VCMI = 0.45 V leaves the tail -0.03 V at ss, 1.62 V, -40 C.
+     - blocks the gain row at that corner
+     - LVT input pair.
+     - OTA bench at ss_1v62_m40c, printing the tail voltage beside gain_db (5)
+     - open
+   * - L5
+     - A simple tail mirror with 0.365 V across its output misses its ratio by -8 % to +8 % at the extreme
+       corners.
+     - blocks the mirror row
+     - The tail reference drain is replica-biased to the tail node.
+     - mirror bench at the tail's operating point at ss_1v62_m40c and ff_1v98_125c (4)
+     - open
+   * - B1
+     - Three more filters with the full 6/14 rows take CI to about 123 minutes on two cores.
+     - blocks CI from the later ratios on
+     - The limits of the later ratios are written when they are due, from the measured bench time. The CI
+       ledger below keeps the measured minutes.
+     - null short form timed on one core (8), ledger below
+     - open
+   * - B2
+     - A 3 mV power-up offset with an early 0.2 V step spreads the null by 1.25 % (3 sigma).
+     - blocks the Monte Carlo row if the step is early
+     - A 0.5 V differential step after 20 settled periods.
+     - post-script test with a 3 mV power-up offset, null within 0.02 %, and the Monte Carlo row (7, 8)
+     - open
+   * - B3
+     - The wiring share of the ratio budget was half of what the array row allows, so an array at its limit
+       overruns the stated sum.
+     - degrades margin
+     - Array target 0.1 %, filter wiring its own 0.1 % line.
+     - array bench printed against 0.1 % (2), null bench on schematic and extracted netlist at tt within 0.1 %
+       of each other (9)
+     - open
+   * - B4
+     - The gain line overstated its sensitivity and the random line mixed null and ratio figures.
+     - cosmetic
+     - Both lines restated. Gain boosting only if the 60 dB row is missed.
+     - null bench at the corner of lowest gain, ratio error within 20 % of -0.5/(A beta) (8)
+     - open
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 20 5
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (step)
+     - Status
+   * - R1
+     - The hold and storage banks alternate, so a bank mismatch leaves an offset of +d, -d, +d at the output.
+       One baseline of one parity turns it into 2d(-1)^n in the differenced record, which never decays.
+       ``scripts/baseline_parity_case.py`` (ideal H(z), d = 0.25 mV, 0.5 V step, 40 periods) moves the null
+       +0.349 % and the ratio -0.508 % when the step comes in an even period, and +0.185 % and -0.270 % in an
+       odd one. The case holds.
+     - blocks the null row
+     - The null bench records the last two periods before the step. The post script subtracts from each later
+       sample the baseline of its own parity before it takes differences, and fails without both. The same
+       script gives 36.6140 kHz and 0.428571 with own-parity baselines.
+     - post-script test with an alternating offset of +-0.25 mV (7), listed as
+       ``miss:null_alternating_offset`` until then
+     - open
+
+CI ledger
+---------
+
+Measured CI time by configuration. Each figure names the run that made it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Checks
+     - Minutes
+     - Run
+   * - primitives
+     - drc, lvs and pex of one 6/14 array, spec rows pending
+     - 0.2
+     - ``signoff run signoff/primitives.toml`` on the developers' 8-core machine, one array

@@ -1,0 +1,167 @@
+"""Unit-capacitor array with a dummy ring."""
+
+import re
+from pathlib import Path
+
+import gdstk
+
+from midac.mimcap import Unit
+from midac.shapes import Box, LayoutError, cut_array, label, rect
+
+PORTS = ("TOP_A", "BOTTOM_A", "TOP_B", "BOTTOM_B", "VSS")
+
+# Row wiring, as offsets from the unit centre
+TOP_LINE_OFFSET = 1.7
+TOP_LINE_WIDTH = 1.6
+BOTTOM_LINE_OFFSET = 3.0
+BOTTOM_LINE_WIDTH = 0.4
+BOTTOM_TRUNK_WIDTH = 1.0
+RING_STRAP_WIDTH = 2.0
+
+
+def read_matrix(rows):
+    """A matrix of A and B labels from row strings or lists; refuses empty, ragged and unknown entries."""
+    if isinstance(rows, str) or not rows:
+        raise LayoutError("the matrix is empty: give one row of A and B labels for each array row")
+    matrix = []
+    for number, row in enumerate(rows, 1):
+        entries = list(row.replace(" ", "").replace("\t", "")) if isinstance(row, str) else list(row)
+        if not entries:
+            raise LayoutError(f"row {number} of the matrix is empty")
+        unknown = sorted({str(entry) for entry in entries} - {"A", "B"})
+        if unknown:
+            raise LayoutError(f"row {number} of the matrix has unknown labels {', '.join(unknown)}; only A and B are allowed")
+        matrix.append(entries)
+    widths = {len(row) for row in matrix}
+    if len(widths) > 1:
+        raise LayoutError(f"the matrix is ragged: its rows have {', '.join(str(len(row)) for row in matrix)} entries")
+    counts = count(matrix)
+    if not counts["A"] or not counts["B"]:
+        raise LayoutError("the matrix needs at least one A and one B unit")
+    return matrix
+
+
+def count(matrix):
+    flat = [entry for row in matrix for entry in row]
+    return {"A": flat.count("A"), "B": flat.count("B")}
+
+
+def dummy_count(matrix):
+    rows, columns = len(matrix), len(matrix[0])
+    return (rows + 2) * (columns + 2) - rows * columns
+
+
+def schematic_counts(path):
+    """Units of the schematic by role: A (TOP_A to BOTTOM_A), B (TOP_B to BOTTOM_B) and dummies (VSS to VSS)."""
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"the schematic {path} does not exist")
+    roles = {("TOP_A", "BOTTOM_A"): "A", ("TOP_B", "BOTTOM_B"): "B", ("VSS", "VSS"): "dummy"}
+    counts = {"A": 0, "B": 0, "dummy": 0}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("X") or "sky130_fd_pr__cap_mim_m3_1" not in fields:
+            continue
+        nets = tuple(fields[1:3])
+        if nets not in roles:
+            raise LayoutError(f"{path}: {fields[0]} joins {' and '.join(nets)}, which is no unit role of the array")
+        if re.search(r"\bm\s*=", line, re.I):
+            raise LayoutError(f"{path}: {fields[0]} has a multiplier; give one instance for each unit")
+        counts[roles[nets]] += 1
+    return counts
+
+
+def check_against_schematic(matrix, path):
+    drawn = count(matrix) | {"dummy": dummy_count(matrix)}
+    written = schematic_counts(path)
+    if drawn != written:
+        differ = ", ".join(f"{role}: {drawn[role]} drawn, {written[role]} in the schematic"
+                           for role in ("A", "B", "dummy") if drawn[role] != written[role])
+        raise LayoutError(f"the matrix does not match {path} ({differ})")
+
+
+def draw(rows, name, schematic=None, unit=None):
+    """Draw the array of matrix rows (top row first) in a dummy ring; returns the library, its top cell and the ports."""
+    matrix = read_matrix(rows)
+    if schematic is not None:
+        check_against_schematic(matrix, schematic)
+    unit = unit or Unit()
+    unit_cell, _ = unit.draw(f"{name}_unit")
+    top = gdstk.Cell(name)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(unit_cell, top)
+
+    rows_count, columns = len(matrix), len(matrix[0])
+    pitch = unit.pitch
+
+    def centre(row, column):
+        return column * pitch, (rows_count + 1 - row) * pitch
+
+    # Place every site, ring included
+    ring = []
+    for row in range(rows_count + 2):
+        for column in range(columns + 2):
+            x, y = centre(row, column)
+            top.add(gdstk.Reference(unit_cell, (x, y)))
+            if row in (0, rows_count + 1) or column in (0, columns + 1):
+                ring.append((row, column))
+                cut_array(top, "via3", Box.centred(x + unit.tie_x, y, 0.2, 0.2))
+
+    # Feed each active unit from the lines of its net
+    for row in range(1, rows_count + 1):
+        for column in range(1, columns + 1):
+            x, y = centre(row, column)
+            sign = 1 if matrix[row - 1][column - 1] == "A" else -1
+            cut_array(top, "via4", Box.centred(x, y + sign * TOP_LINE_OFFSET, 0.8, 0.8))
+            cut_array(top, "via2", Box.centred(x + unit.feed_x, y + sign * BOTTOM_LINE_OFFSET, 0.2, 0.2))
+
+    # Draw row lines and trunks; A runs from the left column, B from the right
+    left, right = centre(0, 0)[0], centre(0, columns + 1)[0]
+    first_left = centre(1, 1)[0] + unit.bottom.left
+    last_right = centre(1, columns)[0] + unit.bottom.right
+    lowest, highest = centre(rows_count, 0)[1], centre(1, 0)[1]
+    half_top, half_trunk = TOP_LINE_WIDTH / 2, BOTTOM_TRUNK_WIDTH / 2
+    for row in range(1, rows_count + 1):
+        y = centre(row, 0)[1]
+        rect(top, "met5", Box(left - half_top, y + TOP_LINE_OFFSET - half_top, last_right, y + TOP_LINE_OFFSET + half_top))
+        rect(top, "met5", Box(first_left, y - TOP_LINE_OFFSET - half_top, right + half_top, y - TOP_LINE_OFFSET + half_top))
+        half_line = BOTTOM_LINE_WIDTH / 2
+        rect(top, "met2", Box(left - half_trunk, y + BOTTOM_LINE_OFFSET - half_line, last_right, y + BOTTOM_LINE_OFFSET + half_line))
+        rect(top, "met2", Box(first_left, y - BOTTOM_LINE_OFFSET - half_line, right + half_trunk, y - BOTTOM_LINE_OFFSET + half_line))
+    trunks = {
+        "TOP_A": ("met5", Box(left - half_top, lowest + TOP_LINE_OFFSET - half_top, left + half_top, highest + TOP_LINE_OFFSET + half_top)),
+        "TOP_B": ("met5", Box(right - half_top, lowest - TOP_LINE_OFFSET - half_top, right + half_top, highest - TOP_LINE_OFFSET + half_top)),
+        "BOTTOM_A": ("met2", Box(left - half_trunk, lowest + BOTTOM_LINE_OFFSET - 0.2, left + half_trunk, highest + BOTTOM_LINE_OFFSET + 0.2)),
+        "BOTTOM_B": ("met2", Box(right - half_trunk, lowest - BOTTOM_LINE_OFFSET - 0.2, right + half_trunk, highest - BOTTOM_LINE_OFFSET + 0.2)),
+    }
+    for layer_name, box in trunks.values():
+        rect(top, layer_name, box)
+
+    # Join the dummy ring on met4
+    half_strap = RING_STRAP_WIDTH / 2
+    for row, column in ring:
+        x, y = centre(row, column)
+        if (row, column + 1) in ring and row in (0, rows_count + 1):
+            rect(top, "met4", Box(x, y - half_strap, x + pitch, y + half_strap))
+        if (row + 1, column) in ring and column in (0, columns + 1):
+            rect(top, "met4", Box(x - half_strap, y - pitch, x + half_strap, y))
+
+    # Label the ports at the top end of each trunk and on the ring's corner
+    ports = {}
+    for port, (layer_name, box) in trunks.items():
+        end = Box(box.left, box.top - min(box.height, 1.6), box.right, box.top) if box.height > 1.6 else box
+        label(top, layer_name, port, end)
+        ports[port] = (layer_name, end)
+    corner = Box.centred(*centre(0, 0), 1.0, 1.0)
+    label(top, "met4", "VSS", corner)
+    ports["VSS"] = ("met4", corner)
+    return library, top, ports
+
+
+def write(rows, name, path, schematic=None):
+    """Draw the array and write its GDS; nothing is written when the drawing is refused."""
+    library, _, ports = draw(rows, name, schematic)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+    return ports

@@ -1,0 +1,83 @@
+"""Unit-capacitor array generator."""
+
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from midac import cap_array, study, tech
+from midac.__main__ import main
+from midac.shapes import LayoutError
+
+ROOT = Path(__file__).resolve().parent.parent
+STUDY = ROOT / "tests/fixtures/study_matrices.txt"
+SCHEMATIC = ROOT / "cells/cap_array_6_14_centroid_correlated.spice"
+CASES = ROOT / "tests/cases"
+
+
+def centroid_matrix():
+    return study.pick(STUDY, "6/14:d")
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([], "the matrix is empty"),
+    (["ABB", "AB"], "ragged"),
+    (["ABB", "ACB"], "unknown labels C"),
+    (["AAA", "AAA"], "at least one A and one B"),
+])
+def test_bad_matrix_is_refused(rows, message):
+    print(f"cap_array: refusing {rows}")
+    with pytest.raises(LayoutError, match=message):
+        cap_array.draw(rows, "refused")
+
+
+def test_counts_that_differ_from_schematic_are_refused():
+    with pytest.raises(LayoutError, match=r"A: 6 drawn, 5 in the schematic"):
+        cap_array.draw(centroid_matrix(), "refused", CASES / "cap_array_6_14_five_a.spice")
+
+
+def test_multiplied_instance_is_refused():
+    with pytest.raises(LayoutError, match="has a multiplier"):
+        cap_array.draw(centroid_matrix(), "refused", CASES / "cap_array_6_14_multiplied.spice")
+
+
+def test_missing_schematic_is_refused(tmp_path):
+    with pytest.raises(LayoutError, match="does not exist"):
+        cap_array.draw(centroid_matrix(), "refused", tmp_path / "absent.spice")
+
+
+def test_refused_drawing_writes_no_gds(tmp_path, capsys):
+    out = tmp_path / "refused.gds"
+    code = main(["array", "--matrix", "ABB,AB", "--name", "refused", "--out", str(out)])
+    assert code == 2
+    assert not out.exists()
+    assert "ragged" in capsys.readouterr().err
+
+
+def test_schematic_counts_match_the_study_matrix():
+    assert cap_array.schematic_counts(SCHEMATIC) == {"A": 6, "B": 14, "dummy": 22}
+
+
+def test_drawn_feeds_follow_the_matrix(tmp_path):
+    print("cap_array: reading feeds back from the GDS")
+    rows = centroid_matrix()
+    out = tmp_path / "array.gds"
+    main(["array", "--study", str(STUDY), "--pick", "6/14:d", "--name", "array",
+          "--schematic", str(SCHEMATIC), "--out", str(out)])
+    library = gdstk.read_gds(str(out))
+    top = next(cell for cell in library.top_level() if cell.name == "array")
+    pitch = 8.75
+    found = {}
+    for polygon in top.polygons:
+        if (polygon.layer, polygon.datatype) != tech.layer("via4"):
+            continue
+        (left, bottom), (right, top_edge) = polygon.bounding_box()
+        x, y = (left + right) / 2, (bottom + top_edge) / 2
+        column, row_from_bottom = round(x / pitch), round(y / pitch)
+        offset = y - row_from_bottom * pitch
+        found[(len(rows) + 1 - row_from_bottom, column)] = "A" if offset > 0 else "B"
+    drawn = ["".join(found[(row, column)] for column in range(1, len(rows[0]) + 1)) for row in range(1, len(rows) + 1)]
+    assert drawn == rows
+    capm = [polygon for cell in library.cells for polygon in cell.polygons
+            if (polygon.layer, polygon.datatype) == tech.layer("capm")]
+    assert len(capm) == 1 and len(top.references) == 42

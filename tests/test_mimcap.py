@@ -1,0 +1,54 @@
+"""MIM unit."""
+
+import pytest
+
+from midac import mimcap, tech
+from midac.shapes import LayoutError
+
+
+def test_unit_capacitance_against_hand_calculation():
+    print("mimcap: kit formula against 2 fF/um2 (W + 0.15 um)^2")
+    hand = 2.0 * (6.92 + 0.15) ** 2
+    assert hand == pytest.approx(99.9698, abs=1e-4)
+    assert mimcap.model_capacitance_ff(6.92, 6.92) == pytest.approx(hand, rel=1e-9)
+
+
+def test_unit_drawn_at_its_size():
+    unit = mimcap.Unit()
+    cell, ports = unit.draw()
+    capm = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == tech.layer("capm")]
+    assert len(capm) == 1
+    (left, bottom), (right, top) = capm[0].bounding_box()
+    assert (round(right - left, 3), round(top - bottom, 3)) == (6.92, 6.92)
+    assert set(ports) == {"top", "bottom"}
+
+
+def test_unit_pitch_keeps_plate_spacing():
+    unit = mimcap.Unit()
+    assert unit.pitch - unit.width - mimcap.FEED_MARGIN >= tech.CAPM_TO_OTHER_MET3
+    assert unit.pitch - unit.bottom.height >= tech.BOTTOM_PLATE_SPACE
+
+
+@pytest.mark.parametrize("width, message", [
+    (6.923, "not on the 5 nm grid"),
+    (1.995, "under the kit's minimum"),
+    (30.005, "over the kit's maximum"),
+])
+def test_unit_refuses_bad_sizes(width, message):
+    with pytest.raises(LayoutError, match=message):
+        mimcap.Unit(width, 6.92)
+
+
+def test_missing_kit_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(LayoutError, match="PDK_ROOT is not set"):
+        mimcap.model_capacitance_ff(6.92, 6.92)
+
+
+def test_garbled_kit_file_fails(monkeypatch, tmp_path):
+    folder = tmp_path / "sky130A/libs.tech/combined/continuous"
+    folder.mkdir(parents=True)
+    (folder / "parameters_cap_nom.spice").write_text(".param sw_cap_mim_ca = garbled\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(LayoutError, match="has no sw_cap_mim_ca"):
+        mimcap.model_capacitance_ff(6.92, 6.92)

@@ -1,0 +1,54 @@
+"""Geometry helpers."""
+
+import gdstk
+import pytest
+
+from midac import tech
+from midac.shapes import Box, LayoutError, check_size, cut_array, rect, snap
+
+
+def test_snap_rounds_to_grid():
+    print("shapes: snapping")
+    assert snap(1.0000001) == 1.0
+    assert snap(1.0026) == 1.005
+    assert snap(-0.0024) == 0.0
+    box = Box(0.0011, 0.0, 1.0024, 0.5)
+    assert (box.left, box.right) == (0.0, 1.0)
+
+
+def test_size_off_grid_is_refused():
+    with pytest.raises(LayoutError, match="not on the 5 nm grid"):
+        check_size("MIM width", 6.923, 2.0)
+
+
+def test_size_under_minimum_is_refused():
+    with pytest.raises(LayoutError, match="under the kit's minimum of 2.0 um"):
+        check_size("MIM width", 1.995, 2.0)
+    assert check_size("MIM width", 2.0, 2.0) == 2.0
+
+
+def test_size_that_is_no_number_is_refused():
+    with pytest.raises(LayoutError, match="must be a number"):
+        check_size("MIM width", "7", 2.0)
+
+
+def test_narrow_shape_is_refused():
+    cell = gdstk.Cell("narrow")
+    with pytest.raises(LayoutError, match="met5 shape .* narrower than the kit's minimum of 1.6 um"):
+        rect(cell, "met5", Box(0, 0, 1.595, 5))
+    rect(cell, "met5", Box(0, 0, 1.6, 5))
+    assert len(cell.polygons) == 1
+
+
+def test_cut_array_keeps_least_spacing():
+    cell = gdstk.Cell("cuts")
+    cut_array(cell, "via3", Box(0, 0, 1.0, 0.6))
+    rule = tech.CUTS["via3"]
+    xs = sorted({round(polygon.bounding_box()[0][0], 3) for polygon in cell.polygons})
+    assert len(cell.polygons) == 3 * 2
+    assert xs[1] - xs[0] == pytest.approx(rule["size"] + rule["space"])
+
+
+def test_cut_array_too_small_is_refused():
+    with pytest.raises(LayoutError, match="cannot hold"):
+        cut_array(gdstk.Cell("small"), "via4", Box(0, 0, 0.5, 0.5))

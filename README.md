@@ -1,0 +1,67 @@
+# midac
+
+midac is a Python library, built on gdstk, that draws matched layout primitives for SKY130 at 1.8 V and signs
+them off with the kit's DRC, LVS and parasitic extraction. Its first customer is a capacitor-ratio monitor: a
+switched-capacitor elliptic filter whose transmission null measures the ratio C_A/C_B of one unit-capacitor
+array.
+
+## Cells
+
+| Cell | Contents | Ports |
+| --- | --- | --- |
+| `cap_array_6_14_centroid_correlated` | 6 C_A and 14 C_B units of cap_mim_m3_1 (W = L = 6.92 um, about 100 fF each) in the study's common-centroid, correlation-optimised arrangement, inside a ring of 22 dummy units | `TOP_A BOTTOM_A TOP_B BOTTOM_B VSS` |
+
+Bottom plates are met3, and top plates reach met4 through via3. Every unit is drawn alike, on an 8.75 um pitch.
+Each active unit feeds its top plate through one via4 to a met5 row line and its bottom plate through one via2 to
+a met2 row line. Both lines of both nets pass over or under every active unit, and only the position of the two
+vias tells an A unit from a B unit. A lines join a trunk over the left dummy column and B lines a trunk over the
+right one. Dummy units have both plates tied to VSS, and the ring is joined on met4.
+
+The matrix is taken from the study (Accurate On-Chip Capacitance Ratio Measurement Technique Using a
+Switched-Capacitor Filter, section Experimental Results, arrangement (d) for C_A/C_B = 3/7). It is copied by
+`scripts/copy_study.py` into `tests/fixtures/study_matrices.txt`, with the study's table beside it.
+
+## Results
+
+| Cell | DRC | LVS | Extraction | Area | Run |
+| --- | --- | --- | --- | --- | --- |
+| `cap_array_6_14_centroid_correlated` | clean (KLayout and Magic) | 42 devices, 5 ports match | 311.5 fF of wiring capacitance | 3057 um2 | `signoff run signoff/primitives.toml` |
+
+The unit capacitance is 99.97 fF by the kit's model formula, 2 fF/um2 times (W + 0.15 um)(L + 0.15 um).
+Magic also extracts about 4.6 fF of wiring capacitance between the two plates of each active unit (27.6 fF on
+the 6 C_A units, 64.2 fF on the 14 C_B units), mostly met4 over the capm. It is the same for every unit. The
+charge ratio with wiring is measured by the array bench, which is not built yet.
+
+## Use
+
+Two commands do all the set-up on a fresh machine, from the repository's root:
+
+    make          # install midac and draw every layout into build/
+    make test     # the same, then pytest and signoff run on every configuration in signoff/
+
+You can draw an array of your own from a matrix of A and B labels, top row first:
+
+    python3 -m midac array --matrix BBABB,ABBAB,BABBA,BBABB --name my_array --out build/gds/my_array.gds
+
+With `--schematic`, the unit counts of the matrix must match the schematic's. A matrix that is empty, ragged,
+holds a label other than A and B, or differs from the schematic is refused with a message and exit code 2, and
+no GDS is written. Sizes off the 5 nm grid or outside the kit's range are refused the same way.
+
+## Sign-off
+
+The project needs the `signoff` command of this machine, and the sky130A kit under `$PDK_ROOT`. `make test`
+runs `signoff run` on each configuration in `signoff/` (for now `signoff/primitives.toml`). Only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which
+CI prints. The configurations include the locked limits in `signoff/*.limits.toml`, which are copies of the
+specification and are never edited here.
+
+## Layout of the repository
+
+| Folder | Holds |
+| --- | --- |
+| `midac/` | the library and its command line |
+| `cells/` | hand-written schematics, one subcircuit a cell |
+| `signoff/` | configurations, locked limits and the list of open items |
+| `tests/` | pytest; `tests/cases/` inputs written here, `tests/fixtures/` files copied from elsewhere |
+| `scripts/` | the study's copier and review cases |
+| `doc/` | the design review table and the CI ledger |
