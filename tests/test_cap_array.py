@@ -81,3 +81,8 @@ def test_drawn_feeds_follow_the_matrix(tmp_path):
     capm = [polygon for cell in library.cells for polygon in cell.polygons
             if (polygon.layer, polygon.datatype) == tech.layer("capm")]
     assert len(capm) == 1 and len(top.references) == 42
+
+
+def test_unit_between_foreign_nets_is_refused():
+    with pytest.raises(LayoutError, match="XB14 joins TOP_A and BOTTOM_B"):
+        cap_array.draw(centroid_matrix(), "refused", CASES / "cap_array_6_14_crossed_unit.spice")

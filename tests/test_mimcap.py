@@ -52,3 +52,13 @@ def test_garbled_kit_file_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(LayoutError, match="has no sw_cap_mim_ca"):
         mimcap.model_capacitance_ff(6.92, 6.92)
+
+
+@pytest.mark.parametrize("width, length, governed_by", [(6.92, 10.0, "along"), (10.0, 6.92, "across")])
+def test_pitch_takes_the_larger_need(width, length, governed_by):
+    unit = mimcap.Unit(width, length)
+    across = width + mimcap.FEED_MARGIN + tech.CAPM_TO_OTHER_MET3
+    along = length + 2 * tech.MET3_ENCLOSES_CAPM + tech.BOTTOM_PLATE_SPACE
+    expected = across if governed_by == "across" else along
+    assert unit.pitch == pytest.approx(max(across, along) + 0.05)
+    assert unit.pitch == pytest.approx(expected + 0.05)

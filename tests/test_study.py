@@ -50,20 +50,16 @@ def test_copy_script_reads_the_study_form(tmp_path):
     assert table[3].split("\t")[:5] == ["2/2", "33.333", "5(b)", "0.2500", "0.9000"]
 
 
-def test_copy_script_refuses_a_block_without_caption(tmp_path):
+@pytest.mark.parametrize("old, new, message", [
+    ("using $N_A = 2$ and $N_B = 2$", "", "no caption"),
+    ("5(b)", "5b", "found 1 table rows, expected 2"),
+])
+def test_copy_script_refuses_a_damaged_text(tmp_path, old, new, message):
     text = (CASES / "study_form.txt").read_text()
-    (tmp_path / "cut.txt").write_text(text.replace("using $N_A = 2$ and $N_B = 2$", ""))
-    run = copy(tmp_path / "cut.txt", tmp_path)
+    (tmp_path / "damaged.txt").write_text(text.replace(old, new))
+    run = copy(tmp_path / "damaged.txt", tmp_path)
     assert run.returncode != 0
-    assert "no caption" in run.stderr
-
-
-def test_copy_script_refuses_a_short_table(tmp_path):
-    text = (CASES / "study_form.txt").read_text()
-    (tmp_path / "short.txt").write_text(text.replace("5(b)", "5b"))
-    run = copy(tmp_path / "short.txt", tmp_path)
-    assert run.returncode != 0
-    assert "found 1 table rows, expected 2" in run.stderr
+    assert message in run.stderr
 
 
 def copy(source, out):

@@ -28,9 +28,11 @@ Switched-Capacitor Filter, section Experimental Results, arrangement (d) for C_A
 | `cap_array_6_14_centroid_correlated` | clean (KLayout and Magic) | 42 devices, 5 ports match | 311.5 fF of wiring capacitance | 3057 um2 | `signoff run signoff/primitives.toml` |
 
 The unit capacitance is 99.97 fF by the kit's model formula, 2 fF/um2 times (W + 0.15 um)(L + 0.15 um).
-Magic also extracts about 4.6 fF of wiring capacitance between the two plates of each active unit (27.6 fF on
-the 6 C_A units, 64.2 fF on the 14 C_B units), mostly met4 over the capm. It is the same for every unit. The
-charge ratio with wiring is measured by the array bench, which is not built yet.
+Magic also extracts wiring capacitance between the two plates of each active unit: 27.6 fF on the 6 C_A units
+and 64.2 fF on the 14 C_B units, 4.60 and 4.58 fF a unit. Between the nets of different capacitors it extracts
+0.45 fF from TOP_A to BOTTOM_B and 0.34 fF from TOP_B to BOTTOM_A. The met5 lines couple TOP_A to TOP_B by
+59 fF, so both top plates must sit at the same potential whenever charge is counted, as they do at a virtual
+ground. The charge ratio with wiring is measured by the array bench, which is not built yet.
 
 ## Use
 
