@@ -159,6 +159,6 @@ Measured CI time by configuration. Each figure names the run that made it.
      - Minutes
      - Run
    * - primitives
-     - drc, lvs and pex of one 6/14 array, spec rows pending
+     - pytest, then drc, lvs and pex of one 6/14 array, spec rows pending
      - 0.2
-     - ``signoff run signoff/primitives.toml`` on the developers' 8-core machine, one array
+     - ``.ci/run`` on a clean clone, pinned to two cores of the developers' machine (12.6 s in all)
