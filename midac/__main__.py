@@ -4,6 +4,7 @@ import argparse
 import sys
 
 from midac import cap_array, study
+from midac.mimcap import UNIT_SIDE, Unit
 from midac.shapes import LayoutError
 
 
@@ -12,7 +13,8 @@ def array(arguments):
         raise LayoutError("give either --matrix or --study with --pick")
     rows = study.pick(arguments.study, arguments.pick or "") if arguments.study else arguments.matrix.split(",")
     print(f"midac: drawing {arguments.name} from {len(rows)} rows")
-    ports = cap_array.write(rows, arguments.name, arguments.out, arguments.schematic)
+    unit = Unit(arguments.side, arguments.side)
+    ports = cap_array.write(rows, arguments.name, arguments.out, arguments.schematic, unit)
     print(f"midac: wrote {arguments.out} with ports {' '.join(ports)}")
 
 
@@ -24,6 +26,7 @@ def main(argv=None):
     drawn.add_argument("--study", help="a study_matrices file")
     drawn.add_argument("--pick", help="the study's matrix, such as 6/14:d")
     drawn.add_argument("--name", required=True, help="top cell name")
+    drawn.add_argument("--side", type=float, default=UNIT_SIDE, help=f"unit capm side in um (default {UNIT_SIDE})")
     drawn.add_argument("--schematic", help="schematic whose unit counts the matrix must match")
     drawn.add_argument("--out", required=True, help="GDS to write")
     drawn.set_defaults(run=array)

@@ -10,13 +10,14 @@ from midac.shapes import Box, LayoutError, cut_array, label, rect
 
 PORTS = ("TOP_A", "BOTTOM_A", "TOP_B", "BOTTOM_B", "VSS")
 
-# Row wiring, as offsets from the unit centre
-TOP_LINE_OFFSET = 1.7
+# Row wiring
 TOP_LINE_WIDTH = 1.6
-BOTTOM_LINE_OFFSET = 3.0
 BOTTOM_LINE_WIDTH = 0.4
 BOTTOM_TRUNK_WIDTH = 1.0
 RING_STRAP_WIDTH = 2.0
+
+# Both met5 lines and their via4 must fit over one unit
+LEAST_SIDE = 5.0
 
 
 def read_matrix(rows):
@@ -86,6 +87,10 @@ def draw(rows, name, schematic=None, unit=None):
     if schematic is not None:
         check_against_schematic(matrix, schematic)
     unit = unit or Unit()
+    if min(unit.width, unit.length) < LEAST_SIDE:
+        raise LayoutError(f"the array's row wiring needs units of at least {LEAST_SIDE} um a side, not "
+                          f"{unit.width} by {unit.length} um")
+    top_offset, bottom_offset = unit.top_feed_y[0], unit.bottom_feed_y[0]
     unit_cell, _ = unit.draw(f"{name}_unit")
     top = gdstk.Cell(name)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
@@ -98,13 +103,13 @@ def draw(rows, name, schematic=None, unit=None):
         return column * pitch, (rows_count + 1 - row) * pitch
 
     # Place every site, ring included
-    ring = []
+    ring = set()
     for row in range(rows_count + 2):
         for column in range(columns + 2):
             x, y = centre(row, column)
             top.add(gdstk.Reference(unit_cell, (x, y)))
             if row in (0, rows_count + 1) or column in (0, columns + 1):
-                ring.append((row, column))
+                ring.add((row, column))
                 cut_array(top, "via3", Box.centred(x + unit.tie_x, y, 0.2, 0.2))
 
     # Feed each active unit from the lines of its net
@@ -112,8 +117,8 @@ def draw(rows, name, schematic=None, unit=None):
         for column in range(1, columns + 1):
             x, y = centre(row, column)
             sign = 1 if matrix[row - 1][column - 1] == "A" else -1
-            cut_array(top, "via4", Box.centred(x, y + sign * TOP_LINE_OFFSET, 0.8, 0.8))
-            cut_array(top, "via2", Box.centred(x + unit.feed_x, y + sign * BOTTOM_LINE_OFFSET, 0.2, 0.2))
+            cut_array(top, "via4", Box.centred(x, y + sign * top_offset, 0.8, 0.8))
+            cut_array(top, "via2", Box.centred(x + unit.feed_x, y + sign * bottom_offset, 0.2, 0.2))
 
     # Draw row lines and trunks; A runs from the left column, B from the right
     left, right = centre(0, 0)[0], centre(0, columns + 1)[0]
@@ -123,16 +128,16 @@ def draw(rows, name, schematic=None, unit=None):
     half_top, half_trunk = TOP_LINE_WIDTH / 2, BOTTOM_TRUNK_WIDTH / 2
     for row in range(1, rows_count + 1):
         y = centre(row, 0)[1]
-        rect(top, "met5", Box(left - half_top, y + TOP_LINE_OFFSET - half_top, last_right, y + TOP_LINE_OFFSET + half_top))
-        rect(top, "met5", Box(first_left, y - TOP_LINE_OFFSET - half_top, right + half_top, y - TOP_LINE_OFFSET + half_top))
+        rect(top, "met5", Box(left - half_top, y + top_offset - half_top, last_right, y + top_offset + half_top))
+        rect(top, "met5", Box(first_left, y - top_offset - half_top, right + half_top, y - top_offset + half_top))
         half_line = BOTTOM_LINE_WIDTH / 2
-        rect(top, "met2", Box(left - half_trunk, y + BOTTOM_LINE_OFFSET - half_line, last_right, y + BOTTOM_LINE_OFFSET + half_line))
-        rect(top, "met2", Box(first_left, y - BOTTOM_LINE_OFFSET - half_line, right + half_trunk, y - BOTTOM_LINE_OFFSET + half_line))
+        rect(top, "met2", Box(left - half_trunk, y + bottom_offset - half_line, last_right, y + bottom_offset + half_line))
+        rect(top, "met2", Box(first_left, y - bottom_offset - half_line, right + half_trunk, y - bottom_offset + half_line))
     trunks = {
-        "TOP_A": ("met5", Box(left - half_top, lowest + TOP_LINE_OFFSET - half_top, left + half_top, highest + TOP_LINE_OFFSET + half_top)),
-        "TOP_B": ("met5", Box(right - half_top, lowest - TOP_LINE_OFFSET - half_top, right + half_top, highest - TOP_LINE_OFFSET + half_top)),
-        "BOTTOM_A": ("met2", Box(left - half_trunk, lowest + BOTTOM_LINE_OFFSET - 0.2, left + half_trunk, highest + BOTTOM_LINE_OFFSET + 0.2)),
-        "BOTTOM_B": ("met2", Box(right - half_trunk, lowest - BOTTOM_LINE_OFFSET - 0.2, right + half_trunk, highest - BOTTOM_LINE_OFFSET + 0.2)),
+        "TOP_A": ("met5", Box(left - half_top, lowest + top_offset - half_top, left + half_top, highest + top_offset + half_top)),
+        "TOP_B": ("met5", Box(right - half_top, lowest - top_offset - half_top, right + half_top, highest - top_offset + half_top)),
+        "BOTTOM_A": ("met2", Box(left - half_trunk, lowest + bottom_offset - 0.2, left + half_trunk, highest + bottom_offset + 0.2)),
+        "BOTTOM_B": ("met2", Box(right - half_trunk, lowest - bottom_offset - 0.2, right + half_trunk, highest - bottom_offset + 0.2)),
     }
     for layer_name, box in trunks.values():
         rect(top, layer_name, box)
@@ -149,18 +154,18 @@ def draw(rows, name, schematic=None, unit=None):
     # Label the ports at the top end of each trunk and on the ring's corner
     ports = {}
     for port, (layer_name, box) in trunks.items():
-        end = Box(box.left, box.top - min(box.height, 1.6), box.right, box.top) if box.height > 1.6 else box
+        end = Box(box.left, box.top - min(box.height, TOP_LINE_WIDTH), box.right, box.top)
         label(top, layer_name, port, end)
         ports[port] = (layer_name, end)
     corner = Box.centred(*centre(0, 0), 1.0, 1.0)
     label(top, "met4", "VSS", corner)
     ports["VSS"] = ("met4", corner)
-    return library, top, ports
+    return library, top, {port: ports[port] for port in PORTS}
 
 
-def write(rows, name, path, schematic=None):
+def write(rows, name, path, schematic=None, unit=None):
     """Draw the array and write its GDS; nothing is written when the drawing is refused."""
-    library, _, ports = draw(rows, name, schematic)
+    library, _, ports = draw(rows, name, schematic, unit)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(path))

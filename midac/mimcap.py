@@ -17,6 +17,11 @@ FEED_OFFSET = 0.24
 TIE_OFFSET = 0.245
 VIA3_INSET = 0.2
 
+# Top-plate feed sites (via4) above and below the centre, kept clear of via3
+TOP_FEED_OFFSET = 1.7
+TOP_FEED_CLEARANCE = 0.3
+BOTTOM_FEED_INSET = 0.46
+
 
 class Unit:
     """One cap_mim_m3_1 drawn about its centre: plates, the top-plate cuts and the feed sites."""
@@ -35,6 +40,8 @@ class Unit:
         self.top = self.bottom
         self.feed_x = snap(self.capm.left - FEED_OFFSET)
         self.tie_x = snap(self.capm.left - TIE_OFFSET)
+        self.top_feed_y = (TOP_FEED_OFFSET, -TOP_FEED_OFFSET)
+        self.bottom_feed_y = (snap(self.length / 2 - BOTTOM_FEED_INSET), snap(BOTTOM_FEED_INSET - self.length / 2))
 
     @property
     def pitch(self):
@@ -49,8 +56,28 @@ class Unit:
         rect(cell, "capm", self.capm)
         rect(cell, "met3", self.bottom)
         rect(cell, "met4", self.top)
-        cut_array(cell, "via3", self.capm.grown(-VIA3_INSET))
+        for band in self.via3_bands():
+            cut_array(cell, "via3", band)
         return cell, {"top": self.top, "bottom": self.bottom}
+
+    def via3_bands(self):
+        """Parts of the capm that carry via3: all but the rows of both top-plate feed sites.
+
+        Magic replaces the via3 contact under a via4 and refuses the slivers that it leaves, so every unit
+        keeps both feed rows free, whichever one it uses.
+        """
+        inner = self.capm.grown(-VIA3_INSET)
+        half = tech.CUTS["via4"]["size"] / 2 + TOP_FEED_CLEARANCE
+        edges = [inner.bottom]
+        for offset in sorted(self.top_feed_y):
+            edges += [offset - half, offset + half]
+        edges.append(inner.top)
+        bands = []
+        for bottom, top in zip(edges[::2], edges[1::2]):
+            bottom, top = max(bottom, inner.bottom), min(top, inner.top)
+            if top - bottom >= tech.CUTS["via3"]["size"]:
+                bands.append(Box(inner.left, bottom, inner.right, top))
+        return bands
 
 
 def kit_parameters(corner="nom"):

@@ -86,3 +86,12 @@ def test_drawn_feeds_follow_the_matrix(tmp_path):
 def test_unit_between_foreign_nets_is_refused():
     with pytest.raises(LayoutError, match="XB14 joins TOP_A and BOTTOM_B"):
         cap_array.draw(centroid_matrix(), "refused", CASES / "cap_array_6_14_crossed_unit.spice")
+
+
+@pytest.mark.parametrize("side, message", [("6.923", "not on the 5 nm grid"), ("4.995", "at least 5.0 um a side")])
+def test_refused_unit_writes_no_gds(tmp_path, capsys, side, message):
+    out = tmp_path / "refused.gds"
+    code = main(["array", "--matrix", "AB,BA", "--side", side, "--name", "refused", "--out", str(out)])
+    assert code == 2
+    assert not out.exists()
+    assert message in capsys.readouterr().err

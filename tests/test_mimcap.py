@@ -62,3 +62,16 @@ def test_pitch_takes_the_larger_need(width, length, governed_by):
     expected = across if governed_by == "across" else along
     assert unit.pitch == pytest.approx(max(across, along) + 0.05)
     assert unit.pitch == pytest.approx(expected + 0.05)
+
+
+@pytest.mark.parametrize("side", [5.0, 6.92, 10.0])
+def test_via3_keeps_clear_of_both_top_feeds(side):
+    unit = mimcap.Unit(side, side)
+    half = tech.CUTS["via4"]["size"] / 2 + mimcap.TOP_FEED_CLEARANCE
+    bands = unit.via3_bands()
+    assert bands
+    for band in bands:
+        assert band.bottom >= unit.capm.bottom + tech.CAPM_ENCLOSES_VIA3
+        assert band.top <= unit.capm.top - tech.CAPM_ENCLOSES_VIA3
+        for offset in unit.top_feed_y:
+            assert band.top <= offset - half + 1e-9 or band.bottom >= offset + half - 1e-9

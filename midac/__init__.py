@@ -1,0 +1,1 @@
+"""midac: matched layout primitives for SKY130."""
