@@ -6,7 +6,7 @@ from pathlib import Path
 import gdstk
 
 from midac.mimcap import Unit
-from midac.shapes import Box, LayoutError, cut_array, label, rect
+from midac.shapes import Box, LayoutError, cut, label, rect
 
 PORTS = ("TOP_A", "BOTTOM_A", "TOP_B", "BOTTOM_B", "VSS")
 
@@ -110,34 +110,33 @@ def draw(rows, name, schematic=None, unit=None):
             top.add(gdstk.Reference(unit_cell, (x, y)))
             if row in (0, rows_count + 1) or column in (0, columns + 1):
                 ring.add((row, column))
-                cut_array(top, "via3", Box.centred(x + unit.tie_x, y, 0.2, 0.2))
+                cut(top, "via3", x + unit.tie_x, y)
 
     # Feed each active unit from the lines of its net
     for row in range(1, rows_count + 1):
         for column in range(1, columns + 1):
             x, y = centre(row, column)
             sign = 1 if matrix[row - 1][column - 1] == "A" else -1
-            cut_array(top, "via4", Box.centred(x, y + sign * top_offset, 0.8, 0.8))
-            cut_array(top, "via2", Box.centred(x + unit.feed_x, y + sign * bottom_offset, 0.2, 0.2))
+            cut(top, "via4", x, y + sign * top_offset)
+            cut(top, "via2", x + unit.feed_x, y + sign * bottom_offset)
 
     # Draw row lines and trunks; A runs from the left column, B from the right
     left, right = centre(0, 0)[0], centre(0, columns + 1)[0]
     first_left = centre(1, 1)[0] + unit.bottom.left
     last_right = centre(1, columns)[0] + unit.bottom.right
     lowest, highest = centre(rows_count, 0)[1], centre(1, 0)[1]
-    half_top, half_trunk = TOP_LINE_WIDTH / 2, BOTTOM_TRUNK_WIDTH / 2
+    half_top, half_line, half_trunk = TOP_LINE_WIDTH / 2, BOTTOM_LINE_WIDTH / 2, BOTTOM_TRUNK_WIDTH / 2
     for row in range(1, rows_count + 1):
         y = centre(row, 0)[1]
         rect(top, "met5", Box(left - half_top, y + top_offset - half_top, last_right, y + top_offset + half_top))
         rect(top, "met5", Box(first_left, y - top_offset - half_top, right + half_top, y - top_offset + half_top))
-        half_line = BOTTOM_LINE_WIDTH / 2
         rect(top, "met2", Box(left - half_trunk, y + bottom_offset - half_line, last_right, y + bottom_offset + half_line))
         rect(top, "met2", Box(first_left, y - bottom_offset - half_line, right + half_trunk, y - bottom_offset + half_line))
     trunks = {
         "TOP_A": ("met5", Box(left - half_top, lowest + top_offset - half_top, left + half_top, highest + top_offset + half_top)),
         "TOP_B": ("met5", Box(right - half_top, lowest - top_offset - half_top, right + half_top, highest - top_offset + half_top)),
-        "BOTTOM_A": ("met2", Box(left - half_trunk, lowest + bottom_offset - 0.2, left + half_trunk, highest + bottom_offset + 0.2)),
-        "BOTTOM_B": ("met2", Box(right - half_trunk, lowest - bottom_offset - 0.2, right + half_trunk, highest - bottom_offset + 0.2)),
+        "BOTTOM_A": ("met2", Box(left - half_trunk, lowest + bottom_offset - half_line, left + half_trunk, highest + bottom_offset + half_line)),
+        "BOTTOM_B": ("met2", Box(right - half_trunk, lowest - bottom_offset - half_line, right + half_trunk, highest - bottom_offset + half_line)),
     }
     for layer_name, box in trunks.values():
         rect(top, layer_name, box)

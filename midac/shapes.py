@@ -94,13 +94,10 @@ def cut_array(cell, cut, box, rows=None, columns=None):
     return Box(left, bottom, left + span_x, bottom + span_y)
 
 
-def via(cell, cut, x, y):
-    """One cut centred on (x, y) with its least enclosures; returns the boxes of the metal below and above."""
-    rule = tech.CUTS[cut]
-    cut_box = Box.centred(x, y, rule["size"], rule["size"])
-    cut_array(cell, cut, cut_box)
-    (below, below_margin), (above, above_margin) = rule["below"], rule["above"]
-    return rect(cell, below, cut_box.grown(below_margin)), rect(cell, above, cut_box.grown(above_margin))
+def cut(cell, name, x, y):
+    """One cut of the least size centred on (x, y)."""
+    size = tech.CUTS[name]["size"]
+    return cut_array(cell, name, Box.centred(x, y, size, size))
 
 
 def label(cell, name, text, box):

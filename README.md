@@ -45,7 +45,8 @@ You can draw an array of your own from a matrix of A and B labels, top row first
 
     python3 -m midac array --matrix BBABB,ABBAB,BABBA,BBABB --name my_array --out build/gds/my_array.gds
 
-With `--schematic`, the unit counts of the matrix must match the schematic's. A matrix that is empty, ragged,
+`--side` sets the capm side of the units (6.92 um by default, 5 um at least for the array's wiring). With
+`--schematic`, the unit counts of the matrix must match the schematic's. A matrix that is empty, ragged,
 holds a label other than A and B, or differs from the schematic is refused with a message and exit code 2, and
 no GDS is written. Sizes off the 5 nm grid or outside the kit's range are refused the same way.
 
