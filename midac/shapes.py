@@ -58,9 +58,6 @@ class Box:
     def grown(self, margin):
         return Box(self.left - margin, self.bottom - margin, self.right + margin, self.top + margin)
 
-    def moved(self, dx, dy):
-        return Box(self.left + dx, self.bottom + dy, self.right + dx, self.top + dy)
-
     def __repr__(self):
         return f"Box({self.left}, {self.bottom}, {self.right}, {self.top})"
 
@@ -75,15 +72,14 @@ def rect(cell, name, box):
     return box
 
 
-def cut_array(cell, cut, box, rows=None, columns=None):
+def cut_array(cell, cut, box):
     """Fill box with cuts of the least size and spacing, centred; returns the cuts' bounding box."""
     rule = tech.CUTS[cut]
     size, pitch = rule["size"], rule["size"] + rule["space"]
-    fit_columns = int((box.width - size) / pitch + 1e-6) + 1
-    fit_rows = int((box.height - size) / pitch + 1e-6) + 1
-    columns, rows = columns or fit_columns, rows or fit_rows
-    if columns > fit_columns or rows > fit_rows or box.width < size or box.height < size:
-        raise LayoutError(f"{box} cannot hold {rows} x {columns} {cut} cuts")
+    if box.width < size - 1e-9 or box.height < size - 1e-9:
+        raise LayoutError(f"{box} cannot hold a {cut} cut of {size} um")
+    columns = int((box.width - size) / pitch + 1e-6) + 1
+    rows = int((box.height - size) / pitch + 1e-6) + 1
     span_x, span_y = (columns - 1) * pitch + size, (rows - 1) * pitch + size
     left, bottom = snap(box.centre[0] - span_x / 2), snap(box.centre[1] - span_y / 2)
     gdstk_layer, datatype = tech.layer(cut)

@@ -50,5 +50,5 @@ def test_cut_array_keeps_least_spacing():
 
 
 def test_cut_array_too_small_is_refused():
-    with pytest.raises(LayoutError, match="cannot hold"):
+    with pytest.raises(LayoutError, match="cannot hold a via4 cut"):
         cut_array(gdstk.Cell("small"), "via4", Box(0, 0, 0.5, 0.5))
