@@ -15,6 +15,7 @@ TOP_LINE_WIDTH = 1.6
 BOTTOM_LINE_WIDTH = 0.4
 BOTTOM_TRUNK_WIDTH = 1.0
 RING_STRAP_WIDTH = 2.0
+PORT_LENGTH = 1.6
 
 # Both met5 lines and their via4 must fit over one unit
 LEAST_SIDE = 5.0
@@ -153,7 +154,7 @@ def draw(rows, name, schematic=None, unit=None):
     # Label the ports at the top end of each trunk and on the ring's corner
     ports = {}
     for port, (layer_name, box) in trunks.items():
-        end = Box(box.left, box.top - min(box.height, TOP_LINE_WIDTH), box.right, box.top)
+        end = Box(box.left, box.top - min(box.height, PORT_LENGTH), box.right, box.top)
         label(top, layer_name, port, end)
         ports[port] = (layer_name, end)
     corner = Box.centred(*centre(0, 0), 1.0, 1.0)

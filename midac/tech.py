@@ -26,11 +26,11 @@ def layer(name, purpose=DRAWING):
 # Least widths of drawn shapes, um
 MIN_WIDTH = {"met2": 0.14, "met3": 0.3, "met4": 0.3, "met5": 1.6, "capm": 1.0}
 
-# Cuts: size, spacing, enclosure by the metal below and above
+# Cuts: size and spacing
 CUTS = {
-    "via2": {"size": 0.2, "space": 0.2, "below": ("met2", 0.085), "above": ("met3", 0.065)},
-    "via3": {"size": 0.2, "space": 0.2, "below": ("met3", 0.09), "above": ("met4", 0.065)},
-    "via4": {"size": 0.8, "space": 0.8, "below": ("met4", 0.19), "above": ("met5", 0.31)},
+    "via2": {"size": 0.2, "space": 0.2},
+    "via3": {"size": 0.2, "space": 0.2},
+    "via4": {"size": 0.8, "space": 0.8},
 }
 
 # MIM capacitor (cap_mim_m3_1); the kit draws and models W and L from 2 to 30 um
@@ -43,7 +43,3 @@ CAPM_TO_VIA3 = 0.14
 CAPM_TO_VIA2 = 0.1
 CAPM_TO_OTHER_MET3 = 1.34
 BOTTOM_PLATE_SPACE = 1.2
-
-# Model of cap_mim_m3_1 at the nominal corner: C = area * (W + dW) (L + dW)
-MIM_FF_PER_UM2 = 2.0
-MIM_DW_UM = 0.15
