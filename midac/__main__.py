@@ -1,21 +1,71 @@
 """midac command line."""
 
 import argparse
+import json
+import re
 import sys
+import time
+from pathlib import Path
 
-from midac import cap_array, study
+from midac import cap_array, placer, study
 from midac.mimcap import UNIT_SIDE, Unit
 from midac.shapes import LayoutError
 
 
 def array(arguments):
-    if bool(arguments.study) == bool(arguments.matrix):
-        raise LayoutError("give either --matrix or --study with --pick")
-    rows = study.pick(arguments.study, arguments.pick or "") if arguments.study else arguments.matrix.split(",")
+    sources = [bool(arguments.matrix), bool(arguments.study), bool(arguments.placement)]
+    if sum(sources) != 1:
+        raise LayoutError("give one of --matrix, --study with --pick, or --placement with --arrangement")
+    if arguments.study:
+        rows = study.pick(arguments.study, arguments.pick or "")
+    elif arguments.placement:
+        rows = placer.read_placement(arguments.placement, arguments.arrangement or "")
+    else:
+        rows = arguments.matrix.split(",")
     print(f"midac: drawing {arguments.name} from {len(rows)} rows")
     unit = Unit(arguments.side, arguments.side)
     ports = cap_array.write(rows, arguments.name, arguments.out, arguments.schematic, unit)
     print(f"midac: wrote {arguments.out} with ports {' '.join(ports)}")
+
+
+def whole(what, text):
+    """A whole number from the command line, or a message that names it."""
+    if text is None:
+        return None
+    if not re.fullmatch(r"[+-]?[0-9]+", text.strip()):
+        raise LayoutError(f"{what} must be a whole number, not {text!r}")
+    return int(text)
+
+
+def place(arguments):
+    count_a, count_b = whole("N_A", arguments.count_a), whole("N_B", arguments.count_b)
+    rows, columns = whole("--rows", arguments.rows), whole("--cols", arguments.cols)
+    started = time.perf_counter()
+    result = placer.place(count_a, count_b, rows, columns)
+    elapsed = time.perf_counter() - started
+    rows, columns = result["grid"]
+    if arguments.json:
+        shown = {"grid": result["grid"], "arrangements": result["arrangements"]}
+        print(json.dumps(shown, indent=2))
+        for note in result["notes"]:
+            print(f"midac: note: {note}", file=sys.stderr)
+        return
+    if arguments.out:
+        path = Path(arguments.out)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(placer.format_placement(result, count_a, count_b))
+    print(f"midac: {count_a} A and {count_b} B units on a {rows}x{columns} grid, {result['search']} search, "
+          f"{elapsed:.2f} s")
+    for name, arrangement in result["arrangements"].items():
+        print(f"\n{name}: correlation {arrangement['correlation']:.4f}, centroid distance "
+              f"{arrangement['centroid_distance']:.4f} pitches, ratio error per gradient "
+              f"{arrangement['ratio_error_per_gradient']:.4f}")
+        for row in arrangement["matrix"]:
+            print("    " + " ".join(row))
+    for note in result["notes"]:
+        print(f"\nmidac: note: {note}")
+    if arguments.out:
+        print(f"\nmidac: wrote {arguments.out}")
 
 
 def main(argv=None):
@@ -25,11 +75,21 @@ def main(argv=None):
     drawn.add_argument("--matrix", help="rows of A and B, top row first, separated by commas")
     drawn.add_argument("--study", help="a study_matrices file")
     drawn.add_argument("--pick", help="the study's matrix, such as 6/14:d")
+    drawn.add_argument("--placement", help="a placement file written by midac place --out")
+    drawn.add_argument("--arrangement", choices=placer.ARRANGEMENTS, help="the placement's arrangement")
     drawn.add_argument("--name", required=True, help="top cell name")
     drawn.add_argument("--side", type=float, default=UNIT_SIDE, help=f"unit capm side in um (default {UNIT_SIDE})")
     drawn.add_argument("--schematic", help="schematic whose unit counts the matrix must match")
     drawn.add_argument("--out", required=True, help="GDS to write")
     drawn.set_defaults(run=array)
+    placing = commands.add_parser("place", help="write the four arrangements of N_A and N_B units")
+    placing.add_argument("count_a", metavar="NA", help="units of C_A")
+    placing.add_argument("count_b", metavar="NB", help="units of C_B")
+    placing.add_argument("--rows", help="grid rows (with --cols); default the most nearly square grid")
+    placing.add_argument("--cols", help="grid columns (with --rows)")
+    placing.add_argument("--json", action="store_true", help="print one JSON object")
+    placing.add_argument("--out", help="also write a placement file for midac array --placement")
+    placing.set_defaults(run=place)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

@@ -9,6 +9,7 @@ from midac.mimcap import Unit
 from midac.shapes import Box, LayoutError, cut, label, rect
 
 PORTS = ("TOP_A", "BOTTOM_A", "TOP_B", "BOTTOM_B", "VSS")
+SPARE = "."
 
 # Row wiring
 TOP_LINE_WIDTH = 1.6
@@ -22,7 +23,7 @@ LEAST_SIDE = 5.0
 
 
 def read_matrix(rows):
-    """A matrix of A and B labels from row strings or lists; refuses empty, ragged and unknown entries."""
+    """A matrix of A, B and spare (.) labels from row strings or lists; refuses empty, ragged and unknown entries."""
     if isinstance(rows, str) or not rows:
         raise LayoutError("the matrix is empty: give one row of A and B labels for each array row")
     matrix = []
@@ -30,9 +31,10 @@ def read_matrix(rows):
         entries = list(row.replace(" ", "").replace("\t", "")) if isinstance(row, str) else list(row)
         if not entries:
             raise LayoutError(f"row {number} of the matrix is empty")
-        unknown = sorted({str(entry) for entry in entries} - {"A", "B"})
+        unknown = sorted({str(entry) for entry in entries} - {"A", "B", SPARE})
         if unknown:
-            raise LayoutError(f"row {number} of the matrix has unknown labels {', '.join(unknown)}; only A and B are allowed")
+            raise LayoutError(f"row {number} of the matrix has unknown labels {', '.join(unknown)}; "
+                              f"only A, B and {SPARE} (a spare site) are allowed")
         matrix.append(entries)
     widths = {len(row) for row in matrix}
     if len(widths) > 1:
@@ -49,8 +51,34 @@ def count(matrix):
 
 
 def dummy_count(matrix):
+    """Ring units and spare sites, both drawn as dummies."""
     rows, columns = len(matrix), len(matrix[0])
-    return (rows + 2) * (columns + 2) - rows * columns
+    spares = sum(row.count(SPARE) for row in matrix)
+    return (rows + 2) * (columns + 2) - rows * columns + spares
+
+
+def spare_straps(matrix):
+    """Pairs of sites (array rows and columns, ring included) that join each spare site to the ring.
+
+    A spare is joined to a neighbour that is already tied: the ring, or a spare joined before it.
+    """
+    rows, columns = len(matrix), len(matrix[0])
+    tied = {(row, column) for row in range(rows + 2) for column in range(columns + 2)
+            if row in (0, rows + 1) or column in (0, columns + 1)}
+    waiting = {(row + 1, column + 1) for row in range(rows) for column in range(columns) if matrix[row][column] == SPARE}
+    straps = []
+    while waiting:
+        joined = sorted((site, neighbour) for site in waiting for neighbour in
+                        ((site[0] - 1, site[1]), (site[0], site[1] - 1), (site[0], site[1] + 1), (site[0] + 1, site[1]))
+                        if neighbour in tied)
+        if not joined:
+            stranded = ", ".join(f"row {row}, column {column}" for row, column in sorted(waiting))
+            raise LayoutError(f"spare sites at {stranded} (ring counted) have no neighbour on the ring or another spare")
+        site, neighbour = joined[0]
+        straps.append((site, neighbour))
+        tied.add(site)
+        waiting.remove(site)
+    return straps
 
 
 def schematic_counts(path):
@@ -113,10 +141,13 @@ def draw(rows, name, schematic=None, unit=None):
                 ring.add((row, column))
                 cut(top, "via3", x + unit.tie_x, y)
 
-    # Feed each active unit from the lines of its net
+    # Feed each active unit from the lines of its net; tie spares as dummies
     for row in range(1, rows_count + 1):
         for column in range(1, columns + 1):
             x, y = centre(row, column)
+            if matrix[row - 1][column - 1] == SPARE:
+                cut(top, "via3", x + unit.tie_x, y)
+                continue
             sign = 1 if matrix[row - 1][column - 1] == "A" else -1
             cut(top, "via4", x, y + sign * top_offset)
             cut(top, "via2", x + unit.feed_x, y + sign * bottom_offset)
@@ -150,6 +181,12 @@ def draw(rows, name, schematic=None, unit=None):
             rect(top, "met4", Box(x, y - half_strap, x + pitch, y + half_strap))
         if (row + 1, column) in ring and column in (0, columns + 1):
             rect(top, "met4", Box(x - half_strap, y - pitch, x + half_strap, y))
+
+    # Join spare sites to the ring on met4
+    for site, neighbour in spare_straps(matrix):
+        (x, y), (other_x, other_y) = centre(*site), centre(*neighbour)
+        rect(top, "met4", Box(min(x, other_x) - half_strap, min(y, other_y) - half_strap,
+                              max(x, other_x) + half_strap, max(y, other_y) + half_strap))
 
     # Label the ports at the top end of each trunk and on the ring's corner
     ports = {}
