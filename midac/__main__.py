@@ -4,6 +4,7 @@ import argparse
 import sys
 
 from midac import cap_array, study
+from midac.checks import centroid
 from midac.mimcap import UNIT_SIDE, Unit
 from midac.shapes import LayoutError
 
@@ -18,6 +19,10 @@ def array(arguments):
     print(f"midac: wrote {arguments.out} with ports {' '.join(ports)}")
 
 
+def check_layout(arguments):
+    return centroid.run(arguments.obligations, arguments.layout)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="midac", description="Matched layout primitives for SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -30,13 +35,19 @@ def main(argv=None):
     drawn.add_argument("--schematic", help="schematic whose unit counts the matrix must match")
     drawn.add_argument("--out", required=True, help="GDS to write")
     drawn.set_defaults(run=array)
+    checked = commands.add_parser("check-layout", help="check the arrays of the obligations list in their GDS")
+    checked.add_argument("--obligations", default=centroid.OBLIGATIONS,
+                         help="the obligations list (default %(default)s)")
+    checked.add_argument("--layout", default=centroid.LAYOUT,
+                         help="GDS of an array without a layout key, {cell} standing for its cell (default %(default)s)")
+    checked.set_defaults(run=check_layout)
     arguments = parser.parse_args(argv)
     try:
-        arguments.run(arguments)
+        code = arguments.run(arguments)
     except LayoutError as error:
         print(f"midac: {error}", file=sys.stderr)
         return 2
-    return 0
+    return code or 0
 
 
 if __name__ == "__main__":

@@ -50,6 +50,17 @@ You can draw an array of your own from a matrix of A and B labels, top row first
 holds a label other than A and B, or differs from the schematic is refused with a message and exit code 2, and
 no GDS is written. Sizes off the 5 nm grid or outside the kit's range are refused the same way.
 
+The project's own common-centroid check reads the GDS of each array that `midac/checks/obligations.toml` lists.
+That list is written by hand, and no generator writes it:
+
+    python3 -m midac check-layout [--obligations midac/checks/obligations.toml] [--layout 'build/gds/{cell}.gds']
+
+The check takes every capm shape as a unit, traces each unit's top plate through via3, met4, via4 and met5 to a
+port label, and compares the centroid of the units on the array's net `a` with that of the units on net `b`. An
+array passes when the two are less than 0.005 um apart. The command prints a line for each array and a summary.
+It exits with 0 when every array passes, 1 when one fails, and 2 when an input cannot be read. `make` does not
+draw `cap_array_6_14_symmetric` yet, so that array fails with a missing GDS and the command exits with 2.
+
 ## Sign-off
 
 The project needs the `signoff` command of this machine, and the sky130A kit under `$PDK_ROOT`. `make test`
