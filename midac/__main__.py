@@ -8,6 +8,7 @@ import time
 from pathlib import Path
 
 from midac import cap_array, placer, study
+from midac.checks import centroid
 from midac.mimcap import UNIT_SIDE, Unit
 from midac.shapes import LayoutError
 
@@ -68,6 +69,10 @@ def place(arguments):
         print(f"\nmidac: wrote {arguments.out}")
 
 
+def check_layout(arguments):
+    return centroid.run(arguments.obligations, arguments.layout)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="midac", description="Matched layout primitives for SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -90,13 +95,19 @@ def main(argv=None):
     placing.add_argument("--json", action="store_true", help="print one JSON object")
     placing.add_argument("--out", help="also write a placement file for midac array --placement")
     placing.set_defaults(run=place)
+    checked = commands.add_parser("check-layout", help="check the arrays of the obligations list in their GDS")
+    checked.add_argument("--obligations", default=centroid.OBLIGATIONS,
+                         help="the obligations list (default %(default)s)")
+    checked.add_argument("--layout", default=centroid.LAYOUT,
+                         help="GDS of an array without a layout key, {cell} standing for its cell (default %(default)s)")
+    checked.set_defaults(run=check_layout)
     arguments = parser.parse_args(argv)
     try:
-        arguments.run(arguments)
+        code = arguments.run(arguments)
     except LayoutError as error:
         print(f"midac: {error}", file=sys.stderr)
         return 2
-    return 0
+    return code or 0
 
 
 if __name__ == "__main__":
