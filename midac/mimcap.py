@@ -80,6 +80,11 @@ class Unit:
         return bands
 
 
+# Every section of the kit's sky130.lib.spice sets corner_factor to 1
+CORNER_FACTOR = 1.0
+NUMBER = r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
+
+
 def kit_parameters(corner="nom"):
     """sw_cap_mim_ca in fF/um2 and sw_cap_mim_dw in um, from the kit's parameter file of a corner."""
     root = os.environ.get("PDK_ROOT")
@@ -91,10 +96,10 @@ def kit_parameters(corner="nom"):
     text = path.read_text()
     values = {}
     for key in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
-        found = re.search(rf"^\.param\s+{key}\s*=\s*\{{\s*([-+0-9.eE]+)\s*\+\s*corner_factor", text, re.M)
+        found = re.search(rf"^\.param\s+{key}\s*=\s*\{{\s*{NUMBER}\s*\+\s*corner_factor\s*\*\s*{NUMBER}\s*\}}", text, re.M)
         if not found:
             raise LayoutError(f"{path} has no {key} in the expected form")
-        values[key] = float(found[1])
+        values[key] = float(found[1]) + CORNER_FACTOR * float(found[2])
     return values["sw_cap_mim_ca"] * 1e15, values["sw_cap_mim_dw"] * 1e6
 
 

@@ -13,6 +13,13 @@ def test_unit_capacitance_against_hand_calculation():
     assert mimcap.model_capacitance_ff(6.92, 6.92) == pytest.approx(hand, rel=1e-9)
 
 
+@pytest.mark.parametrize("corner, per_um2, dw", [("high", 2.23, 0.245), ("low", 1.78, 0.055)])
+def test_unit_capacitance_takes_the_corner_offsets(corner, per_um2, dw):
+    print(f"mimcap: kit formula at cap {corner} against {per_um2} fF/um2 (W + {dw} um)^2")
+    hand = per_um2 * (6.92 + dw) ** 2
+    assert mimcap.model_capacitance_ff(6.92, 6.92, corner) == pytest.approx(hand, rel=1e-9)
+
+
 def test_unit_drawn_at_its_size():
     unit = mimcap.Unit()
     cell, ports = unit.draw()
