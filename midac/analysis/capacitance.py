@@ -1,0 +1,146 @@
+"""Capacitance between nets of an extracted netlist."""
+
+import re
+from collections import defaultdict
+from pathlib import Path
+
+from midac.mimcap import model_capacitance_ff
+
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+
+# SPICE scale suffixes; F is femto, as in ngspice
+SUFFIXES = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([A-Za-z]*)")
+
+
+class CapacitanceError(Exception):
+    """A netlist that cannot be read, or a capacitance that it does not hold."""
+
+
+def number(word, where):
+    """The value of a SPICE number with an optional scale suffix."""
+    found = NUMBER.fullmatch(word)
+    if not found:
+        raise CapacitanceError(f"{where}: '{word}' is not a number")
+    suffix = found[2].lower()
+    if suffix not in SUFFIXES:
+        raise CapacitanceError(f"{where}: '{word}' has the unknown unit suffix '{found[2]}'")
+    return float(found[1]) * SUFFIXES[suffix]
+
+
+class Netlist:
+    """Capacitance by net pair, in fF, of one flat subcircuit."""
+
+    def __init__(self, name, ports, pairs, resistors):
+        self.name = name
+        self.ports = ports
+        self.pairs = pairs
+        self.resistors = resistors
+
+    def capacitance_ff(self, first, second):
+        """Total capacitance between two nets; a pair with none, or a net split by resistors, is an error."""
+        nets = frozenset((first.upper(), second.upper()))
+        if len(nets) != 2:
+            raise CapacitanceError(f"{self.name}: {first} and {second} are one net")
+        split = sorted(nets & self.resistors)
+        if split:
+            raise CapacitanceError(f"{self.name}: {', '.join(split)} has resistors on it, so its capacitance is spread "
+                                   "over pieces that this reader does not join")
+        total = self.pairs.get(nets, 0.0)
+        if total <= 0:
+            raise CapacitanceError(f"{self.name} holds no capacitance between {first} and {second}")
+        return total
+
+
+def read(path, cell=None, corner="nom"):
+    """Read the flat subcircuit cell (or the only one) of a netlist; MIM units by the kit's formula at a corner."""
+    path = Path(path)
+    if not path.is_file():
+        raise CapacitanceError(f"the netlist {path} does not exist")
+    lines = []
+    for line_number, line in enumerate(path.read_text().splitlines(), 1):
+        line = re.split(r"\s\$\s|;", line)[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], f"{lines[-1][1]} {line[1:].strip()}")
+        elif line and not line.startswith("*"):
+            lines.append((line_number, line))
+
+    circuits, inside = {}, None
+    for line_number, line in lines:
+        where = f"{path}:{line_number}"
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            if inside is not None or len(fields) < 2:
+                raise CapacitanceError(f"{where}: a .subckt inside another, or without a name; give a flat netlist")
+            inside = fields[1]
+            circuits[inside.lower()] = {"name": inside, "ports": fields[2:], "elements": []}
+        elif keyword == ".ends":
+            if inside is None:
+                raise CapacitanceError(f"{where}: .ends without a .subckt")
+            inside = None
+        elif keyword in (".end", ".global"):
+            continue
+        elif inside is None:
+            raise CapacitanceError(f"{where}: '{line}' stands outside a .subckt")
+        else:
+            circuits[inside.lower()]["elements"].append((where, fields))
+    if inside is not None:
+        raise CapacitanceError(f"{path}: .subckt {inside} has no .ends")
+
+    if cell is None:
+        if len(circuits) != 1:
+            raise CapacitanceError(f"{path} holds {len(circuits)} subcircuits; name the cell to read")
+        circuit = next(iter(circuits.values()))
+    elif cell.lower() in circuits:
+        circuit = circuits[cell.lower()]
+    else:
+        raise CapacitanceError(f"{path} has no subcircuit {cell}")
+    return _sum(circuit, corner)
+
+
+def _sum(circuit, corner):
+    pairs, resistors = defaultdict(float), set()
+    for where, fields in circuit["elements"]:
+        kind = fields[0][0].upper()
+        nets = frozenset(net.upper() for net in fields[1:3])
+        if kind == "C" and len(fields) == 4:
+            pairs[nets] += number(fields[3], where) * 1e15
+        elif kind == "X" and len(fields) >= 4 and fields[3].lower() == MIM_MODEL:
+            pairs[nets] += _mim_ff(fields[4:], where, corner)
+        elif kind == "R" and len(fields) == 4:
+            number(fields[3], where)
+            resistors.update(nets)
+        else:
+            raise CapacitanceError(f"{where}: cannot read '{' '.join(fields)}'")
+    return Netlist(circuit["name"], circuit["ports"], dict(pairs), resistors)
+
+
+def _mim_ff(words, where, corner):
+    """One MIM instance: w and l in um, as the kit's scale of 1e-6 reads them, times its instance multiplier m."""
+    values = {}
+    for word in words:
+        key, equals, value = word.partition("=")
+        key = key.lower()
+        if not equals or key not in ("w", "l", "m") or key in values:
+            raise CapacitanceError(f"{where}: cannot read the MIM parameter '{word}'; only w, l and m are read")
+        values[key] = value
+    if "w" not in values or "l" not in values:
+        raise CapacitanceError(f"{where}: the MIM unit needs both w and l")
+    sides = []
+    for key in ("w", "l"):
+        found = NUMBER.fullmatch(values[key])
+        if not found or found[2]:
+            raise CapacitanceError(f"{where}: give the MIM's {key} in um without a suffix, not '{values[key]}'")
+        sides.append(float(found[1]))
+    count = number(values.get("m", "1"), where)
+    if count != int(count) or count < 1:
+        raise CapacitanceError(f"{where}: the MIM multiplier must be a whole number of units, not {values['m']}")
+    return count * model_capacitance_ff(*sides, corner)
+
+
+def array_ratio(netlist, units_a, units_b):
+    """C_A, C_B and 100 ((C_A/C_B)/(N_A/N_B) - 1) of an array netlist with the ports TOP_A BOTTOM_A TOP_B BOTTOM_B."""
+    capacitance_a = netlist.capacitance_ff("TOP_A", "BOTTOM_A")
+    capacitance_b = netlist.capacitance_ff("TOP_B", "BOTTOM_B")
+    return capacitance_a, capacitance_b, 100 * ((capacitance_a / capacitance_b) / (units_a / units_b) - 1)

@@ -32,7 +32,31 @@ Magic also extracts wiring capacitance between the two plates of each active uni
 and 64.2 fF on the 14 C_B units, 4.60 and 4.58 fF a unit. Between the nets of different capacitors it extracts
 0.45 fF from TOP_A to BOTTOM_B and 0.34 fF from TOP_B to BOTTOM_A. The met5 lines couple TOP_A to TOP_B by
 59 fF, so both top plates must sit at the same potential whenever charge is counted, as they do at a virtual
-ground. The charge ratio with wiring is measured by the array bench, which is not built yet.
+ground.
+
+## Array bench
+
+The bench `array` (`benches/array.sp`) measures the charge ratio C_A/C_B of each drawn array with its wiring.
+Both top plates are held at 0 V by sources that serve as ammeters, and VSS is at 0 V. BOTTOM_A steps by VDD/4
+from VDD/2 while BOTTOM_B is held, and then BOTTOM_B steps alone. The charge of each top plate is its current
+integrated over its own step, and the bench prints `ratio_error_pct`, 100 ((Q_A/Q_B)/(6/14) - 1), once for each
+array, and the same figure under the array's own name (`centroid_correlated_ratio_error_pct`). To add an array,
+copy its block of instance, sources and measures with the new name.
+
+| Cell | Ratio error at tt | Least and greatest over the five corners | Limit | Run |
+| --- | --- | --- | --- | --- |
+| `cap_array_6_14_centroid_correlated` | +0.0164 % | +0.0144 % (ss, high capacitance) to +0.0188 % (ff, low capacitance) | +-0.2 % | `signoff run signoff/primitives.toml` |
+
+On the schematic, whose units are identical, the bench gives 2e-10 % at tt. The wiring capacitance does not
+follow the corner while the units do, so the error is smallest where the units are largest.
+
+`midac.analysis.capacitance` finds the same figure from the extracted netlist alone
+(`signoff extract signoff/primitives.toml CELL` writes it to `build/extracted/CELL.spice`). It sums the
+capacitance between each pair of nets, the MIM units by the kit's formula and the plain capacitors as written,
+and it refuses a netlist that it cannot read in full, or a pair of nets with no capacitance. For the
+centroid-correlated array it gives C_A = 627.42 fF and C_B = 1463.74 fF at tt, and +0.0164169 %, which is the
+bench's figure to the six digits that ngspice prints. `tests/test_array_bench.py` holds the two methods to
+0.01 % of each other.
 
 ## Use
 
@@ -62,8 +86,9 @@ specification and are never edited here.
 
 | Folder | Holds |
 | --- | --- |
-| `midac/` | the library and its command line |
+| `midac/` | the library and its command line; `midac/analysis/` reads extracted netlists |
 | `cells/` | hand-written schematics, one subcircuit a cell |
+| `benches/` | ngspice decks that signoff runs on the cells |
 | `signoff/` | configurations, locked limits and the list of open items |
 | `tests/` | pytest; `tests/cases/` inputs written here, `tests/fixtures/` files copied from elsewhere |
 | `scripts/` | the study's copier and review cases |
