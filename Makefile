@@ -2,28 +2,38 @@
 
 PYTHON ?= python3
 BUILD := build
-STUDY := tests/fixtures/study_matrices.txt
-CELLS := cap_array_6_14_centroid_correlated
+PLACEMENT := cells/cap_array_6_14.placement
+ARRANGEMENTS := plain symmetric correlated centroid_correlated
+CELLS := $(ARRANGEMENTS:%=cap_array_6_14_%)
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(wildcard midac/*.py)
 
 .PHONY: all test clean
 
-all: $(GDS)
+all: $(GDS) $(BUILD)/placements/cap_array_6_14.placement $(BUILD)/doc/placement_study.rst
 
 # Install the package and its test tools
 $(BUILD)/setup.stamp: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	mkdir -p $(BUILD) && touch $@
 
-# Study arrays, drawn from the copied matrices
-$(BUILD)/gds/cap_array_6_14_centroid_correlated.gds: $(BUILD)/setup.stamp $(SOURCES) $(STUDY) cells/cap_array_6_14_centroid_correlated.spice
-	$(PYTHON) -m midac array --study $(STUDY) --pick 6/14:d --name $(basename $(notdir $@)) \
-		--schematic cells/$(basename $(notdir $@)).spice --out $@
+# Arrays of the committed 6/14 placement
+$(BUILD)/gds/cap_array_6_14_%.gds: $(BUILD)/setup.stamp $(SOURCES) $(PLACEMENT) cells/cap_array_6_14_%.spice
+	$(PYTHON) -m midac array --placement $(PLACEMENT) --arrangement $* --name cap_array_6_14_$* \
+		--schematic cells/cap_array_6_14_$*.spice --out $@
+
+# Placement as the placer writes it now, which signoff compares with the committed one
+$(BUILD)/placements/cap_array_6_14.placement: $(BUILD)/setup.stamp $(SOURCES)
+	$(PYTHON) -m midac place 6 14 --out $@
+
+# Placement report against the study, which signoff compares with the committed one
+$(BUILD)/doc/placement_study.rst: $(BUILD)/setup.stamp $(SOURCES) scripts/placement_study.py tests/fixtures/study_matrices.txt tests/fixtures/study_table.tsv
+	$(PYTHON) scripts/placement_study.py --out $@
 
 test: all
 	$(PYTHON) -m pytest -q
+	$(PYTHON) -m midac check-layout
 	@status=0; for config in $(CONFIGS); do \
 		echo "make: signoff run $$config"; signoff run $$config || status=1; \
 	done; exit $$status

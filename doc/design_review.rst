@@ -40,14 +40,16 @@ Findings of the plan's review
      - A committed list of obligations that no generator writes, with devices found in the GDS. Fault patches
        switch the generator's option off as a user would.
      - faults array_off_centroid (2) and guard_ring_removed (3), with GDS cases for present, absent, open and
-       wrong-type rings
+       wrong-type rings. The fault array_off_centroid swaps a unit in the committed placement and is caught by
+       the centroid check in ``signoff run signoff/primitives.toml``; the guard-ring half is not built.
      - open
    * - O4
      - Mirror-image half-arrays cancel a linear gradient along the mirror axis in the differential null.
      - degrades the tile and the gradient study
      - The two half-arrays are translated copies with the same orientation. Only their wiring is mirrored.
      - analysis test of the pair-averaged ratio error from unit positions read from the GDS, equal to the
-       single-array figure for plain 6/14 (9)
+       single-array figure for plain 6/14 (9). The row belongs to the filter step: the four arrays of the
+       primitives are single arrays, and no pair of half-arrays is placed before the filter layout.
      - open
    * - O5
      - A 40-period record truncates the 8/10 response (pole radius 0.894): null -0.10 %, ratio +0.27 % and
@@ -110,7 +112,8 @@ Findings of the plan's review
      - degrades margin
      - Array target 0.1 %, filter wiring its own 0.1 % line.
      - array bench printed against 0.1 % (2), null bench on schematic and extracted netlist at tt within 0.1 %
-       of each other (9)
+       of each other (9). The array half is done: ``signoff run signoff/primitives.toml`` gives +0.0137 % to
+       +0.0237 % over the four 6/14 arrays and five corners. The null-bench half is not built.
      - open
    * - B4
      - The gain line overstated its sensitivity and the random line mixed null and ratio figures.

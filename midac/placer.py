@@ -18,9 +18,12 @@ SPARE = "."
 TIE = 1e-12
 CHUNK = 65536
 
-# Heuristic effort, by count
+# Heuristic effort, by count; arrays over LARGE units take less to place in seconds
 STARTS = 6
 KICKS = 40
+LARGE = 100
+LARGE_STARTS = 2
+LARGE_KICKS = 10
 KICK_MOVES = 2
 SEED = 20261222
 
@@ -385,12 +388,19 @@ def place(count_a, count_b, rows=None, columns=None, search=None):
     rows, columns = choose_grid(count_a + count_b, rows, columns)
     field = Field(rows, columns, count_a, count_b)
     search = search or ("exhaustive" if field.count <= EXHAUSTIVE_LIMIT else "heuristic")
-    find = exhaustive if search == "exhaustive" else heuristic
+    if search == "exhaustive":
+        def find(centred):
+            return exhaustive(field, centred)
+    else:
+        effort = (STARTS, KICKS) if field.count <= LARGE else (LARGE_STARTS, LARGE_KICKS)
+
+        def find(centred):
+            return heuristic(field, centred, *effort)
     chosen = {
         "plain": plain(field),
         "symmetric": symmetric(field),
-        "correlated": find(field, centred=False),
-        "centroid_correlated": find(field, centred=True),
+        "correlated": find(centred=False),
+        "centroid_correlated": find(centred=True),
     }
     notes = []
     if field.spares:

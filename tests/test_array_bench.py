@@ -44,7 +44,9 @@ def bench_figures(*options):
     printed = signoff("sim", CONFIG, "array", "--corner", "tt", *options)
     line = re.search(r"(?m)^array tt: (.*)$", printed)
     assert line, f"signoff sim printed no line for the array bench at tt:\n{printed}"
-    return {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)(?:,|$)", line[1])}
+    # A name printed by several arrays shows a range (low..high) and is left out; each array has its own name
+    number = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+    return {name: float(value) for name, value in re.findall(rf"(\w+)=({number})(?:, |$)", line[1])}
 
 
 # Capacitance reader

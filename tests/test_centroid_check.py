@@ -214,3 +214,24 @@ def test_polygons_touch_at_edges_and_corners():
     assert centroid.touch(shape((1, 1), (2, 1), (2, 2), (1, 2)), triangle)
     assert centroid.touch(triangle, shape((-5, 2), (0, 2), (0, 4), (-5, 4)))
     assert not centroid.touch(triangle, shape((-5, 2), (-1, 2), (-1, 4), (-5, 4)))
+
+
+@pytest.mark.parametrize("shift, state", [(0.025, "pass"), (0.035, "fail")])
+def test_tolerance_edge(tmp_path, shift, state):
+    # Moving one A plate by 0.025 um moves the A centroid 0.0042 um, inside the 0.005 um tolerance; 0.035 um
+    # moves it 0.0058 um, just past it
+    path, _ = draw("centroid_on", "array_on", tmp_path)
+    library = gdstk.read_gds(str(path))
+    top = next(cell for cell in library.cells if cell.name == "array_on")
+    top.flatten()
+    site = (3 * PITCH, 4 * PITCH)
+    plates = [polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == (89, 44)
+              and numpy.allclose(numpy.add(*polygon.bounding_box()), 2 * numpy.array(site))]
+    assert len(plates) == 1, "the A unit at row 1, column 3 has one capm plate"
+    plates[0].translate(shift, 0)
+    moved = tmp_path / "moved.gds"
+    library.write_gds(str(moved))
+    print(f"centroid: one A plate moved by {shift} um")
+    result = centroid.check_array({"cell": "array_on", "a": "TOP_A", "b": "TOP_B"}, str(moved))
+    assert result.distance == pytest.approx(shift / 6, abs=1e-6)
+    assert result.state == state

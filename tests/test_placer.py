@@ -266,3 +266,9 @@ def test_stranded_spare_is_refused():
     matrix = ["ABA", "B.B", "ABA"]
     with pytest.raises(LayoutError, match="no neighbour on the ring or another spare"):
         cap_array.draw(matrix, "stranded")
+
+
+def test_four_hundred_units_are_taken():
+    placer.check_counts(200, 200)
+    with pytest.raises(LayoutError, match="401 units"):
+        placer.check_counts(200, 201)

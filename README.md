@@ -9,30 +9,82 @@ array.
 
 | Cell | Contents | Ports |
 | --- | --- | --- |
-| `cap_array_6_14_centroid_correlated` | 6 C_A and 14 C_B units of cap_mim_m3_1 (W = L = 6.92 um, about 100 fF each) in the study's common-centroid, correlation-optimised arrangement, inside a ring of 22 dummy units | `TOP_A BOTTOM_A TOP_B BOTTOM_B VSS` |
+| `cap_array_6_14_plain` | 6 C_A and 14 C_B units, A filling the first columns | `TOP_A BOTTOM_A TOP_B BOTTOM_B VSS` |
+| `cap_array_6_14_symmetric` | the same units, A in point-mirrored pairs about the centre | as above |
+| `cap_array_6_14_correlated` | the same units, highest correlation off centroid | as above |
+| `cap_array_6_14_centroid_correlated` | the same units, highest correlation on a common centroid | as above |
 
-Bottom plates are met3, and top plates reach met4 through via3. Every unit is drawn alike, on an 8.75 um pitch.
-Each active unit feeds its top plate through one via4 to a met5 row line and its bottom plate through one via2 to
-a met2 row line. Both lines of both nets pass over or under every active unit, and only the position of the two
-vias tells an A unit from a B unit. A lines join a trunk over the left dummy column and B lines a trunk over the
-right one. Dummy units have both plates tied to VSS, and the ring is joined on met4.
+Each array holds 20 units of cap_mim_m3_1 (W = L = 6.92 um, about 100 fF each) on a 4 by 5 grid inside a ring
+of 22 dummy units. Bottom plates are met3, and top plates reach met4 through via3. Every unit is drawn alike, on
+an 8.75 um pitch. Each active unit feeds its top plate through one via4 to a met5 row line and its bottom plate
+through one via2 to a met2 row line. Both lines of both nets pass over or under every active unit, and only the
+position of the two vias tells an A unit from a B unit. A lines join a trunk over the left dummy column and B
+lines a trunk over the right one. Dummy units have both plates tied to VSS, and the ring is joined on met4.
 
-The matrix is taken from the study (Accurate On-Chip Capacitance Ratio Measurement Technique Using a
-Switched-Capacitor Filter, section Experimental Results, arrangement (d) for C_A/C_B = 3/7). It is copied by
-`scripts/copy_study.py` into `tests/fixtures/study_matrices.txt`, with the study's table beside it.
+The four matrices are the placer's, for 6 and 14 units, committed in `cells/cap_array_6_14.placement`. That
+file is written by `python3 -m midac place 6 14 --out FILE`, and `make` writes it again into `build/placements/`,
+where signoff's rebuilt check compares the two. The schematics in `cells/` are written by hand.
+
+## Placer
+
+The placer writes the four arrangements of the study (Accurate On-Chip Capacitance Ratio Measurement Technique
+Using a Switched-Capacitor Filter, section Experimental Results) for N_A and N_B units:
+
+    python3 -m midac place 6 14 [--rows 4 --cols 5] [--json] [--out FILE]
+
+| Arrangement | Rule |
+| --- | --- |
+| `plain` | A units fill the first columns, top to bottom |
+| `symmetric` | A units in point-mirrored pairs nearest the centre, so A and B share their centroid |
+| `correlated` | highest correlation among arrangements whose centroids differ |
+| `centroid_correlated` | least centroid distance (zero wherever a common centroid exists), then highest correlation |
+
+For each arrangement it prints the matrix, the correlation coefficient, the distance between the A and B
+centroids in unit pitches and the ratio error per gradient. The correlation uses a spatial correlation of 0.9 to
+the power of the distance between unit centres in pitches, summed over unit pairs, rho = S_AB / sqrt(S_AA S_BB).
+The ratio error per gradient is the first-order relative error of C_A/C_B for a linear gradient of one unit
+capacitance per pitch, in the worst direction. To first order it equals the centroid distance. `--json` prints
+one object, `{"grid": [rows, cols], "arrangements": {NAME: {"matrix", "correlation", "centroid_distance",
+"ratio_error_per_gradient"}}}`, and sends its notes to standard error. `--out` writes a placement file, which
+`midac array --placement FILE --arrangement NAME` draws.
+
+The grid is the one given, or else the one with the fewest spare sites among grids no more than twice as wide
+as high, and of those the most nearly square (4 by 5 for 20 units, 4 by 6 for 24, 8 by 8 for 64). Spare sites
+take the corners and the sites farthest from the centre, in point-mirrored pairs, and are drawn as dummy units
+tied to the ring. Where no exact common centroid exists, for example for 7 and 13 units on a 4 by 5 grid, the
+centroid arrangements give the least distance found and a note says so. N_A or N_B that is not a whole number
+of at least 1, a grid that cannot hold the units, or more than 400 units is refused with a message and exit
+code 2.
+
+Up to 24 units the search is exhaustive. Above that a swap search (iterated, with pairs of swaps that keep the
+centroid, from the symmetric and from random starts, with a fixed seed) takes its place. On every N_A and N_B
+up to 24 units it reaches the exhaustive optimum, which `scripts/placer_optima.py` wrote into
+`tests/cases/placer_optima.tsv`. `midac place 16 48` took 1.26 s and `midac place 200 200` took 55 s, each
+on one core of the developers' machine. Above 100 units the search makes fewer starts and kicks.
+
+`doc/placement_study.rst` sets the placer's figures for the study's four ratios beside the study's correlation
+coefficients and centroid errors. It is written by `scripts/placement_study.py`. The placer's correlated and
+centroid-correlated arrangements match or beat the study's correlation in every case, and the study's sixteen
+coefficients are reproduced to four decimals from its matrices.
 
 ## Results
 
-| Cell | DRC | LVS | Extraction | Area | Run |
-| --- | --- | --- | --- | --- | --- |
-| `cap_array_6_14_centroid_correlated` | clean (KLayout and Magic) | 42 devices, 5 ports match | 311.5 fF of wiring capacitance | 3057 um2 | `signoff run signoff/primitives.toml` |
+| Cell | DRC | LVS | Wiring capacitance | Area | Ratio error at tt | Over the five corners |
+| --- | --- | --- | --- | --- | --- | --- |
+| `cap_array_6_14_plain` | clean | 42 devices, 5 ports match | 301.4 fF | 3057 um2 | +0.0156 % | +0.0137 % to +0.0179 % |
+| `cap_array_6_14_symmetric` | clean | 42 devices, 5 ports match | 304.9 fF | 3057 um2 | +0.0206 % | +0.0181 % to +0.0237 % |
+| `cap_array_6_14_correlated` | clean | 42 devices, 5 ports match | 310.9 fF | 3057 um2 | +0.0164 % | +0.0144 % to +0.0188 % |
+| `cap_array_6_14_centroid_correlated` | clean | 42 devices, 5 ports match | 309.7 fF | 3057 um2 | +0.0164 % | +0.0144 % to +0.0188 % |
 
-The unit capacitance is 99.97 fF by the kit's model formula, 2 fF/um2 times (W + 0.15 um)(L + 0.15 um).
-Magic also extracts wiring capacitance between the two plates of each active unit: 27.6 fF on the 6 C_A units
-and 64.2 fF on the 14 C_B units, 4.60 and 4.58 fF a unit. Between the nets of different capacitors it extracts
-0.45 fF from TOP_A to BOTTOM_B and 0.34 fF from TOP_B to BOTTOM_A. The met5 lines couple TOP_A to TOP_B by
-59 fF, so both top plates must sit at the same potential whenever charge is counted, as they do at a virtual
-ground.
+All figures are from `signoff run signoff/primitives.toml`. DRC is clean in KLayout and Magic. The ratio error
+row allows +-0.2 %, and the design target is 0.1 %. The least error in each row is at the slow corners, whose
+units are larger, and the greatest at the fast ones.
+
+The unit capacitance is 99.97 fF by the kit's model formula, 2 fF/um2 times (W + 0.15 um)(L + 0.15 um) at the
+typical corner. Magic also extracts wiring capacitance between the two plates of each active unit, about
+4.6 fF a unit in every array, which sets the ratio error. Between the nets of different capacitors it extracts
+0.30 to 0.45 fF. The met5 lines couple TOP_A to TOP_B by 54 to 59 fF, so both top plates must sit at the same
+potential whenever charge is counted, as they do at a virtual ground.
 
 ## Array bench
 
@@ -40,39 +92,18 @@ The bench `array` (`benches/array.sp`) measures the charge ratio C_A/C_B of each
 Both top plates are held at 0 V by sources that serve as ammeters, and VSS is at 0 V. BOTTOM_A steps by VDD/4
 from VDD/2 while BOTTOM_B is held, and then BOTTOM_B steps alone. The charge of each top plate is its current
 integrated over its own step, and the bench prints `ratio_error_pct`, 100 ((Q_A/Q_B)/(6/14) - 1), once for each
-array, and the same figure under the array's own name (`centroid_correlated_ratio_error_pct`). To add an array,
-copy its block of instance, sources and measures with the new name.
+array, and the same figure under the array's own name (such as `plain_ratio_error_pct`). To add an array, copy
+its block of instance, sources and measures with the new name.
 
-| Cell | Ratio error at tt | Least and greatest over the five corners | Limit | Run |
-| --- | --- | --- | --- | --- |
-| `cap_array_6_14_centroid_correlated` | +0.0164 % | +0.0144 % (ss, high capacitance) to +0.0188 % (ff, low capacitance) | +-0.2 % | `signoff run signoff/primitives.toml` |
+On the schematic, whose units are identical, the bench gives 2e-10 % at tt. `midac.analysis.capacitance` finds
+the same figure from the extracted netlist alone (`signoff extract signoff/primitives.toml CELL` writes it to
+`build/extracted/CELL.spice`). It sums the capacitance between each pair of nets, the MIM units by the kit's
+formula and the plain capacitors as written, and it refuses a netlist that it cannot read in full, or a pair of
+nets with no capacitance. For the centroid-correlated array it gives C_A = 627.42 fF and C_B = 1463.74 fF at
+tt, and +0.0164169 %, which is the bench's figure to the six digits that ngspice prints.
+`tests/test_array_bench.py` holds the two methods to 0.01 % of each other.
 
-On the schematic, whose units are identical, the bench gives 2e-10 % at tt. The wiring capacitance does not
-follow the corner while the units do, so the error is smallest where the units are largest.
-
-`midac.analysis.capacitance` finds the same figure from the extracted netlist alone
-(`signoff extract signoff/primitives.toml CELL` writes it to `build/extracted/CELL.spice`). It sums the
-capacitance between each pair of nets, the MIM units by the kit's formula and the plain capacitors as written,
-and it refuses a netlist that it cannot read in full, or a pair of nets with no capacitance. For the
-centroid-correlated array it gives C_A = 627.42 fF and C_B = 1463.74 fF at tt, and +0.0164169 %, which is the
-bench's figure to the six digits that ngspice prints. `tests/test_array_bench.py` holds the two methods to
-0.01 % of each other.
-
-## Use
-
-Two commands do all the set-up on a fresh machine, from the repository's root:
-
-    make          # install midac and draw every layout into build/
-    make test     # the same, then pytest and signoff run on every configuration in signoff/
-
-You can draw an array of your own from a matrix of A and B labels, top row first:
-
-    python3 -m midac array --matrix BBABB,ABBAB,BABBA,BBABB --name my_array --out build/gds/my_array.gds
-
-`--side` sets the capm side of the units (6.92 um by default, 5 um at least for the array's wiring). With
-`--schematic`, the unit counts of the matrix must match the schematic's. A matrix that is empty, ragged,
-holds a label other than A and B, or differs from the schematic is refused with a message and exit code 2, and
-no GDS is written. Sizes off the 5 nm grid or outside the kit's range are refused the same way.
+## Layout checks
 
 The project's own common-centroid check reads the GDS of each array that `midac/checks/obligations.toml` lists.
 That list is written by hand, and no generator writes it:
@@ -82,8 +113,29 @@ That list is written by hand, and no generator writes it:
 The check takes every capm shape as a unit, traces each unit's top plate through via3, met4, via4 and met5 to a
 port label, and compares the centroid of the units on the array's net `a` with that of the units on net `b`. An
 array passes when the two are less than 0.005 um apart. The command prints a line for each array and a summary.
-It exits with 0 when every array passes, 1 when one fails, and 2 when an input cannot be read. `make` does not
-draw `cap_array_6_14_symmetric` yet, so that array fails with a missing GDS and the command exits with 2.
+It exits with 0 when every array passes, 1 when one fails, and 2 when an input cannot be read. The list names
+the symmetric and the centroid-correlated 6/14 arrays, and `make test` runs the check.
+
+The fault `array_off_centroid` (`tests/faults/array_off_centroid.patch`) swaps one A unit of the
+centroid-correlated placement with the B unit beside it. signoff applies it to a copy, runs `make` and then the
+check, which must fail on that array.
+
+## Use
+
+Two commands do all the set-up on a fresh machine, from the repository's root:
+
+    make          # install midac, write the placement and the report, and draw every layout into build/
+    make test     # the same, then pytest, the layout check and signoff run on every configuration in signoff/
+
+You can draw an array of your own from a matrix of A, B and spare (.) labels, top row first:
+
+    python3 -m midac array --matrix BBABB,ABBAB,BABBA,BBABB --name my_array --out build/gds/my_array.gds
+
+`--side` sets the capm side of the units (6.92 um by default, 5 um at least for the array's wiring). With
+`--schematic`, the unit counts of the matrix must match the schematic's, spare sites counting as dummies. A
+matrix that is empty, ragged, holds another label, has a spare site with no path to the ring through other
+spares, or differs from the schematic is refused with a message and exit code 2, and no GDS is written. Sizes
+off the 5 nm grid or outside the kit's range are refused the same way.
 
 ## Sign-off
 
@@ -101,6 +153,6 @@ specification and are never edited here.
 | `cells/` | hand-written schematics, one subcircuit a cell |
 | `benches/` | ngspice decks that signoff runs on the cells |
 | `signoff/` | configurations, locked limits and the list of open items |
-| `tests/` | pytest; `tests/cases/` inputs written here, `tests/fixtures/` files copied from elsewhere |
-| `scripts/` | the study's copier and review cases |
-| `doc/` | the design review table and the CI ledger |
+| `tests/` | pytest; `tests/cases/` inputs written here, `tests/fixtures/` files copied from elsewhere, `tests/faults/` planted-bug patches |
+| `scripts/` | the study's copier, the placer's optima, the placement report and review cases |
+| `doc/` | the placement report, the design review table and the CI ledger |
