@@ -112,10 +112,6 @@ class Field:
         offset = self.offset(self.positions[a_indices].sum(axis=0), self.count_a)
         return float(self.correlation(linked, within)), int(offset @ offset)
 
-    def distance(self, offset_squared):
-        """Centroid distance in pitches from the squared offset."""
-        return math.sqrt(offset_squared) / (self.count_a * self.count_b)
-
     def matrix(self, a_indices):
         labels = {site: SPARE for site in self.spares} | {site: "B" for site in self.sites}
         for index in a_indices:
@@ -219,7 +215,7 @@ def combinations(field):
 
 
 def a_indices(field, group, size):
-    if size == field.count_a and field.count_a <= field.count_b:
+    if field.count_a <= field.count_b:
         return sorted(int(index) for index in group)
     return sorted(set(range(len(field.sites))) - {int(index) for index in group})
 
@@ -293,7 +289,7 @@ class Search:
         moved = field.count * (field.positions[into] - field.positions[out])
         return out, into, within, linked, moved
 
-    def doubles(self, singles, centred):
+    def doubles(self, singles):
         """Pairs of swaps whose moves cancel, so that the centroid offset is kept."""
         out, into, within, linked, moved = singles
         code = moved[:, 0] * (4 * self.field.count * self.field.columns + 1) + moved[:, 1]
@@ -333,7 +329,7 @@ class Search:
             if key[0] > now[0] or (key[0] == now[0] and key[1] > now[1] + TIE):
                 self.apply([(out[best], into[best])])
                 continue
-            first, second, within, linked = self.doubles(singles, centred)
+            first, second, within, linked = self.doubles(singles)
             if len(first):
                 correlation = field.correlation(self.linked + linked, self.within + within)
                 best = int(np.argmax(correlation))
@@ -347,7 +343,7 @@ class Search:
         for _ in range(moves):
             singles = self.singles()
             if centred:
-                first, second, _, _ = self.doubles(singles, centred)
+                first, second, _, _ = self.doubles(singles)
                 if not len(first):
                     return
                 pick = generator.integers(len(first))
