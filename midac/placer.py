@@ -2,10 +2,10 @@
 
 import itertools
 import math
-from pathlib import Path
 
 import numpy as np
 
+from midac import study
 from midac.shapes import LayoutError
 
 ARRANGEMENTS = ("plain", "symmetric", "correlated", "centroid_correlated")
@@ -441,23 +441,12 @@ def format_placement(result, count_a, count_b):
 
 def read_placement(path, name):
     """Rows of one arrangement from a placement file."""
-    path = Path(path)
-    if not path.is_file():
-        raise LayoutError(f"the placement file {path} does not exist")
-    found, current = {}, None
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        line = line.strip()
-        if not line or line.startswith("#"):
-            current = None if not line else current
-            continue
+    def header(line):
         fields = line.split()
-        if len(fields) == 2 and fields[0] == "arrangement" and fields[1] in ARRANGEMENTS:
-            current = fields[1]
-            found[current] = []
-        elif current is not None and set(line) <= {"A", "B", SPARE}:
-            found[current].append(line)
-        else:
-            raise LayoutError(f"{path}:{number}: cannot read {line!r}")
+        named = len(fields) == 2 and fields[0] == "arrangement" and fields[1] in ARRANGEMENTS
+        return fields[1] if named else None
+
+    found = study.read_blocks(path, "placement file", header, {"A", "B", SPARE})
     if name not in found:
         raise LayoutError(f"{path} has no arrangement {name}")
     read_sites(found[name])
