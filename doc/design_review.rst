@@ -162,6 +162,8 @@ Measured CI time by configuration. Each figure names the run that made it.
      - Minutes
      - Run
    * - primitives
-     - pytest, then drc, lvs and pex of one 6/14 array, spec rows pending
-     - 0.2
-     - ``.ci/run`` on a clean clone, pinned to two cores of the developers' machine (12.6 s in all)
+     - pytest (131 tests, 82 s of it the placer's heuristic against every small optimum), the centroid
+       check, then drc, lvs, pex and the array bench of four 6/14 arrays at five corners, the rebuilt
+       placement and report, and the fault array_off_centroid; the other spec rows pending
+     - 1.6
+     - ``.ci/run`` on a clean clone, pinned to two cores of the developers' machine (99 s in all)
