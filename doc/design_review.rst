@@ -162,7 +162,7 @@ Measured CI time by configuration. Each figure names the run that made it.
      - Minutes
      - Run
    * - primitives
-     - pytest (131 tests, 82 s of it the placer's heuristic against every small optimum), the centroid
+     - pytest (131 tests in 83 s, most of it the placer's heuristic against every small optimum), the centroid
        check, then drc, lvs, pex and the array bench of four 6/14 arrays at five corners, the rebuilt
        placement and report, and the fault array_off_centroid; the other spec rows pending
      - 1.6
