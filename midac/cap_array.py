@@ -131,7 +131,7 @@ def draw(rows, name, schematic=None, unit=None):
     def centre(row, column):
         return column * pitch, (rows_count + 1 - row) * pitch
 
-    # Place every site, ring included
+    # Place every site, ring included; tie ring and spare sites as dummies
     ring = set()
     for row in range(rows_count + 2):
         for column in range(columns + 2):
@@ -139,14 +139,14 @@ def draw(rows, name, schematic=None, unit=None):
             top.add(gdstk.Reference(unit_cell, (x, y)))
             if row in (0, rows_count + 1) or column in (0, columns + 1):
                 ring.add((row, column))
+            if (row, column) in ring or matrix[row - 1][column - 1] == SPARE:
                 cut(top, "via3", x + unit.tie_x, y)
 
-    # Feed each active unit from the lines of its net; tie spares as dummies
+    # Feed each active unit from the lines of its net
     for row in range(1, rows_count + 1):
         for column in range(1, columns + 1):
             x, y = centre(row, column)
             if matrix[row - 1][column - 1] == SPARE:
-                cut(top, "via3", x + unit.tie_x, y)
                 continue
             sign = 1 if matrix[row - 1][column - 1] == "A" else -1
             cut(top, "via4", x, y + sign * top_offset)
