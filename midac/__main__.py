@@ -45,16 +45,16 @@ def place(arguments):
     result = placer.place(count_a, count_b, rows, columns)
     elapsed = time.perf_counter() - started
     rows, columns = result["grid"]
+    if arguments.out:
+        path = Path(arguments.out)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(placer.format_placement(result, count_a, count_b))
     if arguments.json:
         shown = {"grid": result["grid"], "arrangements": result["arrangements"]}
         print(json.dumps(shown, indent=2))
         for note in result["notes"]:
             print(f"midac: note: {note}", file=sys.stderr)
         return
-    if arguments.out:
-        path = Path(arguments.out)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(placer.format_placement(result, count_a, count_b))
     print(f"midac: {count_a} A and {count_b} B units on a {rows}x{columns} grid, {result['search']} search, "
           f"{elapsed:.2f} s")
     for name, arrangement in result["arrangements"].items():
