@@ -123,35 +123,16 @@ def test_odd_count_without_centre_site_says_so():
 # Best pick, offered in both orders
 
 @pytest.mark.parametrize("reverse", [False, True])
-def test_higher_correlation_wins(reverse):
-    candidates = [([0, 1], 0.95, 0), ([2, 3], 0.97, 0)]
-    if reverse:
-        candidates.reverse()
-    assert placer.best_of(candidates, centred=True) == [2, 3]
-
-
-@pytest.mark.parametrize("reverse", [False, True])
-def test_centred_pick_prefers_the_smaller_offset(reverse):
-    candidates = [([0, 1], 0.99, 4), ([2, 3], 0.95, 1)]
-    if reverse:
-        candidates.reverse()
-    assert placer.best_of(candidates, centred=True) == [2, 3]
-
-
-@pytest.mark.parametrize("reverse", [False, True])
-def test_correlated_pick_skips_common_centroids(reverse):
-    candidates = [([0, 1], 0.99, 0), ([2, 3], 0.95, 9)]
-    if reverse:
-        candidates.reverse()
-    assert placer.best_of(candidates, centred=False) == [2, 3]
-
-
-@pytest.mark.parametrize("reverse", [False, True])
-def test_equal_correlations_go_to_the_first_positions(reverse):
-    candidates = [([4, 5], 0.97, 0), ([1, 6], 0.97, 0)]
-    if reverse:
-        candidates.reverse()
-    assert placer.best_of(candidates, centred=True) == [1, 6]
+@pytest.mark.parametrize("candidates, centred, best", [
+    ([([0, 1], 0.95, 0), ([2, 3], 0.97, 0)], True, [2, 3]),
+    ([([0, 1], 0.99, 4), ([2, 3], 0.95, 1)], True, [2, 3]),
+    ([([0, 1], 0.99, 0), ([2, 3], 0.95, 9)], False, [2, 3]),
+    ([([4, 5], 0.97, 0), ([1, 6], 0.97, 0)], True, [1, 6]),
+], ids=["higher_correlation", "smaller_offset_when_centred", "off_centroid_only", "tie_to_first_positions"])
+def test_best_pick_in_either_order(candidates, centred, best, reverse):
+    offered = list(reversed(candidates)) if reverse else candidates
+    print(f"placer: picking from {offered}, centred {centred}")
+    assert placer.best_of(offered, centred=centred) == best
 
 
 # Heuristic against the exhaustive search
@@ -227,6 +208,14 @@ def test_bad_input_exits_with_two(arguments, message):
 
 
 # Placement files and spare sites
+
+def test_json_and_placement_file_together(tmp_path):
+    path = tmp_path / "6_14.placement"
+    done = run("place", "6", "14", "--json", "--out", str(path))
+    assert done.returncode == 0
+    assert json.loads(done.stdout)["grid"] == [4, 5]
+    assert placer.read_placement(path, "plain") == ["AABBB", "AABBB", "ABBBB", "ABBBB"]
+
 
 def test_placement_file_round_trip(tmp_path):
     path = tmp_path / "7_15.placement"
