@@ -5,7 +5,8 @@ BUILD := build
 PLACEMENT := cells/cap_array_6_14.placement
 ARRANGEMENTS := plain symmetric correlated centroid_correlated
 CELLS := $(ARRANGEMENTS:%=cap_array_6_14_%)
-GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
+LIBRARY := switch_complementary switch_complementary_bare switch_nfet inverter nand2
+GDS := $(CELLS:%=$(BUILD)/gds/%.gds) $(LIBRARY:%=$(BUILD)/gds/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(wildcard midac/*.py)
 
@@ -22,6 +23,10 @@ $(BUILD)/setup.stamp: pyproject.toml
 $(BUILD)/gds/cap_array_6_14_%.gds: $(BUILD)/setup.stamp $(SOURCES) $(PLACEMENT) cells/cap_array_6_14_%.spice
 	$(PYTHON) -m midac array --placement $(PLACEMENT) --arrangement $* --name cap_array_6_14_$* \
 		--schematic cells/cap_array_6_14_$*.spice --out $@
+
+# Switches and logic cells
+$(LIBRARY:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: $(BUILD)/setup.stamp $(SOURCES)
+	$(PYTHON) -m midac cell $* --out $@
 
 # Placement as the placer writes it now, which signoff compares with the committed one
 $(BUILD)/placements/cap_array_6_14.placement: $(BUILD)/setup.stamp $(SOURCES)

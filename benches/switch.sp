@@ -9,7 +9,7 @@
 .param probe = 1u
 
 * Opening edge; the held node is sampled at 4 ns and 25 ns in the control block
-.param edge = 100p
+.param edge = 50p
 .param open = 5n
 
 Vdd vdd 0 {vdd}
@@ -19,7 +19,7 @@ Vlevel in 0 {level}
 Xron in ron_b vdd 0 vdd 0 switch_complementary
 Iron ron_b 0 {-probe}
 
-* Hold step: the library's inverters drive the gates from inputs with 100 ps edges
+* Hold step: the library's inverters drive the gates from inputs with 50 ps edges
 Xhold in held clk clkb vdd 0 switch_complementary
 Chold held 0 100f
 Xclk off clk vdd 0 inverter

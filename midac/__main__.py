@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from midac import cap_array, placer, study
+from midac import cap_array, library, placer, study
 from midac.checks import centroid
 from midac.mimcap import UNIT_SIDE, Unit
 from midac.shapes import LayoutError
@@ -69,6 +69,12 @@ def place(arguments):
         print(f"\nmidac: wrote {arguments.out}")
 
 
+def cell(arguments):
+    print(f"midac: drawing {arguments.name}")
+    ports = library.write(arguments.name, arguments.out)
+    print(f"midac: wrote {arguments.out} with ports {' '.join(ports)}")
+
+
 def check_layout(arguments):
     return centroid.run(arguments.obligations, arguments.layout)
 
@@ -95,6 +101,10 @@ def main(argv=None):
     placing.add_argument("--json", action="store_true", help="print one JSON object")
     placing.add_argument("--out", help="also write a placement file for midac array --placement")
     placing.set_defaults(run=place)
+    drawn_cell = commands.add_parser("cell", help="draw a cell of the library")
+    drawn_cell.add_argument("name", choices=sorted(library.CELLS), help="the cell")
+    drawn_cell.add_argument("--out", required=True, help="GDS to write")
+    drawn_cell.set_defaults(run=cell)
     checked = commands.add_parser("check-layout", help="check the arrays of the obligations list in their GDS")
     checked.add_argument("--obligations", default=centroid.OBLIGATIONS,
                          help="the obligations list (default %(default)s)")

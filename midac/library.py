@@ -1,0 +1,29 @@
+"""Cells of the primitives library."""
+
+from pathlib import Path
+
+import gdstk
+
+from midac import logic, switch
+from midac.shapes import LayoutError
+
+CELLS = {
+    "switch_complementary": lambda: switch.complementary(),
+    "switch_complementary_bare": lambda: switch.complementary("switch_complementary_bare", dummies=False),
+    "switch_nfet": lambda: switch.nfet_switch(),
+    "inverter": lambda: logic.inverter(),
+    "nand2": lambda: logic.nand2(),
+}
+
+
+def write(name, path):
+    """Draw a library cell and write its GDS; returns its port labels."""
+    if name not in CELLS:
+        raise LayoutError(f"no cell {name!r}; the library has {', '.join(CELLS)}")
+    cell = CELLS[name]()
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+    return sorted({text.text for text in cell.labels})

@@ -1,0 +1,219 @@
+"""MOSFET rows, guard rings and the switch and logic cells."""
+
+import re
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from midac import guard_ring, library, logic, mos, rows, switch, tech
+from midac.__main__ import main
+from midac.shapes import Box, LayoutError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def shapes(cell, name):
+    layer, datatype = tech.layer(name)
+    return [polygon for polygon in cell.get_polygons() if (polygon.layer, polygon.datatype) == (layer, datatype)]
+
+
+def gates(cell):
+    """Poly over diffusion, merged."""
+    return gdstk.boolean(shapes(cell, "poly"), shapes(cell, "diff"), "and")
+
+
+def inside(box, polygon):
+    (left, bottom), (right, top) = polygon.bounding_box()
+    return box.left - 1e-6 <= left and right <= box.right + 1e-6 and box.bottom - 1e-6 <= bottom and top <= box.top + 1e-6
+
+
+# Kit models
+
+@pytest.mark.parametrize("kind, width, length, message", [
+    ("pfet_01v8_lvt", 1.5, 0.15, r"no model of pfet_01v8_lvt with W = 1.5 um and L = 0.15 um.*least L is 0.35"),
+    ("nfet_01v8_lvt", 0.3, 0.15, r"no model of nfet_01v8_lvt with W = 0.3 um.*least W 0.42"),
+    ("nfet_01v8", 1.0, 25.0, r"no model of nfet_01v8 with W = 1.0 um and L = 25.0 um"),
+])
+def test_sizes_without_a_model_are_refused(kind, width, length, message):
+    print(f"mos: refusing {kind} W = {width} L = {length}")
+    with pytest.raises(LayoutError, match=message):
+        mos.check_model(kind, width, length)
+
+
+@pytest.mark.parametrize("kind, width, length", [
+    ("pfet_01v8_lvt", 1.5, 0.35), ("nfet_01v8_lvt", 0.42, 0.15), ("nfet_01v8", 1.0, 0.15), ("pfet_01v8", 2.0, 0.15),
+])
+def test_sizes_with_a_model_pass(kind, width, length):
+    mos.check_model(kind, width, length)
+
+
+def test_unknown_device_is_refused():
+    with pytest.raises(LayoutError, match="unknown device 'nfet_nokit'"):
+        mos.Row("nfet_nokit", 1.0, 0.15, ["S", "D"], ["G"])
+
+
+def test_models_need_the_kit(monkeypatch):
+    mos.model_bins.cache_clear()
+    monkeypatch.delenv("PDK_ROOT")
+    try:
+        with pytest.raises(LayoutError, match="PDK_ROOT is not set"):
+            mos.model_bins("nfet_01v8")
+    finally:
+        mos.model_bins.cache_clear()
+
+
+def test_missing_model_file_is_refused(monkeypatch, tmp_path):
+    mos.model_bins.cache_clear()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    try:
+        with pytest.raises(LayoutError, match="the kit has no MOSFET models"):
+            mos.model_bins("nfet_01v8")
+    finally:
+        mos.model_bins.cache_clear()
+
+
+# Rows
+
+@pytest.mark.parametrize("terminals, gates, message", [
+    (["S", "D"], ["G", "G"], "one terminal more than its 2 gates"),
+    (["S", "D", "S", "D"], ["A", "B", "C"], "at most two gate nets"),
+    (["S"], [], "one terminal more than its 0 gates"),
+])
+def test_bad_rows_are_refused(terminals, gates, message):
+    with pytest.raises(LayoutError, match=message):
+        mos.Row("nfet_01v8", 1.0, 0.15, terminals, gates)
+
+
+def test_off_grid_width_is_refused():
+    with pytest.raises(LayoutError, match="not on the 5 nm grid"):
+        mos.Row("nfet_01v8", 1.002, 0.15, ["S", "D"], ["G"])
+
+
+def test_row_draws_a_gate_per_finger_and_contacts_every_terminal():
+    row = mos.Row("nfet_01v8_lvt", 1.5, 0.15, ["A", "A", "B", "B", "A"], ["CLKB", "CLK", "CLKB", "CLK"])
+    cell = gdstk.Cell("row")
+    stubs = row.draw(cell)
+    found = sorted(gates(cell), key=lambda polygon: polygon.bounding_box()[0][0])
+    print(f"mos: {len(found)} gates")
+    assert len(found) == 4
+    for polygon, index in zip(found, range(4)):
+        (left, bottom), (right, top) = polygon.bounding_box()
+        assert (round(right - left, 3), round(top - bottom, 3)) == (0.15, 1.5)
+        assert round(left, 3) == row.gate_left(index)
+    contacts = shapes(cell, "licon")
+    for index in range(5):
+        x = row.terminal_centre(index)
+        column = [polygon for polygon in contacts if abs(polygon.bounding_box()[0][0] + 0.085 - x) < 1e-6
+                  and polygon.bounding_box()[1][1] <= 1.5]
+        assert len(column) == 4, f"terminal {index} has {len(column)} contacts"
+    assert [stub.net for stub in stubs] == ["A", "A", "B", "B", "A", "CLK", "CLKB"]
+
+
+def test_gate_bars_take_one_net_each_side():
+    row = mos.Row("nfet_01v8", 1.0, 0.15, ["VSS", "MID", "Y"], ["A", "B"], internal={"MID"})
+    assert row.sides == {"A": "up", "B": "down"}
+    assert row.pad_centre("up")[0] < 0 < row.right < row.pad_centre("down")[0]
+
+
+def test_transistor_puts_dummies_on_the_bulk_net():
+    row = mos.transistor("nfet_01v8", 1.0, 0.5, fingers=2, dummies=1, bulk="VSS")
+    assert row.terminals == ["VSS", "S", "D", "S", "VSS"]
+    assert row.gates == ["VSS", "G", "G", "VSS"]
+    with pytest.raises(LayoutError, match="whole number of fingers"):
+        mos.transistor("nfet_01v8", 1.0, 0.5, fingers=0)
+
+
+# Guard rings
+
+def test_ring_is_closed_and_contacted_on_every_side():
+    cell = gdstk.Cell("ring")
+    ring = guard_ring.draw(cell, Box(0, 0, 4, 3), "p+", "VSS")
+    tap = gdstk.boolean(shapes(cell, "tap"), [], "or")
+    outer = ring.outer
+    assert abs(sum(polygon.area() for polygon in tap) - (outer.width * outer.height - 12)) < 1e-6
+    middle = guard_ring.WIDTH / 2
+    loop = [(x / 10, -middle) for x in range(-2, 43)] + [(x / 10, 3 + middle) for x in range(-2, 43)]
+    loop += [(-middle, y / 10) for y in range(-2, 33)] + [(4 + middle, y / 10) for y in range(-2, 33)]
+    assert all(gdstk.inside(loop, tap)), "the tap must run all round"
+    contacts = shapes(cell, "licon")
+    for side, line in ring.lines.items():
+        on_side = [polygon for polygon in contacts if inside(line, polygon)]
+        print(f"guard_ring: {len(on_side)} contacts on the {side} side")
+        assert len(on_side) >= 5
+    assert {text.text for text in cell.labels} == {"VSS"}
+    assert shapes(cell, "psdm") and not shapes(cell, "nsdm") and not shapes(cell, "nwell")
+
+
+def test_n_ring_sits_in_its_well():
+    cell = gdstk.Cell("ring")
+    ring = guard_ring.draw(cell, Box(0, 0, 4, 3), "n+", "VDD")
+    (left, bottom), (right, top) = shapes(cell, "nwell")[0].bounding_box()
+    assert (left, bottom, right, top) == pytest.approx((ring.outer.left - 0.18, ring.outer.bottom - 0.18,
+                                                        ring.outer.right + 0.18, ring.outer.top + 0.18))
+
+
+def test_tie_draws_one_side():
+    cell = gdstk.Cell("tie")
+    ring = guard_ring.draw(cell, Box(0, 0, 4, 3), "p+", "VSS", sides=("bottom",))
+    assert list(ring.lines) == ["bottom"]
+    (left, bottom), (right, top) = gdstk.boolean(shapes(cell, "tap"), [], "or")[0].bounding_box()
+    assert (left, bottom, right, top) == pytest.approx((ring.outer.left, ring.outer.bottom, ring.outer.right, 0))
+
+
+@pytest.mark.parametrize("kind, sides, message", [
+    ("x+", guard_ring.SIDES, "unknown ring kind 'x\\+'"),
+    ("p+", ("middle",), "not middle"),
+    ("p+", (), "not none"),
+])
+def test_bad_rings_are_refused(kind, sides, message):
+    with pytest.raises(LayoutError, match=message):
+        guard_ring.draw(gdstk.Cell("bad"), Box(0, 0, 4, 3), kind, "VSS", sides)
+
+
+# Cells
+
+def test_switch_below_the_least_width_is_refused():
+    with pytest.raises(LayoutError, match="3.0 um of main width or more, not 2.8 um"):
+        switch.complementary(width=1.4)
+
+
+@pytest.mark.parametrize("name, count, ports", [
+    ("switch_complementary", 8, {"A", "B", "CLK", "CLKB", "VDD", "VSS"}),
+    ("switch_complementary_bare", 4, {"A", "B", "CLK", "CLKB", "VDD", "VSS"}),
+    ("switch_nfet", 4, {"A", "B", "CLK", "CLKB", "VSS"}),
+    ("inverter", 4, {"A", "Y", "VDD", "VSS"}),
+    ("nand2", 4, {"A", "B", "Y", "VDD", "VSS"}),
+])
+def test_cells_match_their_schematics_in_count_and_ports(name, count, ports):
+    cell = library.CELLS[name]()
+    found = gates(cell)
+    text = (ROOT / f"cells/{name}.spice").read_text()
+    devices = re.findall(r"^X\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__", text, re.M)
+    header = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.M)[1].split()
+    print(f"cells: {name} has {len(found)} gates and ports {sorted(ports)}")
+    assert len(found) == count == len(devices)
+    assert {text.text for text in cell.labels} == ports == set(header)
+
+
+def test_switch_without_guard_ring_keeps_its_ties():
+    cell = switch.complementary(guard_ring=False)
+    ties = gdstk.boolean(shapes(cell, "tap"), [], "or")
+    assert len(ties) == 2, "one tie a row"
+    for tie in ties:
+        (left, bottom), (right, top) = tie.bounding_box()
+        assert abs(tie.area() - (right - left) * (top - bottom)) < 1e-6, "a tie is one straight strip"
+    assert len(gates(cell)) == 8 and {text.text for text in cell.labels} >= {"VDD", "VSS"}
+
+
+def test_cell_command_writes_gds(tmp_path, capsys):
+    path = tmp_path / "inverter.gds"
+    assert main(["cell", "inverter", "--out", str(path)]) == 0
+    library_read = gdstk.read_gds(str(path))
+    assert [cell.name for cell in library_read.top_level()] == ["inverter"]
+    assert "ports A VDD VSS Y" in capsys.readouterr().out
+
+
+def test_unknown_cell_is_refused():
+    with pytest.raises(LayoutError, match="no cell 'nokit_cell'"):
+        library.write("nokit_cell", "unused.gds")
