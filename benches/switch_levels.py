@@ -50,7 +50,10 @@ def parse(text, source="run.log"):
 
 
 def check_levels(rows, vdd):
-    """Match the printed levels to the deck's eleven, each within 1 mV and as often as the deck has it."""
+    """Match the printed levels to the deck's eleven, each within 1 mV and as often as the deck has it.
+
+    Every printed line is matched to one group, and every group must be full, so exactly eleven lines pass.
+    """
     # Group coinciding levels; at 1.8 V, VCMO -+ 0.15 V fall on two of the nine
     groups = []
     for level in sorted(expected_levels(vdd)):
@@ -72,8 +75,6 @@ def check_levels(rows, vdd):
             raise LevelError(f"level {level:.4g} V printed {count} times, the deck has it {wanted} times")
         if count < wanted:
             raise LevelError(f"level {level:.4g} V missing ({count} of {wanted} printed)")
-    if len(rows) != 11:
-        raise LevelError(f"eleven level lines expected, {len(rows)} found")
 
 
 def pairs(rows, name):
