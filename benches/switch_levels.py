@@ -54,7 +54,7 @@ def check_levels(rows, vdd):
 
     Every printed line is matched to one group, and every group must be full, so exactly eleven lines pass.
     """
-    # Group coinciding levels; at 1.8 V, VCMO -+ 0.15 V fall on two of the nine
+    # Group levels that coincide, as VCMO -+ 0.15 V do with two of the nine at 1.8 V
     groups = []
     for level in sorted(expected_levels(vdd)):
         if groups and level - groups[-1][0] <= TOLERANCE_V:

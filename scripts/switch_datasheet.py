@@ -30,7 +30,7 @@ CELLS = {
 PORTS = {
     "A": "Signal terminal",
     "B": "Signal terminal, the held side in the bench",
-    "CLK": "Gate of the nfet fingers; high closes the switch",
+    "CLK": "Gate of the nfet fingers, high to close the switch",
     "CLKB": "Gate of the pfet fingers, the complement of CLK",
     "VDD": "Supply and n-well (pfet body), 1.62 V to 1.98 V",
     "VSS": "Ground and p-substrate (nfet body)",
@@ -251,7 +251,7 @@ def datasheet(spec, limits_path):
     if ports != list(PORTS):
         raise DatasheetError(f"switch_complementary has the ports {' '.join(ports)}, not {' '.join(PORTS)}")
     device_rows = []
-    for cell, use in CELLS.items():
+    for cell in CELLS:
         for names, model, role, gate, width, length, count in read_devices(cell)[1]:
             device_rows.append([cell, names, model, role, gate, width, length, count])
 
