@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 from midac import cap_array, placer, study
-from midac.checks import centroid
+from midac.checks import layout, obligations
 from midac.mimcap import UNIT_SIDE, Unit
 from midac.shapes import LayoutError
 
@@ -70,7 +70,7 @@ def place(arguments):
 
 
 def check_layout(arguments):
-    return centroid.run(arguments.obligations, arguments.layout)
+    return layout.run(arguments.obligations, arguments.layout)
 
 
 def main(argv=None):
@@ -95,11 +95,12 @@ def main(argv=None):
     placing.add_argument("--json", action="store_true", help="print one JSON object")
     placing.add_argument("--out", help="also write a placement file for midac array --placement")
     placing.set_defaults(run=place)
-    checked = commands.add_parser("check-layout", help="check the arrays of the obligations list in their GDS")
-    checked.add_argument("--obligations", default=centroid.OBLIGATIONS,
+    checked = commands.add_parser("check-layout", help="check the arrays and guard rings of the obligations list")
+    checked.add_argument("--obligations", default=obligations.OBLIGATIONS,
                          help="the obligations list (default %(default)s)")
-    checked.add_argument("--layout", default=centroid.LAYOUT,
-                         help="GDS of an array without a layout key, {cell} standing for its cell (default %(default)s)")
+    checked.add_argument("--layout", default=obligations.LAYOUT,
+                         help="GDS of an obligation without a layout key, {cell} standing for its cell "
+                              "(default %(default)s)")
     checked.set_defaults(run=check_layout)
     arguments = parser.parse_args(argv)
     try:

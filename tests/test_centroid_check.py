@@ -138,9 +138,9 @@ def test_missing_gds_fails(tmp_path, capsys):
     ('[[array]]\ncell = "array_on"\na = "TOP_A"\n', "array 1 lacks b"),
     ('[[array]]\ncell = 3\na = "TOP_A"\nb = "TOP_B"\n', "array 1 needs a name for cell, not 3"),
     ('[[array]]\ncell = "array_on"\na = "TOP_A"\nb = "TOP_A"\n', "array 1 names TOP_A for both a and b"),
-    ('[array]\ncell = "array_on"\na = "TOP_A"\nb = "TOP_B"\n', "lists no [[array]] tables"),
-    ('[[ring]]\ncell = "array_on"\n', "unknown keys ring"),
-    ("", "lists no [[array]] tables"),
+    ('[array]\ncell = "array_on"\na = "TOP_A"\nb = "TOP_B"\n', "array is not a list of [[array]] tables"),
+    ('[[ring]]\ncell = "array_on"\n', "ring 1 lacks devices, ring"),
+    ("", "lists no [[array]] or [[ring]] tables"),
     (b"\xff\xfe\x00garbled", "cannot read"),
 ])
 def test_garbled_obligations_fail(tmp_path, capsys, text, message):

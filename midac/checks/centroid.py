@@ -1,7 +1,6 @@
 """Common-centroid check of capacitor arrays."""
 
 import math
-import tomllib
 from collections import Counter, defaultdict
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,10 +8,8 @@ from pathlib import Path
 import gdstk
 import numpy
 
-OBLIGATIONS = "midac/checks/obligations.toml"
-LAYOUT = "build/gds/{cell}.gds"
-REQUIRED_KEYS = {"cell", "a", "b"}
-OPTIONAL_KEYS = {"layout"}
+from midac.checks import obligations
+from midac.checks.obligations import LAYOUT, OBLIGATIONS, layout_path
 
 # Centroids closer than one grid step match, um
 TOLERANCE = 0.005
@@ -43,10 +40,6 @@ CONNECTIONS = {
 SQUARE = 1.0
 
 
-class ObligationError(Exception):
-    """An obligations file that cannot be read."""
-
-
 class Failure(Exception):
     """An array that cannot be measured; unreadable when its GDS cannot be read."""
 
@@ -72,40 +65,7 @@ class Result:
 
 def read_obligations(path):
     """The [[array]] tables of an obligations file, each with cell, a, b and an optional layout."""
-    path = Path(path)
-    if not path.is_file():
-        raise ObligationError(f"the obligations file {path} does not exist")
-    try:
-        with path.open("rb") as file:
-            data = tomllib.load(file)
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise ObligationError(f"cannot read {path}: {error}") from error
-    unknown = sorted(set(data) - {"array"})
-    if unknown:
-        raise ObligationError(f"{path} has unknown keys {', '.join(unknown)}; only [[array]] tables are known")
-    arrays = data.get("array")
-    if not isinstance(arrays, list) or not arrays:
-        raise ObligationError(f"{path} lists no [[array]] tables")
-    for number, entry in enumerate(arrays, 1):
-        if not isinstance(entry, dict):
-            raise ObligationError(f"{path}: array {number} is not a table")
-        missing = sorted(REQUIRED_KEYS - set(entry))
-        if missing:
-            raise ObligationError(f"{path}: array {number} lacks {', '.join(missing)}")
-        unknown = sorted(set(entry) - REQUIRED_KEYS - OPTIONAL_KEYS)
-        if unknown:
-            raise ObligationError(f"{path}: array {number} has unknown keys {', '.join(unknown)}")
-        for key, value in entry.items():
-            if not isinstance(value, str) or not value.strip():
-                raise ObligationError(f"{path}: array {number} needs a name for {key}, not {value!r}")
-        if entry["a"] == entry["b"]:
-            raise ObligationError(f"{path}: array {number} names {entry['a']} for both a and b")
-    return arrays
-
-
-def layout_path(entry, pattern):
-    """The array's own layout, or the pattern with {cell} replaced by its cell."""
-    return Path(entry.get("layout", pattern).replace("{cell}", entry["cell"]))
+    return obligations.read(path).arrays
 
 
 class Shape:
@@ -383,24 +343,16 @@ def severity(result):
     return rank, result.distance is None, result.distance or 0.0
 
 
-def run(obligations=OBLIGATIONS, pattern=LAYOUT, report=print):
-    """Check every array of the obligations, a line each and a summary; returns the exit code."""
-    try:
-        arrays = read_obligations(obligations)
-    except ObligationError as error:
-        report(f"midac: check-layout FAIL: {error}")
-        return 2
-    results = []
-    for entry in arrays:
-        result = check_array(entry, pattern)
-        results.append(result)
-        verdict = "PASS" if result.state == "pass" else "FAIL"
-        report(f"midac: centroid {result.cell} {verdict}: {result.message}")
+def summary(results):
+    """The check-layout summary of the arrays and the worst of them."""
     worst = max(results, key=severity)
     failed = [result for result in results if result.state != "pass"]
     if not failed:
-        report(f"midac: check-layout PASS: {len(results)} of {len(results)} arrays on centroid; "
-               f"worst {worst.cell}, {worst.distance:.4f} um apart")
-        return 0
-    report(f"midac: check-layout FAIL: {len(failed)} of {len(results)} arrays fail; worst {worst.cell}: {worst.message}")
-    return 2 if any(result.state == "unreadable" for result in results) else 1
+        return f"{len(results)} of {len(results)} arrays on centroid; worst {worst.cell}, {worst.distance:.4f} um apart"
+    return f"{len(failed)} of {len(results)} arrays fail; worst {worst.cell}: {worst.message}"
+
+
+def line(result):
+    """The printed verdict on one array."""
+    verdict = "PASS" if result.state == "pass" else "FAIL"
+    return f"midac: centroid {result.cell} {verdict}: {result.message}"
