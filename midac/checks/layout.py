@@ -1,20 +1,20 @@
 """Layout checks of the obligations list."""
 
-from midac.checks import centroid
+from midac.checks import centroid, guard_ring
 from midac.checks.obligations import LAYOUT, OBLIGATIONS, ObligationError, read
 
 
 def run(obligations=OBLIGATIONS, pattern=LAYOUT, report=print):
-    """Check every array of the obligations, a line each and one summary; returns the exit code."""
+    """Check every array and ring of the obligations, a line each and one summary; returns the exit code."""
     try:
         listed = read(obligations)
     except ObligationError as error:
         report(f"midac: check-layout FAIL: {error}")
         return 2
 
-    # Check arrays
+    # Check arrays, then rings
     results, parts = [], []
-    checks = ((listed.arrays, centroid.check_array, centroid),)
+    checks = ((listed.arrays, centroid.check_array, centroid), (listed.rings, guard_ring.check_ring, guard_ring))
     for entries, check, module in checks:
         if not entries:
             continue
@@ -24,7 +24,7 @@ def run(obligations=OBLIGATIONS, pattern=LAYOUT, report=print):
         results += checked
         parts.append(module.summary(checked))
 
-    # Report in one line
+    # Report both in one line
     states = {result.state for result in results}
     verdict = "PASS" if states == {"pass"} else "FAIL"
     report(f"midac: check-layout {verdict}: {'; '.join(parts)}")
