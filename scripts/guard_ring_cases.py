@@ -1,0 +1,231 @@
+#!/usr/bin/env python3
+"""Writes the guard-ring check's GDS cases into tests/cases."""
+
+import argparse
+import datetime
+from pathlib import Path
+
+import gdstk
+
+DIFF, TAP, NWELL, POLY = (65, 20), (65, 44), (64, 20), (66, 20)
+LICON, LI1, NSDM, PSDM = (66, 44), (67, 20), (93, 44), (94, 20)
+
+# Ring and cut sizes, um
+TAP_WIDTH = 0.41
+CUT = 0.17
+CUT_ENCLOSURE = 0.12
+CUT_PITCH = 0.5
+IMPLANT_ENCLOSURE = 0.125
+WELL_ENCLOSURE = 0.18
+GATE_LENGTH = 0.15
+POLY_EXTENSION = 0.13
+
+# Holes of the nfet and pfet rings, um; the nfet hole's sides are whole multiples of the check's 0.25 um step
+NFET_HOLE = (0.0, 0.0, 6.0, 4.0)
+PFET_HOLE = (9.0, 0.0, 13.0, 4.0)
+
+# Gap of the p+ ring's tap, um
+OPENING = 0.5
+
+# Timestamp of every written file, so that the committed cases are rewritten byte for byte
+STAMP = datetime.datetime(1970, 1, 1)
+
+
+def box(cell, layer, left, bottom, right, top):
+    cell.add(gdstk.rectangle((left, bottom), (right, top), layer=layer[0], datatype=layer[1]))
+
+
+def band(cell, layer, hole, width, outset=0.0):
+    """A rectangular ring of the given width whose inner edge lies outset outside the hole."""
+    left, bottom, right, top = hole[0] - outset, hole[1] - outset, hole[2] + outset, hole[3] + outset
+    box(cell, layer, left - width, bottom - width, right + width, bottom)
+    box(cell, layer, left - width, top, right + width, top + width)
+    box(cell, layer, left - width, bottom, left, top)
+    box(cell, layer, right, bottom, right + width, top)
+
+
+def cuts(cell, start, end, fixed, horizontal):
+    """A row of licon cuts filling start to end, the first and last cut flush with the ends."""
+    count = int((end - start - CUT) // CUT_PITCH) + 1
+    spread = (end - start - CUT) / (count - 1) if count > 1 else 0.0
+    for number in range(count):
+        near = round((start + number * spread) / 0.005) * 0.005
+        if horizontal:
+            box(cell, LICON, near, fixed, near + CUT, fixed + CUT)
+        else:
+            box(cell, LICON, fixed, near, fixed + CUT, near + CUT)
+
+
+def ring(cell, hole, implant, gaps=None, bare=(), opening=None, li=True):
+    """A tap ring around the hole with its implant, li1 and cuts.
+
+    gaps maps a side (bottom or top) to the width of a stretch without cuts centred on that side;
+    bare lists sides without any cut; opening removes that much tap from the middle of the top side.
+    """
+    gaps = gaps or {}
+    left, bottom, right, top = hole
+    outer_left, outer_right = left - TAP_WIDTH, right + TAP_WIDTH
+
+    # Draw the tap, splitting the top side at the opening
+    if opening:
+        middle = (left + right) / 2
+        box(cell, TAP, outer_left, bottom - TAP_WIDTH, outer_right, bottom)
+        box(cell, TAP, outer_left, top, middle - opening / 2, top + TAP_WIDTH)
+        box(cell, TAP, middle + opening / 2, top, outer_right, top + TAP_WIDTH)
+        box(cell, TAP, outer_left, bottom, left, top)
+        box(cell, TAP, right, bottom, outer_right, top)
+    else:
+        band(cell, TAP, hole, TAP_WIDTH)
+    band(cell, implant, hole, TAP_WIDTH + 2 * IMPLANT_ENCLOSURE, -IMPLANT_ENCLOSURE)
+    if li:
+        band(cell, LI1, hole, TAP_WIDTH)
+
+    # Place the cuts of each side
+    rows = {
+        "bottom": (outer_left + CUT_ENCLOSURE, outer_right - CUT_ENCLOSURE, bottom - CUT_ENCLOSURE - CUT, True),
+        "top": (outer_left + CUT_ENCLOSURE, outer_right - CUT_ENCLOSURE, top + CUT_ENCLOSURE, True),
+        "left": (bottom + CUT_ENCLOSURE, top - CUT_ENCLOSURE, outer_left + CUT_ENCLOSURE, False),
+        "right": (bottom + CUT_ENCLOSURE, top - CUT_ENCLOSURE, right + CUT_ENCLOSURE, False),
+    }
+    if opening:
+        gaps = {**gaps, "top": opening + 2 * CUT_ENCLOSURE}
+    for side, (start, end, fixed, horizontal) in rows.items():
+        if side in bare:
+            continue
+        if side in gaps:
+            middle = (left + right) / 2
+            cuts(cell, start, middle - gaps[side] / 2, fixed, horizontal)
+            cuts(cell, middle + gaps[side] / 2, end, fixed, horizontal)
+        else:
+            cuts(cell, start, end, fixed, horizontal)
+
+
+def nfets(cell, left, bottom, gates=2):
+    """Gates over one diffusion with nsdm, the diffusion's lower left corner at left, bottom."""
+    width = 1.0 + 1.05 * gates
+    box(cell, DIFF, left, bottom, left + width, bottom + 1.0)
+    box(cell, NSDM, left - IMPLANT_ENCLOSURE, bottom - IMPLANT_ENCLOSURE,
+        left + width + IMPLANT_ENCLOSURE, bottom + 1.0 + IMPLANT_ENCLOSURE)
+    for number in range(gates):
+        gate = left + 0.45 + 1.05 * number
+        box(cell, POLY, gate, bottom - POLY_EXTENSION, gate + GATE_LENGTH, bottom + 1.0 + POLY_EXTENSION)
+
+
+def pfet(cell, left, bottom):
+    """One gate over a diffusion with psdm, the diffusion's lower left corner at left, bottom."""
+    box(cell, DIFF, left, bottom, left + 2.0, bottom + 1.0)
+    box(cell, PSDM, left - IMPLANT_ENCLOSURE, bottom - IMPLANT_ENCLOSURE,
+        left + 2.0 + IMPLANT_ENCLOSURE, bottom + 1.0 + IMPLANT_ENCLOSURE)
+    box(cell, POLY, left + 0.925, bottom - POLY_EXTENSION, left + 1.075, bottom + 1.0 + POLY_EXTENSION)
+
+
+def well(cell, hole, outset):
+    """An nwell over the hole and outset beyond it."""
+    left, bottom, right, top = hole
+    box(cell, NWELL, left - outset, bottom - outset, right + outset, top + outset)
+
+
+def devices(cell, pfets=True):
+    nfets(cell, 1.45, 1.5)
+    if pfets:
+        well(cell, PFET_HOLE, TAP_WIDTH + WELL_ENCLOSURE)
+        pfet(cell, 10.0, 1.5)
+
+
+def present(cell):
+    devices(cell)
+    ring(cell, NFET_HOLE, PSDM)
+    ring(cell, PFET_HOLE, NSDM)
+
+
+def absent(cell):
+    devices(cell)
+
+
+def open_ring(cell):
+    devices(cell)
+    ring(cell, NFET_HOLE, PSDM, opening=OPENING)
+    ring(cell, PFET_HOLE, NSDM)
+
+
+def wrong_type(cell):
+    """An n+ ring in an nwell band around the nfets, a p+ ring around the pfet's nwell."""
+    devices(cell)
+    ring(cell, NFET_HOLE, NSDM)
+    band(cell, NWELL, NFET_HOLE, TAP_WIDTH + 2 * WELL_ENCLOSURE, -WELL_ENCLOSURE)
+    outset = TAP_WIDTH + WELL_ENCLOSURE + 0.5
+    left, bottom, right, top = PFET_HOLE
+    ring(cell, (left - outset, bottom - outset, right + outset, top + outset), PSDM)
+
+
+def bare_side(cell):
+    devices(cell)
+    ring(cell, NFET_HOLE, PSDM, bare=("right",))
+    ring(cell, PFET_HOLE, NSDM)
+
+
+def uncovered(cell):
+    devices(cell)
+    ring(cell, NFET_HOLE, PSDM, li=False)
+    ring(cell, PFET_HOLE, NSDM)
+
+
+def reach_within(cell):
+    """Cut gaps of 1.97 um on the bottom side (0.992 um from the inner edge's midpoint) and 1 um on top."""
+    devices(cell)
+    ring(cell, NFET_HOLE, PSDM, gaps={"bottom": 1.97, "top": 1.0})
+    ring(cell, PFET_HOLE, NSDM)
+
+
+def reach_past(cell):
+    """Cut gaps of 2 um on the bottom side (1.007 um from the inner edge's midpoint) and 1 um on top."""
+    devices(cell)
+    ring(cell, NFET_HOLE, PSDM, gaps={"bottom": 2.0, "top": 1.0})
+    ring(cell, PFET_HOLE, NSDM)
+
+
+def nfet_only(cell):
+    devices(cell, pfets=False)
+    ring(cell, NFET_HOLE, PSDM)
+
+
+def two_rings(cell):
+    """One nfet gate in each of two p+ rings."""
+    nfets(cell, 1.45, 1.5, gates=1)
+    ring(cell, (0.0, 0.0, 4.0, 4.0), PSDM)
+    nfets(cell, 7.45, 1.5, gates=1)
+    ring(cell, (6.0, 0.0, 10.0, 4.0), PSDM)
+
+
+CASES = {
+    "present": present,
+    "absent": absent,
+    "open": open_ring,
+    "wrong_type": wrong_type,
+    "bare_side": bare_side,
+    "uncovered": uncovered,
+    "reach_within": reach_within,
+    "reach_past": reach_past,
+    "nfet_only": nfet_only,
+    "two_rings": two_rings,
+}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="tests/cases", help="directory of the cases (default %(default)s)")
+    arguments = parser.parse_args()
+    directory = Path(arguments.out)
+    directory.mkdir(parents=True, exist_ok=True)
+    for case, draw in CASES.items():
+        name = f"guard_ring_{case}"
+        library = gdstk.Library(name)
+        cell = library.new_cell(name)
+        draw(cell)
+        path = directory / f"{name}.gds"
+        library.write_gds(str(path), timestamp=STAMP)
+        print(f"guard_ring_cases: wrote {path}")
+
+
+if __name__ == "__main__":
+    main()
