@@ -105,16 +105,42 @@ tt, and +0.0164169 %, which is the bench's figure to the six digits that ngspice
 
 ## Layout checks
 
-The project's own common-centroid check reads the GDS of each array that `midac/checks/obligations.toml` lists.
-That list is written by hand, and no generator writes it:
+The project's own common-centroid and guard-ring checks read the GDS of each cell that
+`midac/checks/obligations.toml` lists. That list is written by hand, and no generator writes it:
 
     python3 -m midac check-layout [--obligations midac/checks/obligations.toml] [--layout 'build/gds/{cell}.gds']
 
-The check takes every capm shape as a unit, traces each unit's top plate through via3, met4, via4 and met5 to a
-port label, and compares the centroid of the units on the array's net `a` with that of the units on net `b`. An
-array passes when the two are less than 0.005 um apart. The command prints a line for each array and a summary.
-It exits with 0 when every array passes, 1 when one fails, and 2 when an input cannot be read. The list names
-the symmetric and the centroid-correlated 6/14 arrays, and `make test` runs the check.
+An `[[array]]` table names a cell and the nets `a` and `b` of its two top plates. A `[[ring]]` table names a
+cell, its `devices` (`nfet` or `pfet`) and the `ring` that they need (`p+` or `n+`). Either table may give its own
+`layout`. A list with unknown keys, a value of the wrong type, an unknown device or ring type, or no table at all
+is refused.
+
+The centroid check takes every capm shape as a unit, traces each unit's top plate through via3, met4, via4 and
+met5 to a port label, and compares the centroid of the units on the array's net `a` with that of the units on net
+`b`. An array passes when the two are less than 0.005 um apart.
+
+The guard-ring check finds the MOSFETs in the flattened GDS, each gate being poly over diff. A gate inside nwell
+is a pfet, and any other gate is an nfet. Ring material is drawn from these layers:
+
+| Ring | Material |
+| --- | --- |
+| p+ | tap and psdm, outside nwell |
+| n+ | tap, nsdm and nwell |
+
+A group passes when every gate of the listed kind lies in one hole of the listed ring material, and the hole does
+not reach the free space outside the cell. Material of the other type does not count, but the message notes it
+when it closes around the group. A cell without a gate of the listed kind fails, and so do gates that sit in two
+separate rings, because a listed group is matched and must share one ring. The ring must also be contacted all
+round: every point of the hole's edge, sampled every 0.25 um, must lie within 1 um of a licon cut that is on the
+ring and covered by li1. A row of cuts at a 0.5 um pitch keeps that distance near 0.2 um, and a stretch of about
+2 um without cuts fails.
+
+The command prints a line for each array and each ring, such as
+`midac: guard ring switch_nfet nfet in p+ FAIL: ...`, and one summary that names the worst of each. It exits
+with 0 when every obligation passes, 1 when one fails, and 2 when the list or a GDS cannot be read. The list
+names the symmetric and the centroid-correlated 6/14 arrays, and the rings of the complementary switch and its
+bare twin, the nfet switch, the inverter and the NAND2. `make test` runs the check. The GDS cases of
+`tests/test_guard_ring_check.py` are written by `python3 scripts/guard_ring_cases.py`.
 
 The fault `array_off_centroid` (`tests/faults/array_off_centroid.patch`) swaps one A unit of the
 centroid-correlated placement with the B unit beside it. signoff applies it to a copy, runs `make` and then the
