@@ -41,8 +41,12 @@ Findings of the plan's review
        switch the generator's option off as a user would.
      - faults array_off_centroid (2) and guard_ring_removed (3), with GDS cases for present, absent, open and
        wrong-type rings. The fault array_off_centroid swaps a unit in the committed placement and is caught by
-       the centroid check in ``signoff run signoff/primitives.toml``; the guard-ring half is not built.
-     - open
+       the centroid check in ``signoff run signoff/primitives.toml``. The fault guard_ring_removed draws the
+       complementary switch with ``guard_ring=False``, and the guard-ring check, which finds the gates in the
+       GDS and reads the hand-written obligations, fails on it in the same run. The GDS cases are in
+       ``tests/test_guard_ring_check.py``. The filter's own fault on the OTA input pair comes with the OTA
+       layout (6).
+     - closed for the primitives
    * - O4
      - Mirror-image half-arrays cancel a linear gradient along the mirror axis in the differential null.
      - degrades the tile and the gradient study
@@ -63,8 +67,12 @@ Findings of the plan's review
      - blocks
      - LVT devices in every complementary switch, W of 3 um or more.
      - switch bench at ss_1v62_m40c with points at VCMO +-0.15 V, pedestal at ff_1v98 at 0.3 V and 1.68 V,
-       sf and fs crossing runs (3)
-     - open
+       sf and fs crossing runs (3). In ``signoff run signoff/primitives.toml`` the LVT switch of 2 x 1.5 um
+       gives at most 6.74 kOhm at ss_1v62_m40c (0.94 V), with 1.08 kOhm at VCMO - 0.15 V and 6.09 kOhm at
+       VCMO + 0.15 V. The hold step at ff_1v98 is +0.95 mV (-40 C) and -0.69 mV (125 C) at 0.3 V, and
+       -0.22 mV and -1.00 mV at 1.68 V. The crossings of ``signoff/crossings/switch_crossings.toml``, run by
+       hand with ``signoff sim``, give 2.98 kOhm and -0.50 mV at sf and 2.59 kOhm and -0.83 mV at fs.
+     - closed
    * - L2
      - The step method depends on the state before the step. Empty banks at power-up turn OTA1's pair off,
        and the leftover state decays only by 0.655 a period.

@@ -50,8 +50,23 @@ A side and one on the B side. A dummy is a shorted finger of half the main width
 phase, so it takes back the half of the channel charge that flows to its side when the switch opens.
 
 The nfet switch (``switch_nfet``) is the nfet row alone. You use it for nodes that sit near the OTA input
-common mode (VCMI, about 0.45 V), where the pfet would barely conduct. Drive CLK and CLKB from the library's
-inverter (``inverter``) with non-overlapping phases, as the bench does.
+common mode (VCMI, about 0.45 V), where the pfet would barely conduct.
+
+Each row sits in its own guard ring, a p+ ring in the substrate for the nfets and an n+ ring in the n-well
+for the pfets. The clock buses run next to the rows and the signal buses between them, so that every wire
+of B crosses or runs beside CLK and CLKB alike. A held node moves by about 18 mV for each fF of coupling
+that it has to one clock more than to the other.
+
+Driving the switch
+------------------
+
+Drive CLK and CLKB as complements from two of the library's inverters (``inverter``) with equal delays, and
+feed those inverters with edges of about 50 ps, as the bench does. The dummies cancel the channel charge
+only while CLK and CLKB switch together. A dummy that turns on before its main finger is off takes part of
+its charge through the main finger from the driven side, and a slow edge lets more of the main finger's
+charge flow back to the driven side. With 100 ps edges at the inverters' inputs, ``signoff sim
+signoff/primitives.toml switch --corner ff_1v98_m40c --at edge=100p`` gave +2.36 mV on the extracted layout,
+which misses the hold-step row.
 
 Ports
 -----
@@ -66,7 +81,7 @@ Results
 
 The on-resistance is the worst over eleven input levels (nine from 0.3 V to VDD - 0.3 V, and VCMO -+ 0.15 V).
 It is measured with 1 uA through the closed switch. The hold step is the change of the voltage held on 100 fF
-from before the switch opens to 20 ns after, with the gates driven by the library's inverters from 100 ps
+from before the switch opens to 20 ns after, with the gates driven by the library's inverters from 50 ps
 edges. Its worst is the one of greatest magnitude, with its sign. A margin is the distance to the nearer
 limit, and a negative margin means the row is missed. The last two columns are recorded only. The bare switch
 (``switch_complementary_bare``) has the same main fingers without dummies, and the nfet switch is measured

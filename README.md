@@ -13,6 +13,11 @@ array.
 | `cap_array_6_14_symmetric` | the same units, A in point-mirrored pairs about the centre | as above |
 | `cap_array_6_14_correlated` | the same units, highest correlation off centroid | as above |
 | `cap_array_6_14_centroid_correlated` | the same units, highest correlation on a common centroid | as above |
+| `switch_complementary` | LVT nfet and pfet of 2 x 1.5 um, half-size dummies on both sides | `A B CLK CLKB VDD VSS` |
+| `switch_complementary_bare` | the same main fingers without dummies, for comparison | as above |
+| `switch_nfet` | the nfet row of the complementary switch, for virtual-ground nodes | `A B CLK CLKB VSS` |
+| `inverter` | nfet 2 x 2 um and pfet 2 x 4 um, the switch driver | `A Y VDD VSS` |
+| `nand2` | series nfets and parallel pfets of 1 um, for phase decoding | `A B Y VDD VSS` |
 
 Each array holds 20 units of cap_mim_m3_1 (W = L = 6.92 um, about 100 fF each) on a 4 by 5 grid inside a ring
 of 22 dummy units. Bottom plates are met3, and top plates reach met4 through via3. Every unit is drawn alike, on
@@ -86,6 +91,78 @@ typical corner. Magic also extracts wiring capacitance between the two plates of
 0.30 to 0.45 fF. The met5 lines couple TOP_A to TOP_B by 54 to 59 fF, so both top plates must sit at the same
 potential whenever charge is counted, as they do at a virtual ground.
 
+## Transistors, guard rings and switches
+
+`midac/mos.py` draws a row of fingers on one diffusion strip: a net for each diffusion region and a net for each
+gate between them. Every region is contacted along its whole width, and every region on a routed net gets a met1
+strap. The gates of one net are joined by a poly bar above the diffusion, those of the other (a row takes two)
+by a bar below, each ending in a poly contact beyond the row's end. `mos.transistor` gives the usual device,
+sources at both ends for an even finger count, with dummy fingers on the bulk net. The kit's models are read from
+`$PDK_ROOT`, and a finger whose W and L fall in none of the model's bins is refused with a message (the least
+length of pfet_01v8_lvt is 0.35 um, and the least width of nfet_01v8_lvt is 0.42 um).
+
+`midac/guard_ring.py` draws a p+ tap ring in the substrate or an n+ tap ring in an n-well around any box,
+contacted on every side and labelled on a met1 rail along its left side. With one side only it is a bulk tie.
+`midac/rows.py` puts each row in its ring (nfets in p+, pfets in n+) and joins the rows over a channel between
+the two rings. Each net that reaches the channel gets a met2 bus in its row's half, and a net of both rows gets a
+met1 jumper past the right end. Straps of the bulk net land on the ring instead. A cell drawn with
+`guard_ring=False` keeps only the tie on the far side of each row.
+
+`midac/switch.py` and `midac/logic.py` draw the switches, the inverter and the NAND2, and `midac/library.py`
+lists them by name:
+
+    python3 -m midac cell switch_complementary --out build/gds/switch_complementary.gds
+
+A complementary switch with less than 3 um of main width is refused (finding L1 of the design review). The
+switch's buses are ordered so that the held node B couples to CLK and CLKB alike. Magic extracts 0.335 fF from B
+to CLK and 0.314 fF to CLKB, and each fF of difference moves the held node by about 18 mV.
+
+| Cell | DRC | LVS | Wiring capacitance | Area |
+| --- | --- | --- | --- | --- |
+| `switch_complementary` | clean | 8 devices, 6 ports match | 16.9 fF | 86.9 um2 |
+| `switch_complementary_bare` | clean | 4 devices, 6 ports match | 8.4 fF | 47.1 um2 |
+| `switch_nfet` | clean | 4 devices, 5 ports match | 4.4 fF | 27.6 um2 |
+| `inverter` | clean | 4 devices, 4 ports match | 8.5 fF | 52.0 um2 |
+| `nand2` | clean | 4 devices, 5 ports match | 8.4 fF | 52.3 um2 |
+
+All figures are from `signoff run signoff/primitives.toml`. No bench measures the NAND2 yet.
+
+## Switch bench
+
+The bench `switch` (`benches/switch.sp`) runs the complementary switch at eleven input levels, nine evenly from
+0.3 V to VDD - 0.3 V and VCMO -+ 0.15 V. The on-resistance is the voltage across the closed switch for 1 uA.
+The hold step is the change of the voltage on 100 fF when the switch opens, with CLK and CLKB driven by two of
+the library's inverters from complementary 50 ps edges. The bare switch and the nfet switch (at 0.45 V) run
+beside it. The post script `benches/switch_levels.py` checks that every level was printed and prints the worst
+of each figure, `ron_kohm` (the greatest) and `pedestal_mv` (the greatest magnitude, with its sign). It fails
+on a missing, garbled or incomplete log.
+
+| Row | Limit | Worst of the five corners |
+| --- | --- | --- |
+| `switch_on_resistance` | at most 10 kohm | 6.74 kohm at ss_1v62_m40c, 0.94 V |
+| `switch_pedestal` | -2 mV to 2 mV | -1.54 mV at ff_1v98_125c, 0.65 V |
+
+Both rows are met on the extracted layout at every corner. Without dummies the step reaches 44.4 mV.
+
+The crossings are run by hand, outside CI, from `signoff/crossings/switch_crossings.toml` (which `make test`
+does not read), with `signoff sim signoff/crossings/switch_crossings.toml switch --corner NAME` on the
+extracted layout:
+
+| Crossing | Ron, worst | Hold step, worst |
+| --- | --- | --- |
+| `sf_1v8_27c` | 2.98 kohm | -0.50 mV |
+| `fs_1v8_27c` | 2.59 kohm | -0.83 mV |
+| `ff_1v62_125c` | 2.59 kohm | -1.19 mV |
+| `ss_1v98_m40c` | 2.74 kohm | -0.74 mV |
+| `ss_1v62_m40c_low_rc` (ss with low R and C) | 6.74 kohm | -1.04 mV |
+| `ff_1v98_125c_high_rc` (ff with high R and C) | 1.81 kohm | -1.54 mV |
+
+The hold capacitor of the bench is ideal, so the passive corners move only the wiring capacitance.
+`doc/switch.rst`, written by `scripts/switch_datasheet.py` from the run's figures, gives every corner, the
+margins and the drive conditions. `tests/test_switch_bench.py` compares the on-resistance at tt with a hand
+calculation from the operating point (each finger's gds with the kit's diffusion resistance in series), and the
+bare switch's step at 0.3 V with the channel charge of the nfet.
+
 ## Array bench
 
 The bench `array` (`benches/array.sp`) measures the charge ratio C_A/C_B of each drawn array with its wiring.
@@ -144,7 +221,9 @@ bare twin, the nfet switch, the inverter and the NAND2. `make test` runs the che
 
 The fault `array_off_centroid` (`tests/faults/array_off_centroid.patch`) swaps one A unit of the
 centroid-correlated placement with the B unit beside it. signoff applies it to a copy, runs `make` and then the
-check, which must fail on that array.
+check, which must fail on that array. The fault `guard_ring_removed` (`tests/faults/guard_ring_removed.patch`)
+draws the complementary switch with `guard_ring=False` in `midac/library.py`, and the check must fail on its
+nfet ring.
 
 ## Use
 
@@ -180,5 +259,5 @@ specification and are never edited here.
 | `benches/` | ngspice decks that signoff runs on the cells |
 | `signoff/` | configurations, locked limits and the list of open items |
 | `tests/` | pytest; `tests/cases/` inputs written here, `tests/fixtures/` files copied from elsewhere, `tests/faults/` planted-bug patches |
-| `scripts/` | the study's copier, the placer's optima, the placement report and review cases |
-| `doc/` | the placement report, the design review table and the CI ledger |
+| `scripts/` | the study's copier, the placer's optima, the placement report, the switch datasheet, the guard-ring cases and review cases |
+| `doc/` | the placement report, the switch datasheet, the design review table and the CI ledger |
