@@ -28,9 +28,10 @@ BAR_GAP = 0.35
 BAR_HEIGHT = 0.27
 PAD_OFFSET = 0.3
 
-# Widths of the metal stubs
+# Widths of the metal stubs, and of the gate pad's li1, 10 nm over the least so that it keeps li1's least area
 STRAP = 0.26
 PAD_METAL = 0.29
+PAD_LI = snap(tech.CUTS["licon"]["size"] + 2 * (tech.LI_ENCLOSES_CONTACT + 0.01))
 
 # Tolerance of the kit's bin edges, um
 BIN_SLACK = 1e-4
@@ -81,11 +82,10 @@ def check_model(kind, width, length):
 
 @dataclass
 class Stub:
-    """A metal end that the row leaves for routing: a net, its met1 box, and where it must go."""
+    """A metal end that the row leaves for routing: a net and its met1 box."""
 
     net: str
     box: Box
-    toward: str
 
 
 class Row:
@@ -144,7 +144,7 @@ class Row:
         sides = set(self.sides.values())
         top = self.bar_box("up").top if "up" in sides else self.width + tech.POLY_ENDCAP
         bottom = self.bar_box("down").bottom if "down" in sides else -tech.POLY_ENDCAP
-        half_pad = PAD_METAL / 2 + 0.03
+        half_pad = max(PAD_METAL, PAD_LI) / 2
         left = -PAD_OFFSET - half_pad if "up" in sides else 0
         right = self.right + PAD_OFFSET + half_pad if "down" in sides else self.right
         return Box(left, bottom, right, top)
@@ -165,8 +165,7 @@ class Row:
             x = self.terminal_centre(index)
             cuts = cut_array(cell, "licon", Box(x - contact / 2, tech.DIFF_ENCLOSES_CONTACT,
                                                  x + contact / 2, width - tech.DIFF_ENCLOSES_CONTACT))
-            strip = cuts.grown(0)
-            strip = Box(strip.left, strip.bottom - tech.LI_ENCLOSES_CONTACT, strip.right, strip.top + tech.LI_ENCLOSES_CONTACT)
+            strip = Box(cuts.left, cuts.bottom - tech.LI_ENCLOSES_CONTACT, cuts.right, cuts.top + tech.LI_ENCLOSES_CONTACT)
             if strip.width * strip.height < tech.LI_MIN_AREA + 1e-9:
                 strip = Box(strip.left, strip.bottom - 0.01, strip.right, strip.top + 0.01)
             rect(cell, "li1", strip)
@@ -175,7 +174,7 @@ class Row:
             mcons = cut_array(cell, "mcon", strip)
             strap = Box(x - STRAP / 2, mcons.bottom - tech.MET1_ENCLOSES_MCON, x + STRAP / 2, mcons.top + tech.MET1_ENCLOSES_MCON)
             rect(cell, "met1", strap)
-            stubs.append(Stub(net, strap, "channel"))
+            stubs.append(Stub(net, strap))
 
         # Gates, poly bars and pads
         for side in sorted(set(self.sides.values())):
@@ -195,7 +194,7 @@ class Row:
                     rect(cell, "poly", Box(gate_x, -tech.POLY_ENDCAP, gate_x + length, bar.top))
                 else:
                     rect(cell, "poly", Box(gate_x, bar.bottom, gate_x + length, width + tech.POLY_ENDCAP))
-            stubs.append(Stub(net, self.draw_pad(cell, x, y), "channel"))
+            stubs.append(Stub(net, self.draw_pad(cell, x, y)))
         return stubs
 
     @staticmethod
@@ -204,7 +203,7 @@ class Row:
         contact = tech.CUTS["licon"]["size"]
         cut_array(cell, "licon", Box.centred(x, y, contact, contact))
         rect(cell, "npc", Box.centred(x, y, contact, contact).grown(tech.NPC_ENCLOSES_CONTACT))
-        rect(cell, "li1", Box.centred(x, y, contact + 2 * (tech.LI_ENCLOSES_CONTACT + 0.01), contact))
+        rect(cell, "li1", Box.centred(x, y, PAD_LI, contact))
         cut_array(cell, "mcon", Box.centred(x, y, contact, contact))
         return rect(cell, "met1", Box.centred(x, y, PAD_METAL, PAD_METAL))
 
