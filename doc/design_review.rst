@@ -170,8 +170,9 @@ Measured CI time by configuration. Each figure names the run that made it.
      - Minutes
      - Run
    * - primitives
-     - pytest (131 tests in 83 s, most of it the placer's heuristic against every small optimum), the centroid
-       check, then drc, lvs, pex and the array bench of four 6/14 arrays at five corners, the rebuilt
-       placement and report, and the fault array_off_centroid; the other spec rows pending
-     - 1.6
-     - ``.ci/run`` on a clean clone, pinned to two cores of the developers' machine (99 s in all)
+     - pytest (256 tests in 121 s, most of it the placer's heuristic against every small optimum and the switch
+       bench tests), the centroid and guard-ring checks, then drc, lvs, pex, the array bench of four 6/14
+       arrays and the switch bench at five corners, the rebuilt placement and report, and the faults
+       array_off_centroid and guard_ring_removed; the pair and mirror rows pending
+     - 3.5
+     - ``.ci/run`` on a clean clone, pinned to two cores of the developers' machine (209 s in all)
