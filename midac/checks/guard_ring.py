@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import gdstk
 import numpy
 
-from midac.checks.centroid import Failure, read_cell
+from midac.checks.centroid import Failure, read_cell, severity
 from midac.checks.obligations import LAYOUT, layout_path
 
 # Recognised layers by GDS layer and datatype
@@ -234,12 +234,6 @@ def check_ring(entry, pattern=LAYOUT):
     except Failure as failure:
         state = "unreadable" if failure.unreadable else "fail"
         return Result(entry["cell"], entry["devices"], entry["ring"], state, str(failure))
-
-
-def severity(result):
-    """Order of results, worst last: unreadable, then failed without a measure, then the greater distance."""
-    rank = {"pass": 0, "fail": 1, "unreadable": 2}[result.state]
-    return rank, result.distance is None, result.distance or 0.0
 
 
 def summary(results):
