@@ -75,20 +75,24 @@ def test_empty_pick_fails():
 
 # Parsing and level checks
 
+# Worst figures of the written tt case
+CASE_FIGURES = {
+    "ron_kohm": 2.575,
+    "ron_level_v": 1.2,
+    "pedestal_mv": -0.3805,
+    "pedestal_level_v": 0.6,
+    "bare_pedestal_mv": 28.492,
+    "bare_level_v": 1.5,
+    "nfet_ron_kohm": 0.3577,
+}
+
+
 def test_case_gives_the_worst_figures():
     print("switch levels: the written tt case")
     rows = switch_levels.parse(case_text())
     switch_levels.check_levels(rows, 1.8)
     assert len(rows) == 11
-    assert switch_levels.figures(rows) == {
-        "ron_kohm": 2.575,
-        "ron_level_v": 1.2,
-        "pedestal_mv": -0.3805,
-        "pedestal_level_v": 0.6,
-        "bare_pedestal_mv": 28.492,
-        "bare_level_v": 1.5,
-        "nfet_ron_kohm": 0.3577,
-    }
+    assert switch_levels.figures(rows) == CASE_FIGURES
 
 
 def test_levels_at_low_supply_are_accepted_and_differ_from_those_at_1v8():
@@ -186,15 +190,7 @@ def test_script_prints_the_figures(tmp_path):
     run = run_script(write_log(tmp_path, case_text()))
     assert run.returncode == 0, run.stderr
     printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", run.stdout))
-    assert {name: float(value) for name, value in printed.items()} == {
-        "ron_kohm": 2.575,
-        "ron_level_v": 1.2,
-        "pedestal_mv": -0.3805,
-        "pedestal_level_v": 0.6,
-        "bare_pedestal_mv": 28.492,
-        "bare_level_v": 1.5,
-        "nfet_ron_kohm": 0.3577,
-    }
+    assert {name: float(value) for name, value in printed.items()} == CASE_FIGURES
     assert "11 levels at VDD = 1.8 V" in run.stderr
 
 
