@@ -119,7 +119,7 @@ def draw(rows, name, schematic=None, unit=None):
     if min(unit.width, unit.length) < LEAST_SIDE:
         raise LayoutError(f"the array's row wiring needs units of at least {LEAST_SIDE} um a side, not "
                           f"{unit.width} by {unit.length} um")
-    top_offset, bottom_offset = unit.top_feed_y[0], unit.bottom_feed_y[0]
+    top_offset, bottom_offset = unit.top_feed_y[0], unit.bottom_feed_offset
     unit_cell, _ = unit.draw(f"{name}_unit")
     top = gdstk.Cell(name)
     library = gdstk.Library(unit=1e-6, precision=1e-9)

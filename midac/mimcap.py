@@ -41,7 +41,8 @@ class Unit:
         self.feed_x = snap(self.capm.left - FEED_OFFSET)
         self.tie_x = snap(self.capm.left - TIE_OFFSET)
         self.top_feed_y = (TOP_FEED_OFFSET, -TOP_FEED_OFFSET)
-        self.bottom_feed_y = (snap(self.length / 2 - BOTTOM_FEED_INSET), snap(BOTTOM_FEED_INSET - self.length / 2))
+        # Bottom-plate feed (via2): A's this far above the centre, B's as far below
+        self.bottom_feed_offset = snap(self.length / 2 - BOTTOM_FEED_INSET)
 
     @property
     def pitch(self):

@@ -5,7 +5,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from midac import cap_array, study, tech
+from midac import cap_array, mimcap, study, tech
 from midac.__main__ import main
 from midac.shapes import LayoutError
 
@@ -95,3 +95,49 @@ def test_refused_unit_writes_no_gds(tmp_path, capsys, side, message):
     assert code == 2
     assert not out.exists()
     assert message in capsys.readouterr().err
+
+
+def drawn_boxes(top, layer_name):
+    """Bounding boxes of the top cell's own shapes on a drawn layer."""
+    boxes = []
+    for polygon in top.polygons:
+        if (polygon.layer, polygon.datatype) == tech.layer(layer_name):
+            (left, bottom), (right, top_edge) = polygon.bounding_box()
+            boxes.append((left, bottom, right, top_edge))
+    return boxes
+
+
+SHAPES = [("study 6/14:d", None), ("two rows", ["ABA", "BAB"]), ("one row", ["AB"]), ("one column", ["A", "B", "B"])]
+
+
+@pytest.mark.parametrize("case, rows", SHAPES)
+def test_outline_is_the_grid_of_units(case, rows):
+    rows = rows or centroid_matrix()
+    print(f"cap_array: outline of {case}, {len(rows)} by {len(rows[0])}")
+    unit = mimcap.Unit()
+    _, top, _ = cap_array.draw(rows, "outline")
+    columns, pitch = len(rows[0]), unit.pitch
+    expected = (unit.bottom.left, unit.bottom.bottom,
+                (columns + 1) * pitch + unit.bottom.right, (len(rows) + 1) * pitch + unit.bottom.top)
+    (left, bottom), (right, top_edge) = top.bounding_box()
+    assert (left, bottom, right, top_edge) == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("case, rows", SHAPES)
+@pytest.mark.parametrize("layer_name", ["met2", "met5"])
+def test_every_row_line_meets_one_trunk_across_its_width(case, rows, layer_name):
+    rows = rows or centroid_matrix()
+    print(f"cap_array: {layer_name} row lines and trunks of {case}")
+    _, top, _ = cap_array.draw(rows, "trunks")
+    pitch = mimcap.Unit().pitch
+    boxes = drawn_boxes(top, layer_name)
+    trunks = [box for box in boxes if box[2] - box[0] < pitch]
+    lines = [box for box in boxes if box[2] - box[0] >= pitch]
+    assert len(trunks) == 2 and len(lines) == 2 * len(rows)
+    for line in lines:
+        meeting = [trunk for trunk in trunks if trunk[0] < line[2] and trunk[2] > line[0]
+               and trunk[1] < line[3] and trunk[3] > line[1]]
+        assert len(meeting) == 1, f"{layer_name} line {line} meets {len(meeting)} trunks"
+        trunk = meeting[0]
+        assert trunk[1] <= line[1] + 1e-9 and trunk[3] >= line[3] - 1e-9, \
+            f"{layer_name} trunk {trunk} covers only part of line {line}"
