@@ -58,6 +58,16 @@ def test_schematic_counts_match_the_study_matrix():
     assert cap_array.schematic_counts(SCHEMATIC) == {"A": 6, "B": 14, "dummy": 22}
 
 
+def drawn_boxes(top, layer_name):
+    """Bounding boxes of the top cell's own shapes on a drawn layer."""
+    boxes = []
+    for polygon in top.polygons:
+        if (polygon.layer, polygon.datatype) == tech.layer(layer_name):
+            (left, bottom), (right, top_edge) = polygon.bounding_box()
+            boxes.append((left, bottom, right, top_edge))
+    return boxes
+
+
 def test_drawn_feeds_follow_the_matrix(tmp_path):
     print("cap_array: reading feeds back from the GDS")
     rows = centroid_matrix()
@@ -68,10 +78,7 @@ def test_drawn_feeds_follow_the_matrix(tmp_path):
     top = next(cell for cell in library.top_level() if cell.name == "array")
     pitch = 8.75
     found = {}
-    for polygon in top.polygons:
-        if (polygon.layer, polygon.datatype) != tech.layer("via4"):
-            continue
-        (left, bottom), (right, top_edge) = polygon.bounding_box()
+    for left, bottom, right, top_edge in drawn_boxes(top, "via4"):
         x, y = (left + right) / 2, (bottom + top_edge) / 2
         column, row_from_bottom = round(x / pitch), round(y / pitch)
         offset = y - row_from_bottom * pitch
@@ -95,16 +102,6 @@ def test_refused_unit_writes_no_gds(tmp_path, capsys, side, message):
     assert code == 2
     assert not out.exists()
     assert message in capsys.readouterr().err
-
-
-def drawn_boxes(top, layer_name):
-    """Bounding boxes of the top cell's own shapes on a drawn layer."""
-    boxes = []
-    for polygon in top.polygons:
-        if (polygon.layer, polygon.datatype) == tech.layer(layer_name):
-            (left, bottom), (right, top_edge) = polygon.bounding_box()
-            boxes.append((left, bottom, right, top_edge))
-    return boxes
 
 
 SHAPES = [("study 6/14:d", None), ("two rows", ["ABA", "BAB"]), ("one row", ["AB"]), ("one column", ["A", "B", "B"])]
@@ -136,7 +133,7 @@ def test_every_row_line_meets_one_trunk_across_its_width(case, rows, layer_name)
     assert len(trunks) == 2 and len(lines) == 2 * len(rows)
     for line in lines:
         meeting = [trunk for trunk in trunks if trunk[0] < line[2] and trunk[2] > line[0]
-               and trunk[1] < line[3] and trunk[3] > line[1]]
+                   and trunk[1] < line[3] and trunk[3] > line[1]]
         assert len(meeting) == 1, f"{layer_name} line {line} meets {len(meeting)} trunks"
         trunk = meeting[0]
         assert trunk[1] <= line[1] + 1e-9 and trunk[3] >= line[3] - 1e-9, \
