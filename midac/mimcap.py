@@ -20,6 +20,8 @@ VIA3_INSET = 0.2
 # Top-plate feed sites (via4) above and below the centre, kept clear of via3
 TOP_FEED_OFFSET = 1.7
 TOP_FEED_CLEARANCE = 0.3
+
+# Bottom-plate feed (via2), in from the capm's top and bottom edges
 BOTTOM_FEED_INSET = 0.46
 
 
