@@ -2,6 +2,8 @@
 
 PYTHON ?= python3
 BUILD := build
+VENV := $(BUILD)/venv
+RUN := $(VENV)/bin/python
 PLACEMENT := cells/cap_array_6_14.placement
 ARRANGEMENTS := plain symmetric correlated centroid_correlated
 CELLS := $(ARRANGEMENTS:%=cap_array_6_14_%)
@@ -14,31 +16,33 @@ SOURCES := $(wildcard midac/*.py)
 
 all: $(GDS) $(BUILD)/placements/cap_array_6_14.placement $(BUILD)/doc/placement_study.rst
 
-# Install the package and its test tools
+# Build the project's own environment, with midac and its test tools installed from this clone
 $(BUILD)/setup.stamp: pyproject.toml
-	$(PYTHON) -m pip install --quiet -e '.[test]'
-	mkdir -p $(BUILD) && touch $@
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(RUN) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
 
 # Arrays of the committed 6/14 placement
 $(BUILD)/gds/cap_array_6_14_%.gds: $(BUILD)/setup.stamp $(SOURCES) $(PLACEMENT) cells/cap_array_6_14_%.spice
-	$(PYTHON) -m midac array --placement $(PLACEMENT) --arrangement $* --name cap_array_6_14_$* \
+	$(RUN) -m midac array --placement $(PLACEMENT) --arrangement $* --name cap_array_6_14_$* \
 		--schematic cells/cap_array_6_14_$*.spice --out $@
 
 # Switches and logic cells
 $(LIBRARY:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: $(BUILD)/setup.stamp $(SOURCES)
-	$(PYTHON) -m midac cell $* --out $@
+	$(RUN) -m midac cell $* --out $@
 
 # Placement as the placer writes it now, which signoff compares with the committed one
 $(BUILD)/placements/cap_array_6_14.placement: $(BUILD)/setup.stamp $(SOURCES)
-	$(PYTHON) -m midac place 6 14 --out $@
+	$(RUN) -m midac place 6 14 --out $@
 
 # Placement report against the study, which signoff compares with the committed one
 $(BUILD)/doc/placement_study.rst: $(BUILD)/setup.stamp $(SOURCES) scripts/placement_study.py tests/fixtures/study_matrices.txt tests/fixtures/study_table.tsv
-	$(PYTHON) scripts/placement_study.py --out $@
+	$(RUN) scripts/placement_study.py --out $@
 
 test: all
-	$(PYTHON) -m pytest -q
-	$(PYTHON) -m midac check-layout
+	$(RUN) -m pytest -q
+	$(RUN) -m midac check-layout
 	@status=0; for config in $(CONFIGS); do \
 		echo "make: signoff run $$config"; signoff run $$config || status=1; \
 	done; exit $$status
