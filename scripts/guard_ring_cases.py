@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
-"""Writes the guard-ring check's GDS cases into tests/cases."""
+"""Guard-ring check cases, drawn as GDS into a folder."""
 
 import argparse
-import datetime
 from pathlib import Path
 
 import gdstk
@@ -26,9 +25,6 @@ PFET_HOLE = (9.0, 0.0, 13.0, 4.0)
 
 # Gap of the p+ ring's tap, um
 OPENING = 0.5
-
-# Timestamp of every written file, so that the committed cases are rewritten byte for byte
-STAMP = datetime.datetime(1970, 1, 1)
 
 
 def box(cell, layer, left, bottom, right, top):
@@ -213,7 +209,7 @@ CASES = {
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="tests/cases", help="directory of the cases (default %(default)s)")
+    parser.add_argument("--out", required=True, help="folder of the cases")
     arguments = parser.parse_args()
     directory = Path(arguments.out)
     directory.mkdir(parents=True, exist_ok=True)
@@ -223,7 +219,7 @@ def main():
         cell = library.new_cell(name)
         draw(cell)
         path = directory / f"{name}.gds"
-        library.write_gds(str(path), timestamp=STAMP)
+        library.write_gds(str(path))
         print(f"guard_ring_cases: wrote {path}")
 
 

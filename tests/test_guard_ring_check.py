@@ -14,12 +14,28 @@ from midac.checks import guard_ring, obligations
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
-PATTERN = str(CASES / "{cell}.gds")
+SCRIPT = ROOT / "scripts/guard_ring_cases.py"
 
 # Farthest inner-edge points by hand: half the cut gap along the edge, 0.12 um of cut enclosure across it
 WITHIN = math.hypot(1.97 / 2, 0.12)
 PAST = math.hypot(2.0 / 2, 0.12)
 BARE = math.hypot(2.0 + 0.12, 0.12)
+
+
+@pytest.fixture(scope="module")
+def cases(tmp_path_factory):
+    """Folder of the GDS cases, drawn by their script for this run."""
+    folder = tmp_path_factory.mktemp("guard_ring_cases")
+    print(f"guard ring: drawing the cases into {folder}")
+    written = subprocess.run([sys.executable, str(SCRIPT), "--out", str(folder)], capture_output=True, text=True)
+    print(written.stdout + written.stderr, end="")
+    assert written.returncode == 0
+    return folder
+
+
+def layouts(folder):
+    """The check's layout pattern for GDS files in folder."""
+    return str(folder / "{cell}.gds")
 
 
 def ring_tables(*rings):
@@ -39,7 +55,7 @@ def write(directory, text):
     return path
 
 
-def check(capsys, path, pattern=PATTERN):
+def check(capsys, path, pattern):
     """Exit code and printed lines of check-layout; all lines are printed again."""
     earlier = capsys.readouterr().out
     code = main(["check-layout", "--obligations", str(path), "--layout", pattern])
@@ -48,7 +64,7 @@ def check(capsys, path, pattern=PATTERN):
     return code, output.splitlines()
 
 
-def run_rings(capsys, directory, *rings, pattern=PATTERN):
+def run_rings(capsys, directory, *rings, pattern):
     print(f"guard ring: checking {', '.join(' '.join(entry[:3]) for entry in rings)}")
     return check(capsys, write(directory, ring_tables(*rings)), pattern)
 
@@ -76,33 +92,24 @@ def test_committed_obligations_list_the_rings():
     assert len(listed.arrays) == 2
 
 
-def test_cases_match_their_script(tmp_path):
-    print("guard ring: redrawing the cases")
-    written = subprocess.run([sys.executable, str(ROOT / "scripts/guard_ring_cases.py"), "--out", str(tmp_path)],
-                             capture_output=True, text=True, check=True)
-    print(written.stdout, end="")
-    drawn = sorted(path.name for path in tmp_path.glob("*.gds"))
-    assert drawn == sorted(path.name for path in CASES.glob("guard_ring_*.gds"))
-    for name in drawn:
-        assert (tmp_path / name).read_bytes() == (CASES / name).read_bytes(), name
-
-
-def test_ring_present_passes(tmp_path, capsys):
-    code, lines = run_rings(capsys, tmp_path, ("guard_ring_present", "nfet", "p+"), ("guard_ring_present", "pfet", "n+"))
+def test_ring_present_passes(tmp_path, cases, capsys):
+    code, lines = run_rings(capsys, tmp_path, ("guard_ring_present", "nfet", "p+"), ("guard_ring_present", "pfet", "n+"),
+                            pattern=layouts(cases))
     assert code == 0
     assert lines[0].startswith("midac: guard ring guard_ring_present nfet in p+ PASS: 2 nfet gates in one closed "
                                "p+ ring, hole 6.000 x 4.000 um, 42 contacts")
     assert lines[1].startswith("midac: guard ring guard_ring_present pfet in n+ PASS: 1 pfet gate in one closed "
                                "n+ ring, hole 4.000 x 4.000 um")
     assert lines[-1].startswith("midac: check-layout PASS: 2 of 2 rings closed and contacted; worst ")
-    result = guard_ring.check_ring({"cell": "guard_ring_present", "devices": "nfet", "ring": "p+"}, PATTERN)
+    result = guard_ring.check_ring({"cell": "guard_ring_present", "devices": "nfet", "ring": "p+"}, layouts(cases))
     assert result.state == "pass" and result.gates == 2
     assert result.hole == pytest.approx((6.0, 4.0))
     assert result.distance < 0.25
 
 
-def test_ring_absent_fails(tmp_path, capsys):
-    code, lines = run_rings(capsys, tmp_path, ("guard_ring_absent", "nfet", "p+"), ("guard_ring_absent", "pfet", "n+"))
+def test_ring_absent_fails(tmp_path, cases, capsys):
+    code, lines = run_rings(capsys, tmp_path, ("guard_ring_absent", "nfet", "p+"), ("guard_ring_absent", "pfet", "n+"),
+                            pattern=layouts(cases))
     assert code == 1
     assert lines[:2] == [
         "midac: guard ring guard_ring_absent nfet in p+ FAIL: 2 nfet gates and no p+ tap outside nwell in the cell",
@@ -111,9 +118,9 @@ def test_ring_absent_fails(tmp_path, capsys):
     assert lines[-1].startswith("midac: check-layout FAIL: 2 of 2 rings fail; worst guard_ring_absent nfet in p+: ")
 
 
-def test_fault_line_names_the_cell(tmp_path, capsys):
+def test_fault_line_names_the_cell(tmp_path, cases, capsys):
     print("guard ring: the line that a sign-off fault looks for")
-    rewrite(CASES / "guard_ring_absent.gds", "switch_complementary", tmp_path, lambda library, cell: None)
+    rewrite(cases / "guard_ring_absent.gds", "switch_complementary", tmp_path, lambda library, cell: None)
     code, lines = run_rings(capsys, tmp_path, ("switch_complementary", "nfet", "p+"),
                             pattern=str(tmp_path / "{cell}.gds"))
     assert code == 1
@@ -121,8 +128,9 @@ def test_fault_line_names_the_cell(tmp_path, capsys):
     assert "switch_complementary nfet in p+ FAIL" in lines[0]
 
 
-def test_ring_open_by_one_gap_fails(tmp_path, capsys):
-    code, lines = run_rings(capsys, tmp_path, ("guard_ring_open", "nfet", "p+"), ("guard_ring_open", "pfet", "n+"))
+def test_ring_open_by_one_gap_fails(tmp_path, cases, capsys):
+    code, lines = run_rings(capsys, tmp_path, ("guard_ring_open", "nfet", "p+"), ("guard_ring_open", "pfet", "n+"),
+                            pattern=layouts(cases))
     assert code == 1
     assert lines[0] == ("midac: guard ring guard_ring_open nfet in p+ FAIL: 2 of 2 nfet gates lie in free space "
                         "that reaches the cell's border, so the p+ ring around the group is open or absent")
@@ -131,39 +139,39 @@ def test_ring_open_by_one_gap_fails(tmp_path, capsys):
 
 @pytest.mark.parametrize("devices, ring, count, other", [("nfet", "p+", "2 of 2 nfet gates lie", "an n+"),
                                                          ("pfet", "n+", "1 of 1 pfet gate lies", "a p+")])
-def test_ring_of_the_wrong_type_fails(tmp_path, capsys, devices, ring, count, other):
-    code, lines = run_rings(capsys, tmp_path, ("guard_ring_wrong_type", devices, ring))
+def test_ring_of_the_wrong_type_fails(tmp_path, cases, capsys, devices, ring, count, other):
+    code, lines = run_rings(capsys, tmp_path, ("guard_ring_wrong_type", devices, ring), pattern=layouts(cases))
     assert code == 1
     assert lines[0] == (f"midac: guard ring guard_ring_wrong_type {devices} in {ring} FAIL: {count} in free space "
                         f"that reaches the cell's border, so the {ring} ring around the group is open or absent; "
                         f"{other} ring closes around the group instead")
 
 
-def test_gate_outside_the_ring_fails(tmp_path, capsys):
+def test_gate_outside_the_ring_fails(tmp_path, cases, capsys):
     print("guard ring: a third nfet gate outside the p+ ring")
 
     def add_gate(library, cell):
         cell.add(gdstk.rectangle((-4.0, 1.5), (-2.0, 2.5), layer=65, datatype=20))
         cell.add(gdstk.rectangle((-3.075, 1.37), (-2.925, 2.63), layer=66, datatype=20))
 
-    rewrite(CASES / "guard_ring_present.gds", "outside", tmp_path, add_gate)
+    rewrite(cases / "guard_ring_present.gds", "outside", tmp_path, add_gate)
     code, lines = run_rings(capsys, tmp_path, ("outside", "nfet", "p+"), pattern=str(tmp_path / "{cell}.gds"))
     assert code == 1
     assert lines[0].startswith("midac: guard ring outside nfet in p+ FAIL: 1 of 3 nfet gates lies in free space")
 
 
-def test_side_without_contacts_fails(tmp_path, capsys):
-    code, lines = run_rings(capsys, tmp_path, ("guard_ring_bare_side", "nfet", "p+"))
+def test_side_without_contacts_fails(tmp_path, cases, capsys):
+    code, lines = run_rings(capsys, tmp_path, ("guard_ring_bare_side", "nfet", "p+"), pattern=layouts(cases))
     assert code == 1
     assert lines[0].startswith("midac: guard ring guard_ring_bare_side nfet in p+ FAIL: 2 nfet gates in one closed "
                                "p+ ring, hole 6.000 x 4.000 um, 34 contacts, farthest inner-edge point (6.000, 2.000) "
                                "um is 2.123 um from a contact, past the reach of 1.0 um")
-    result = guard_ring.check_ring({"cell": "guard_ring_bare_side", "devices": "nfet", "ring": "p+"}, PATTERN)
+    result = guard_ring.check_ring({"cell": "guard_ring_bare_side", "devices": "nfet", "ring": "p+"}, layouts(cases))
     assert result.distance == pytest.approx(BARE, abs=1e-6)
 
 
-def test_cuts_without_li1_fail(tmp_path, capsys):
-    code, lines = run_rings(capsys, tmp_path, ("guard_ring_uncovered", "nfet", "p+"))
+def test_cuts_without_li1_fail(tmp_path, cases, capsys):
+    code, lines = run_rings(capsys, tmp_path, ("guard_ring_uncovered", "nfet", "p+"), pattern=layouts(cases))
     assert code == 1
     assert lines[0] == ("midac: guard ring guard_ring_uncovered nfet in p+ FAIL: 2 nfet gates in one closed p+ ring, "
                         "hole 6.000 x 4.000 um, and the ring carries no licon cut covered by li1")
@@ -171,23 +179,23 @@ def test_cuts_without_li1_fail(tmp_path, capsys):
 
 @pytest.mark.parametrize("case, state, distance", [("guard_ring_reach_within", "pass", WITHIN),
                                                    ("guard_ring_reach_past", "fail", PAST)])
-def test_contact_reach_edge(tmp_path, capsys, case, state, distance):
+def test_contact_reach_edge(tmp_path, cases, capsys, case, state, distance):
     # A cut gap of 1.97 um leaves the gap's midpoint 0.992 um from a cut, inside the 1 um reach; 2 um leaves it
     # 1.007 um, just past it
-    code, lines = run_rings(capsys, tmp_path, (case, "nfet", "p+"))
+    code, lines = run_rings(capsys, tmp_path, (case, "nfet", "p+"), pattern=layouts(cases))
     assert code == (0 if state == "pass" else 1)
     assert f"farthest inner-edge point (3.000, 0.000) um is {distance:.3f} um from a contact" in lines[0]
-    result = guard_ring.check_ring({"cell": case, "devices": "nfet", "ring": "p+"}, PATTERN)
+    result = guard_ring.check_ring({"cell": case, "devices": "nfet", "ring": "p+"}, layouts(cases))
     assert result.state == state
     assert result.distance == pytest.approx(distance, abs=1e-6)
     assert result.farthest == pytest.approx((3.0, 0.0))
 
 
 @pytest.mark.parametrize("mirrored", [False, True])
-def test_farthest_point_in_either_order(tmp_path, mirrored):
+def test_farthest_point_in_either_order(tmp_path, cases, mirrored):
     # The case has a 1.97 um cut gap at the bottom and a 1 um gap at the top; the mirror swaps them
     print(f"guard ring: the farthest point with the wide gap at the {'top' if mirrored else 'bottom'}")
-    path = CASES / "guard_ring_reach_within.gds"
+    path = cases / "guard_ring_reach_within.gds"
     if mirrored:
         def reflect(library, cell):
             inner = library.new_cell("inner")
@@ -202,7 +210,7 @@ def test_farthest_point_in_either_order(tmp_path, mirrored):
     assert result.farthest == pytest.approx((3.0, 4.0 if mirrored else 0.0))
 
 
-@pytest.mark.parametrize("cases, verdict, worst", [
+@pytest.mark.parametrize("names, verdict, worst", [
     (("guard_ring_present", "guard_ring_reach_within"), "PASS",
      f"2 of 2 rings closed and contacted; worst guard_ring_reach_within nfet in p+, {WITHIN:.3f} um from a contact"),
     (("guard_ring_bare_side", "guard_ring_reach_past"), "FAIL",
@@ -211,9 +219,9 @@ def test_farthest_point_in_either_order(tmp_path, mirrored):
      "2 of 2 rings fail; worst guard_ring_absent nfet in p+: 2 nfet gates and no p+ tap"),
 ])
 @pytest.mark.parametrize("reverse", [False, True])
-def test_worst_ring_is_named_in_either_order(tmp_path, capsys, cases, verdict, worst, reverse):
-    order = cases[::-1] if reverse else cases
-    code, lines = run_rings(capsys, tmp_path, *((case, "nfet", "p+") for case in order))
+def test_worst_ring_is_named_in_either_order(tmp_path, cases, capsys, names, verdict, worst, reverse):
+    order = names[::-1] if reverse else names
+    code, lines = run_rings(capsys, tmp_path, *((case, "nfet", "p+") for case in order), pattern=layouts(cases))
     assert code == (0 if verdict == "PASS" else 1)
     assert len(lines) == 3
     assert lines[-1].startswith(f"midac: check-layout {verdict}: {worst}")
@@ -235,23 +243,23 @@ def test_missing_gds_fails(tmp_path, capsys):
     assert lines[-1].startswith("midac: check-layout FAIL: 1 of 1 rings fail; worst absent nfet in p+: ")
 
 
-def test_cell_missing_from_gds_fails(tmp_path, capsys):
-    path = CASES / "guard_ring_present.gds"
-    code, lines = run_rings(capsys, tmp_path, ("absent", "nfet", "p+", str(path)))
+def test_cell_missing_from_gds_fails(tmp_path, cases, capsys):
+    path = cases / "guard_ring_present.gds"
+    code, lines = run_rings(capsys, tmp_path, ("absent", "nfet", "p+", str(path)), pattern=layouts(cases))
     assert code == 1
     assert lines[0] == f"midac: guard ring absent nfet in p+ FAIL: {path} has no cell absent"
 
 
-def test_no_gates_of_the_listed_kind_fail(tmp_path, capsys):
+def test_no_gates_of_the_listed_kind_fail(tmp_path, cases, capsys):
     code, lines = run_rings(capsys, tmp_path, ("guard_ring_nfet_only", "pfet", "n+"),
-                            ("guard_ring_nfet_only", "nfet", "p+"))
+                            ("guard_ring_nfet_only", "nfet", "p+"), pattern=layouts(cases))
     assert code == 1
     assert lines[0] == "midac: guard ring guard_ring_nfet_only pfet in n+ FAIL: no pfet in cell guard_ring_nfet_only"
     assert lines[1].startswith("midac: guard ring guard_ring_nfet_only nfet in p+ PASS: ")
 
 
-def test_gates_in_two_separate_rings_fail(tmp_path, capsys):
-    code, lines = run_rings(capsys, tmp_path, ("guard_ring_two_rings", "nfet", "p+"))
+def test_gates_in_two_separate_rings_fail(tmp_path, cases, capsys):
+    code, lines = run_rings(capsys, tmp_path, ("guard_ring_two_rings", "nfet", "p+"), pattern=layouts(cases))
     assert code == 1
     assert lines[0] == ("midac: guard ring guard_ring_two_rings nfet in p+ FAIL: 2 nfet gates sit in 2 separate p+ "
                         "rings, and the group must share one")
@@ -284,7 +292,7 @@ def test_garbled_obligations_fail(tmp_path, capsys, text, message):
         path.write_bytes(text)
     else:
         path.write_text(text)
-    code, lines = check(capsys, path)
+    code, lines = check(capsys, path, layouts(tmp_path))
     assert code == 2
     assert len(lines) == 1 and lines[0].startswith("midac: check-layout FAIL: ")
     assert message in lines[0]
@@ -304,13 +312,13 @@ def draw_array(directory):
     ("guard_ring_open", 1, "FAIL"),
     ("unreadable", 2, "FAIL"),
 ])
-def test_arrays_and_rings_in_one_run(tmp_path, capsys, case, code, verdict):
+def test_arrays_and_rings_in_one_run(tmp_path, cases, capsys, case, code, verdict):
     array = draw_array(tmp_path)
     (tmp_path / "unreadable.gds").write_bytes(b"not a GDS")
-    layout = tmp_path / "unreadable.gds" if case == "unreadable" else CASES / f"{case}.gds"
+    layout = tmp_path / "unreadable.gds" if case == "unreadable" else cases / f"{case}.gds"
     text = f'[[array]]\ncell = "array_on"\na = "TOP_A"\nb = "TOP_B"\nlayout = "{array}"\n\n'
     text += ring_tables((case, "nfet", "p+", str(layout)))
-    returned, lines = check(capsys, write(tmp_path, text))
+    returned, lines = check(capsys, write(tmp_path, text), layouts(tmp_path))
     assert returned == code
     assert len(lines) == 3
     assert lines[0].startswith("midac: centroid array_on PASS: ")
