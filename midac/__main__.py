@@ -10,19 +10,26 @@ from pathlib import Path
 from midac import cap_array, library, placer, study
 from midac.checks import layout, obligations
 from midac.mimcap import UNIT_SIDE, Unit
-from midac.shapes import LayoutError
+from midac.shapes import LayoutError, write_file
 
 
 def array(arguments):
-    sources = [bool(arguments.matrix), bool(arguments.study), bool(arguments.placement)]
-    if sum(sources) != 1:
+    sources = [arguments.matrix, arguments.study, arguments.placement]
+    if sum(source is not None for source in sources) != 1:
         raise LayoutError("give one of --matrix, --study with --pick, or --placement with --arrangement")
-    if arguments.study:
-        rows = study.pick(arguments.study, arguments.pick or "")
-    elif arguments.placement:
-        rows = placer.read_placement(arguments.placement, arguments.arrangement or "")
+    pairs = (("--study", arguments.study, "--pick", arguments.pick),
+             ("--placement", arguments.placement, "--arrangement", arguments.arrangement))
+    for source, given, option, chosen in pairs:
+        if given is not None and chosen is None:
+            raise LayoutError(f"{source} needs {option}")
+        if given is None and chosen is not None:
+            raise LayoutError(f"{option} goes with {source}")
+    if arguments.study is not None:
+        rows = study.pick(arguments.study, arguments.pick)
+    elif arguments.placement is not None:
+        rows = placer.read_placement(arguments.placement, arguments.arrangement)
     else:
-        rows = arguments.matrix.split(",")
+        rows = arguments.matrix.split(",") if arguments.matrix.strip() else []
     print(f"midac: drawing {arguments.name} from {len(rows)} rows")
     unit = Unit(arguments.side, arguments.side)
     ports = cap_array.write(rows, arguments.name, arguments.out, arguments.schematic, unit)
@@ -41,14 +48,15 @@ def whole(what, text):
 def place(arguments):
     count_a, count_b = whole("N_A", arguments.count_a), whole("N_B", arguments.count_b)
     rows, columns = whole("--rows", arguments.rows), whole("--cols", arguments.cols)
+    if arguments.out and Path(arguments.out).is_dir():
+        raise LayoutError(f"{arguments.out} is a folder; give the file to write")
     started = time.perf_counter()
     result = placer.place(count_a, count_b, rows, columns)
     elapsed = time.perf_counter() - started
     rows, columns = result["grid"]
     if arguments.out:
-        path = Path(arguments.out)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(placer.format_placement(result, count_a, count_b))
+        text = placer.format_placement(result, count_a, count_b)
+        write_file(arguments.out, lambda file: file.write_text(text))
     if arguments.json:
         shown = {"grid": result["grid"], "arrangements": result["arrangements"]}
         print(json.dumps(shown, indent=2))
@@ -76,6 +84,11 @@ def cell(arguments):
 
 
 def check_layout(arguments):
+    listed = Path(arguments.obligations)
+    if not listed.is_file():
+        hint = ("; run check-layout from the repository's root, or give --obligations"
+                if arguments.obligations == obligations.OBLIGATIONS else "")
+        raise LayoutError(f"no obligations list at {listed.resolve()}{hint}")
     return layout.run(arguments.obligations, arguments.layout)
 
 

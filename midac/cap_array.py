@@ -6,7 +6,7 @@ from pathlib import Path
 import gdstk
 
 from midac.mimcap import Unit
-from midac.shapes import Box, LayoutError, cut, label, rect
+from midac.shapes import Box, LayoutError, check_name, cut, label, rect, write_file
 
 PORTS = ("TOP_A", "BOTTOM_A", "TOP_B", "BOTTOM_B", "VSS")
 SPARE = "."
@@ -72,8 +72,10 @@ def spare_straps(matrix):
                         ((site[0] - 1, site[1]), (site[0], site[1] - 1), (site[0], site[1] + 1), (site[0] + 1, site[1]))
                         if neighbour in tied)
         if not joined:
-            stranded = ", ".join(f"row {row}, column {column}" for row, column in sorted(waiting))
-            raise LayoutError(f"spare sites at {stranded} (ring counted) have no neighbour on the ring or another spare")
+            # Sites count the ring as row and column 0, so they are the matrix's own rows and columns from 1
+            stranded = "; ".join(f"row {row}, column {column}" for row, column in sorted(waiting))
+            raise LayoutError(f"spare sites at {stranded} of the matrix (counted from 1 at its top left) have no "
+                              "neighbour on the ring or another spare")
         site, neighbour = joined[0]
         straps.append((site, neighbour))
         tied.add(site)
@@ -112,6 +114,7 @@ def check_against_schematic(matrix, path):
 
 def draw(rows, name, schematic=None, unit=None):
     """Draw the array of matrix rows (top row first) in a dummy ring; returns the library, its top cell and the ports."""
+    check_name(name)
     matrix = read_matrix(rows)
     if schematic is not None:
         check_against_schematic(matrix, schematic)
@@ -203,7 +206,5 @@ def draw(rows, name, schematic=None, unit=None):
 def write(rows, name, path, schematic=None, unit=None):
     """Draw the array and write its GDS; nothing is written when the drawing is refused."""
     library, _, ports = draw(rows, name, schematic, unit)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(path))
+    write_file(path, lambda file: library.write_gds(str(file)))
     return ports

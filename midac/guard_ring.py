@@ -84,15 +84,15 @@ def draw(cell, inner, kind, net, sides=SIDES):
     if kind == "n+":
         rect(cell, "nwell", outer.grown(tech.NWELL_ENCLOSES_DIFF))
 
-    # Rail on the left side, or on the left end of the bottom or top strip
+    # Rail on the left side, else on the left end of the bottom or top strip, else on the right side
     size = tech.CUTS["mcon"]["size"]
-    if "left" in lines:
-        line = lines["left"]
+    side = next(side for side in ("left", "bottom", "top", "right") if side in lines)
+    line = lines[side]
+    if side in ("left", "right"):
         rail = Box(line.left - (RAIL - size) / 2, line.bottom, line.right + (RAIL - size) / 2, line.top)
         cut_array(cell, "mcon", Box(line.left, line.bottom + tech.MET1_ENCLOSES_MCON, line.right,
                                     line.top - tech.MET1_ENCLOSES_MCON))
     else:
-        line = lines.get("bottom") or lines.get("top") or lines[sides[0]]
         rail = Box(line.left, line.bottom - (RAIL - size) / 2, line.left + 1.0, line.top + (RAIL - size) / 2)
         cut_array(cell, "mcon", Box(line.left + tech.MET1_ENCLOSES_MCON, line.bottom,
                                     rail.right - tech.MET1_ENCLOSES_MCON, line.top))

@@ -1,11 +1,9 @@
 """Cells of the primitives library."""
 
-from pathlib import Path
-
 import gdstk
 
 from midac import logic, switch
-from midac.shapes import LayoutError
+from midac.shapes import LayoutError, write_file
 
 CELLS = {
     "switch_complementary": lambda: switch.complementary(),
@@ -23,7 +21,5 @@ def write(name, path):
     cell = CELLS[name]()
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(path))
+    write_file(path, lambda file: library.write_gds(str(file)))
     return sorted({text.text for text in cell.labels})

@@ -1,6 +1,8 @@
 """Rectangles, cut arrays and labels on the grid."""
 
 import math
+import re
+from pathlib import Path
 
 import gdstk
 
@@ -29,6 +31,28 @@ def check_size(what, value, least):
     if value < least - 1e-9:
         raise LayoutError(f"{what} of {value} um is under the kit's minimum of {least} um")
     return snap(value)
+
+
+def check_name(name):
+    """Refuse a cell name that SPICE and LVS cannot carry: it starts with a letter and holds letters, digits and _."""
+    if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", name):
+        raise LayoutError(f"a cell name starts with a letter and holds only letters, digits and _, not {name!r}")
+    return name
+
+
+def write_file(path, writer):
+    """Make the folder of path and call writer(path); a folder as path, or a failed write, is refused."""
+    path = Path(path)
+    if path.is_dir():
+        raise LayoutError(f"{path} is a folder; give the file to write")
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        # Open the file here first, because gdstk reports a file that it cannot open on stderr of its own
+        path.open("wb").close()
+        writer(path)
+    except OSError as error:
+        raise LayoutError(f"cannot write {path}: {error.strerror or error}") from None
+    return path
 
 
 class Box:
@@ -98,7 +122,8 @@ def cut(cell, name, x, y):
 
 def label(cell, name, text, box):
     """Mark a port: a pin shape over box and a label at its centre, both on the metal's purposes."""
-    gdstk_layer, _ = tech.layer(name)
-    cell.add(gdstk.rectangle((box.left, box.bottom), (box.right, box.top), layer=gdstk_layer, datatype=tech.PIN))
+    pin_layer, pin_type = tech.layer(name, tech.PIN)
+    text_layer, text_type = tech.layer(name, tech.LABEL)
+    cell.add(gdstk.rectangle((box.left, box.bottom), (box.right, box.top), layer=pin_layer, datatype=pin_type))
     x, y = box.centre
-    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=gdstk_layer, texttype=tech.LABEL))
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=text_layer, texttype=text_type))

@@ -104,6 +104,15 @@ def test_damaged_case_fails(tmp_path, old, new, message):
         capacitance.read(tmp_path / "damaged.spice")
 
 
+def test_capacitor_from_a_net_to_itself_is_no_capacitance(tmp_path):
+    print("capacitance: a capacitor with both ends on TOP_A")
+    text = (CASES / "capacitance_array.spice").read_text()
+    (tmp_path / "shorted.spice").write_text(text.replace(".ends", "Cshort TOP_A top_a 5f\n.ends"))
+    netlist = capacitance.read(tmp_path / "shorted.spice")
+    with pytest.raises(CapacitanceError, match="small_array: TOP_A and top_a are one net"):
+        netlist.capacitance_ff("TOP_A", "top_a")
+
+
 def test_pair_on_a_net_with_resistors_fails(tmp_path):
     text = (CASES / "capacitance_array.spice").read_text()
     (tmp_path / "tied.spice").write_text(text.replace(".ends", "Rtie0 TOP_A TOP_A__1 1m\n.ends"))

@@ -1,5 +1,7 @@
 """Common-centroid layout check."""
 
+import subprocess
+import sys
 from pathlib import Path
 
 import gdstk
@@ -157,11 +159,24 @@ def test_garbled_obligations_fail(tmp_path, capsys, text, message):
     assert message in lines[0]
 
 
-def test_missing_obligations_fail(tmp_path, capsys):
+def test_missing_obligations_are_a_usage_error(tmp_path, capsys):
     print("centroid: reading obligations that do not exist")
-    code, lines = check(capsys, tmp_path, tmp_path / "absent.toml")
+    capsys.readouterr()
+    code = main(["check-layout", "--obligations", str(tmp_path / "absent.toml")])
+    printed = capsys.readouterr()
     assert code == 2
-    assert lines == [f"midac: check-layout FAIL: the obligations file {tmp_path / 'absent.toml'} does not exist"]
+    assert printed.out == ""
+    assert printed.err == f"midac: no obligations list at {tmp_path / 'absent.toml'}\n"
+    print(printed.err, end="")
+
+
+def test_default_obligations_outside_the_root_are_a_usage_error(tmp_path):
+    print(f"centroid: check-layout started in {tmp_path}")
+    done = subprocess.run([sys.executable, "-m", "midac", "check-layout"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 2
+    assert done.stdout == ""
+    assert done.stderr == (f"midac: no obligations list at {tmp_path.resolve() / 'midac/checks/obligations.toml'}; "
+                           "run check-layout from the repository's root, or give --obligations\n")
 
 
 @pytest.mark.parametrize("order", [("array_on", "array_off"), ("array_off", "array_on")])
@@ -235,3 +250,20 @@ def test_tolerance_edge(tmp_path, shift, state):
     result = centroid.check_array({"cell": "array_on", "a": "TOP_A", "b": "TOP_B"}, str(moved))
     assert result.distance == pytest.approx(shift / 6, abs=1e-6)
     assert result.state == state
+
+
+@pytest.mark.parametrize("via, joined", [((4.0, 4.0), False), ((8.9, 4.0), True), ((4.0, 8.9), True)])
+def test_via3_past_the_plate_edge_lands_on_the_bottom_plate(via, joined):
+    # The capm plate spans 1 to 9 um; a via3 of 0.2 um at x or y = 8.9 um hangs 0.1 um past its edge
+    print(f"centroid: via3 at ({via[0]}, {via[1]}) um on a plate from 1 to 9 um")
+    cell = gdstk.Cell("plate")
+    cell.add(gdstk.rectangle((0, 0), (10, 10), layer=70, datatype=20))
+    cell.add(gdstk.rectangle((1, 1), (9, 9), layer=89, datatype=44))
+    cell.add(gdstk.rectangle(via, (via[0] + 0.2, via[1] + 0.2), layer=70, datatype=44))
+    cell.add(gdstk.rectangle((via[0] - 0.5, via[1] - 0.5), (via[0] + 0.7, via[1] + 0.7), layer=71, datatype=20))
+    cell.add(gdstk.Label("BOTTOM", (0.5, 0.5), layer=70, texttype=5))
+    cell.add(gdstk.Label("TOP", (via[0] + 0.6, via[1] + 0.6), layer=71, texttype=5))
+    nets = centroid.Nets(cell.get_polygons(), cell.get_labels(), 0.001)
+    assert len(nets.units) == 1
+    assert (nets.net("TOP") == nets.net("BOTTOM")) == joined
+    assert centroid.find(nets.parent, nets.units[0][0]) == nets.net("TOP")

@@ -110,6 +110,23 @@ def test_row_draws_a_gate_per_finger_and_contacts_every_terminal():
     assert [stub.net for stub in stubs] == ["A", "A", "B", "B", "A", "CLK", "CLKB"]
 
 
+@pytest.mark.parametrize("kind, width, length, fingers", [
+    ("nfet_01v8", 1.0, 0.15, 1), ("nfet_01v8_lvt", 1.5, 0.15, 4), ("pfet_01v8_lvt", 1.5, 0.35, 2),
+    ("nfet_01v8", 2.0, 0.5, 3),
+])
+def test_diffusion_ends_past_the_outer_gates(kind, width, length, fingers):
+    row = mos.transistor(kind, width, length, fingers=fingers)
+    cell = gdstk.Cell("row")
+    row.draw(cell)
+    (left, _), (right, _) = gdstk.boolean(shapes(cell, "diff"), [], "or")[0].bounding_box()
+    edges = sorted(polygon.bounding_box()[0][0] for polygon in gates(cell))
+    first, last = edges[0], edges[-1] + length
+    print(f"mos: {fingers} x {width}/{length} diffusion {left:.3f} to {right:.3f} um, gates {first:.3f} to {last:.3f} um")
+    assert first - left == pytest.approx(mos.END, abs=1e-6)
+    assert right - last == pytest.approx(mos.END, abs=1e-6)
+    assert row.right == pytest.approx(right, abs=1e-6)
+
+
 def test_gate_bars_take_one_net_each_side():
     row = mos.Row("nfet_01v8", 1.0, 0.15, ["VSS", "MID", "Y"], ["A", "B"], internal={"MID"})
     assert row.sides == {"A": "up", "B": "down"}
@@ -159,6 +176,24 @@ def test_tie_draws_one_side():
     assert list(ring.lines) == ["bottom"]
     (left, bottom), (right, top) = gdstk.boolean(shapes(cell, "tap"), [], "or")[0].bounding_box()
     assert (left, bottom, right, top) == pytest.approx((ring.outer.left, ring.outer.bottom, ring.outer.right, 0))
+
+
+@pytest.mark.parametrize("sides", [guard_ring.SIDES, ("bottom",), ("top",), ("left",), ("right",), ("top", "right")])
+def test_rail_contacts_lie_on_the_rail_and_the_tap_line(sides):
+    cell = gdstk.Cell("tie")
+    ring = guard_ring.draw(cell, Box(0, 0, 4, 3), "p+", "VSS", sides=sides)
+    rail = ring.rail
+    lines = gdstk.boolean(shapes(cell, "li1"), [], "or")
+    mcons = shapes(cell, "mcon")
+    print(f"guard_ring: {len(mcons)} rail contacts of the {'+'.join(sides)} tie")
+    assert mcons
+    for mcon in mcons:
+        (left, bottom), (right, top) = mcon.bounding_box()
+        # The kit's m1.4: met1 encloses mcon by 0.03 um
+        assert rail.grown(-0.03).left - 1e-6 <= left and right <= rail.grown(-0.03).right + 1e-6
+        assert rail.grown(-0.03).bottom - 1e-6 <= bottom and top <= rail.grown(-0.03).top + 1e-6
+        outside = sum(part.area() for part in gdstk.boolean(mcon, lines, "not"))
+        assert outside < 1e-9, f"mcon at ({left:.3f}, {bottom:.3f}) leaves li1"
 
 
 @pytest.mark.parametrize("kind, sides, message", [

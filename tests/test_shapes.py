@@ -4,7 +4,7 @@ import gdstk
 import pytest
 
 from midac import tech
-from midac.shapes import Box, LayoutError, check_size, cut_array, rect, snap
+from midac.shapes import Box, LayoutError, check_size, cut_array, label, rect, snap
 
 
 def test_snap_rounds_to_grid():
@@ -52,3 +52,19 @@ def test_cut_array_keeps_least_spacing():
 def test_cut_array_too_small_is_refused():
     with pytest.raises(LayoutError, match="cannot hold a via4 cut"):
         cut_array(gdstk.Cell("small"), "via4", Box(0, 0, 0.5, 0.5))
+
+
+@pytest.mark.parametrize("name", [name for name, entry in tech.LAYERS.items() if isinstance(entry, tuple)])
+def test_label_on_a_layer_without_pin_purpose_is_refused(name):
+    # A label there would otherwise land on the drawn layer itself, a cut or an implant where none was meant
+    cell = gdstk.Cell("labelled")
+    with pytest.raises(KeyError, match=f"{name} has no pin or label purpose"):
+        label(cell, name, "PORT", Box(0, 0, 1, 1))
+    assert not cell.polygons and not cell.labels
+
+
+def test_label_on_a_metal_takes_its_pin_and_label_purposes():
+    cell = gdstk.Cell("labelled")
+    label(cell, "met2", "PORT", Box(0, 0, 1, 1))
+    assert [(polygon.layer, polygon.datatype) for polygon in cell.polygons] == [(69, tech.PIN)]
+    assert [(text.text, text.layer, text.texttype) for text in cell.labels] == [("PORT", 69, tech.LABEL)]

@@ -1,0 +1,72 @@
+"""Command-line refusals."""
+
+from pathlib import Path
+
+import pytest
+
+from midac.__main__ import main
+
+ROOT = Path(__file__).resolve().parent.parent
+MATRIX = "BBABB,ABBAB,BABBA,BBABB"
+PLACEMENT = ROOT / "cells/cap_array_6_14.placement"
+STUDY = ROOT / "tests/fixtures/study_matrices.txt"
+NAME_RULE = "a cell name starts with a letter and holds only letters, digits and _, not "
+
+
+def refused(capsys, arguments):
+    """The one message of a refused command, after checking its exit code."""
+    print(f"command line: midac {' '.join(arguments)}")
+    capsys.readouterr()
+    code = main(arguments)
+    message = capsys.readouterr().err
+    print(message, end="")
+    assert code == 2
+    assert message.count("\n") == 1 and message.startswith("midac: ")
+    return message.strip()
+
+
+@pytest.mark.parametrize("name", ["", "my array", "cap-array", "array.6", "6_14_array", "_array", "array$", "ab\n"])
+def test_array_names_that_spice_cannot_carry_are_refused(tmp_path, capsys, name):
+    out = tmp_path / "array.gds"
+    message = refused(capsys, ["array", "--matrix", MATRIX, "--name", name, "--out", str(out)])
+    assert message == f"midac: {NAME_RULE}{name!r}"
+    assert not out.exists()
+
+
+def test_array_name_of_letters_digits_and_underscores_is_taken(tmp_path):
+    out = tmp_path / "array.gds"
+    assert main(["array", "--matrix", MATRIX, "--name", "Array_6_14", "--out", str(out)]) == 0
+    assert out.is_file()
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--placement", str(PLACEMENT)], "--placement needs --arrangement"),
+    (["--matrix", MATRIX, "--arrangement", "plain"], "--arrangement goes with --placement"),
+    (["--study", str(STUDY)], "--study needs --pick"),
+    (["--matrix", MATRIX, "--pick", "6/14:d"], "--pick goes with --study"),
+    (["--matrix", ""], "the matrix is empty"),
+    (["--matrix", " "], "the matrix is empty"),
+    (["--matrix", MATRIX, "--study", str(STUDY), "--pick", "6/14:d"], "give one of --matrix"),
+])
+def test_array_sources_that_do_not_fit_are_refused(tmp_path, capsys, arguments, message):
+    out = tmp_path / "array.gds"
+    found = refused(capsys, ["array", *arguments, "--name", "refused", "--out", str(out)])
+    assert found.startswith(f"midac: {message}")
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("command", [["cell", "inverter"], ["place", "6", "14"],
+                                     ["array", "--matrix", MATRIX, "--name", "refused"]])
+def test_folder_as_output_is_refused(tmp_path, capsys, command):
+    message = refused(capsys, [*command, "--out", str(tmp_path)])
+    assert message == f"midac: {tmp_path} is a folder; give the file to write"
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("command, out", [(["cell", "inverter"], "/proc/midac.gds"),
+                                          (["place", "6", "14"], "/proc/midac.placement"),
+                                          (["array", "--matrix", MATRIX, "--name", "refused"], "/proc/midac.gds")])
+def test_unwritable_output_is_refused(capsys, command, out):
+    message = refused(capsys, [*command, "--out", out])
+    assert message.startswith(f"midac: cannot write {out}: ")
+    assert not Path(out).exists()

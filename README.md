@@ -27,7 +27,8 @@ position of the two vias tells an A unit from a B unit. A lines join a trunk ove
 lines a trunk over the right one. Dummy units have both plates tied to VSS, and the ring is joined on met4.
 
 The four matrices are the placer's, for 6 and 14 units, committed in `cells/cap_array_6_14.placement`. That
-file is written by `python3 -m midac place 6 14 --out FILE`, and `make` writes it again into `build/placements/`,
+file is written by `python3 -m midac place 6 14 --rows 4 --cols 5 --out FILE`, the command that its first line
+names, and `make` writes it again into `build/placements/`,
 where signoff's rebuilt check compares the two. The schematics in `cells/` are written by hand.
 
 ## Placer
@@ -190,11 +191,14 @@ The project's own common-centroid and guard-ring checks read the GDS of each cel
 An `[[array]]` table names a cell and the nets `a` and `b` of its two top plates. A `[[ring]]` table names a
 cell, its `devices` (`nfet` or `pfet`) and the `ring` that they need (`p+` or `n+`). Either table may give its own
 `layout`. A list with unknown keys, a value of the wrong type, an unknown device or ring type, or no table at all
-is refused.
+is refused. The paths are taken from the folder where you start the command, so start it in the repository's
+root. A list that does not exist is a usage error, not a failed check: the command names the path where it
+looked and exits with 2.
 
 The centroid check takes every capm shape as a unit, traces each unit's top plate through via3, met4, via4 and
 met5 to a port label, and compares the centroid of the units on the array's net `a` with that of the units on net
-`b`. An array passes when the two are less than 0.005 um apart.
+`b`. A via3 that lies wholly on a plate joins the plate to met4, and one that reaches past the plate's edge joins
+the bottom plate's met3 as well. An array passes when the two centroids are less than 0.005 um apart.
 
 The guard-ring check finds the MOSFETs in the flattened GDS, each gate being poly over diff. A gate inside nwell
 is a pfet, and any other gate is an nfet. Ring material is drawn from these layers:
@@ -217,7 +221,8 @@ The command prints a line for each array and each ring, such as
 with 0 when every obligation passes, 1 when one fails, and 2 when the list or a GDS cannot be read. The list
 names the symmetric and the centroid-correlated 6/14 arrays, and the rings of the complementary switch and its
 bare twin, the nfet switch, the inverter and the NAND2. `make test` runs the check. The GDS cases of
-`tests/test_guard_ring_check.py` are written by `python3 scripts/guard_ring_cases.py`.
+`tests/test_guard_ring_check.py` are drawn by `python3 scripts/guard_ring_cases.py --out FOLDER` into a folder
+of the test run; the project commits no GDS.
 
 The fault `array_off_centroid` (`tests/faults/array_off_centroid.patch`) swaps one A unit of the
 centroid-correlated placement with the B unit beside it. signoff applies it to a copy, runs `make` and then the
@@ -229,8 +234,17 @@ nfet ring.
 
 Two commands do all the set-up on a fresh machine, from the repository's root:
 
-    make          # install midac, write the placement and the report, and draw every layout into build/
+    make          # build the environment, write the placement and the report, and draw every layout into build/
     make test     # the same, then pytest, the layout check and signoff run on every configuration in signoff/
+
+`make` builds the project's own Python environment in `build/venv` with the first `python3` on the PATH (or
+`make PYTHON=...`), and installs midac there from this clone, editable, with gdstk, NumPy and pytest from PyPI.
+The environment does not see the system's packages, so a system whose Python is externally managed serves as
+well, and two clones on one machine each import their own midac. Every command of the Makefile, and every post
+script and fault command that signoff starts, runs with `build/venv/bin/python`. Activate it to run the commands
+of this guide from the repository's root:
+
+    . build/venv/bin/activate
 
 You can draw an array of your own from a matrix of A, B and spare (.) labels, top row first:
 
@@ -240,7 +254,13 @@ You can draw an array of your own from a matrix of A, B and spare (.) labels, to
 `--schematic`, the unit counts of the matrix must match the schematic's, spare sites counting as dummies. A
 matrix that is empty, ragged, holds another label, has a spare site with no path to the ring through other
 spares, or differs from the schematic is refused with a message and exit code 2, and no GDS is written. Sizes
-off the 5 nm grid or outside the kit's range are refused the same way.
+off the 5 nm grid or outside the kit's range are refused the same way, and so is a cell name that SPICE and LVS
+cannot carry (a name starts with a letter and holds only letters, digits and _). A spare site is named by its
+row and column in the matrix, counted from 1 at the top left. `--placement` needs `--arrangement`, and
+`--study` needs `--pick`.
+
+Every command that writes a file refuses a folder as `--out`, or a file that it cannot write, with a message
+and exit code 2.
 
 ## Sign-off
 
@@ -259,5 +279,6 @@ specification and are never edited here.
 | `benches/` | ngspice decks that signoff runs on the cells |
 | `signoff/` | configurations, locked limits and the list of open items |
 | `tests/` | pytest; `tests/cases/` inputs written here, `tests/fixtures/` files copied from elsewhere, `tests/faults/` planted-bug patches |
+| `build/` | the environment, GDS, placements, reports and sign-off runs, never committed |
 | `scripts/` | the study's copier, the placer's optima, the placement report, the switch datasheet, the guard-ring cases and review cases |
 | `doc/` | the placement report, the switch datasheet, the design review table and the CI ledger |
