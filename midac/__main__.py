@@ -48,6 +48,7 @@ def whole(what, text):
 def place(arguments):
     count_a, count_b = whole("N_A", arguments.count_a), whole("N_B", arguments.count_b)
     rows, columns = whole("--rows", arguments.rows), whole("--cols", arguments.cols)
+    # Refuse a folder before the search, which can take a minute
     if arguments.out and Path(arguments.out).is_dir():
         raise LayoutError(f"{arguments.out} is a folder; give the file to write")
     started = time.perf_counter()
