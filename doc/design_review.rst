@@ -43,8 +43,8 @@ Findings of the plan's review
        wrong-type rings. The fault array_off_centroid swaps a unit in the committed placement and is caught by
        the centroid check in ``signoff run signoff/primitives.toml``. The fault guard_ring_removed draws the
        complementary switch with ``guard_ring=False``, and the guard-ring check, which finds the gates in the
-       GDS and reads the hand-written obligations, fails on it in the same run. The GDS cases are in
-       ``tests/test_guard_ring_check.py``. The filter's own fault on the OTA input pair comes with the OTA
+       GDS and reads the hand-written obligations, fails on it in the same run. The GDS cases are drawn by
+       ``scripts/guard_ring_cases.py`` when ``tests/test_guard_ring_check.py`` runs. The filter's own fault on the OTA input pair comes with the OTA
        layout (6).
      - closed for the primitives
    * - O4
@@ -170,9 +170,11 @@ Measured CI time by configuration. Each figure names the run that made it.
      - Minutes
      - Run
    * - primitives
-     - pytest (256 tests in 121 s, most of it the placer's heuristic against every small optimum and the switch
-       bench tests), the centroid and guard-ring checks, then drc, lvs, pex, the array bench of four 6/14
-       arrays and the switch bench at five corners, the rebuilt placement and report, and the faults
-       array_off_centroid and guard_ring_removed; the pair and mirror rows pending
-     - 3.5
-     - ``.ci/run`` on a clean clone, pinned to two cores of the developers' machine (209 s in all)
+     - the project's environment built in ``build/venv`` from PyPI, pytest (324 tests in 126 s, most of it the
+       placer's heuristic against every small optimum and the switch bench tests), the centroid and guard-ring
+       checks, then drc, lvs, pex, the array bench of four 6/14 arrays and the switch bench at five corners, the
+       rebuilt placement and report, and the faults array_off_centroid and guard_ring_removed; the pair and
+       mirror rows pending
+     - 3.7
+     - ``.ci/run`` on a clean clone with an empty HOME, pinned to two cores of the developers' machine (220 s in
+       all)
