@@ -10,7 +10,7 @@ from pathlib import Path
 from midac import cap_array, library, placer, study
 from midac.checks import layout, obligations
 from midac.mimcap import UNIT_SIDE, Unit
-from midac.shapes import LayoutError, write_file
+from midac.shapes import LayoutError, check_output, write_file
 
 
 def array(arguments):
@@ -49,8 +49,8 @@ def place(arguments):
     count_a, count_b = whole("N_A", arguments.count_a), whole("N_B", arguments.count_b)
     rows, columns = whole("--rows", arguments.rows), whole("--cols", arguments.cols)
     # Refuse a folder before the search, which can take a minute
-    if arguments.out and Path(arguments.out).is_dir():
-        raise LayoutError(f"{arguments.out} is a folder; give the file to write")
+    if arguments.out:
+        check_output(arguments.out)
     started = time.perf_counter()
     result = placer.place(count_a, count_b, rows, columns)
     elapsed = time.perf_counter() - started

@@ -40,11 +40,17 @@ def check_name(name):
     return name
 
 
-def write_file(path, writer):
-    """Make the folder of path and call writer(path); a folder as path, or a failed write, is refused."""
+def check_output(path):
+    """Refuse a folder given as the file to write."""
     path = Path(path)
     if path.is_dir():
         raise LayoutError(f"{path} is a folder; give the file to write")
+    return path
+
+
+def write_file(path, writer):
+    """Make the folder of path and call writer(path); a folder as path, or a failed write, is refused."""
+    path = check_output(path)
     try:
         path.parent.mkdir(parents=True, exist_ok=True)
         # Open the file here first, because gdstk reports a file that it cannot open on stderr of its own

@@ -182,16 +182,16 @@ def test_tie_draws_one_side():
 def test_rail_contacts_lie_on_the_rail_and_the_tap_line(sides):
     cell = gdstk.Cell("tie")
     ring = guard_ring.draw(cell, Box(0, 0, 4, 3), "p+", "VSS", sides=sides)
-    rail = ring.rail
+    # The kit's m1.4: met1 encloses mcon by 0.03 um
+    rail = ring.rail.grown(-0.03)
     lines = gdstk.boolean(shapes(cell, "li1"), [], "or")
     mcons = shapes(cell, "mcon")
     print(f"guard_ring: {len(mcons)} rail contacts of the {'+'.join(sides)} tie")
     assert mcons
     for mcon in mcons:
         (left, bottom), (right, top) = mcon.bounding_box()
-        # The kit's m1.4: met1 encloses mcon by 0.03 um
-        assert rail.grown(-0.03).left - 1e-6 <= left and right <= rail.grown(-0.03).right + 1e-6
-        assert rail.grown(-0.03).bottom - 1e-6 <= bottom and top <= rail.grown(-0.03).top + 1e-6
+        assert rail.left - 1e-6 <= left and right <= rail.right + 1e-6
+        assert rail.bottom - 1e-6 <= bottom and top <= rail.top + 1e-6
         outside = sum(part.area() for part in gdstk.boolean(mcon, lines, "not"))
         assert outside < 1e-9, f"mcon at ({left:.3f}, {bottom:.3f}) leaves li1"
 
