@@ -12,7 +12,7 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds) $(LIBRARY:%=$(BUILD)/gds/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(wildcard midac/*.py)
 
-.PHONY: all test clean
+.PHONY: all test proof clean
 
 all: $(GDS) $(BUILD)/placements/cap_array_6_14.placement $(BUILD)/doc/placement_study.rst
 
@@ -39,6 +39,14 @@ $(BUILD)/placements/cap_array_6_14.placement: $(BUILD)/setup.stamp $(SOURCES)
 # Placement report against the study, which signoff compares with the committed one
 $(BUILD)/doc/placement_study.rst: $(BUILD)/setup.stamp $(SOURCES) scripts/placement_study.py tests/fixtures/study_matrices.txt tests/fixtures/study_table.tsv
 	$(RUN) scripts/placement_study.py --out $@
+
+# Behavioural proof of the filter's phase table, and the null figures of its step record
+proof: $(BUILD)/setup.stamp
+	rm -rf $(BUILD)/filter_ideal
+	mkdir -p $(BUILD)/filter_ideal
+	cp benches/filter_ideal.sp $(BUILD)/filter_ideal/
+	cd $(BUILD)/filter_ideal && OMP_NUM_THREADS=1 ngspice -b filter_ideal.sp > run.log 2>&1
+	$(RUN) -m midac.analysis.null $(BUILD)/filter_ideal/run.log
 
 test: all
 	$(RUN) -m pytest -q

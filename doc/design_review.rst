@@ -23,16 +23,22 @@ Findings of the plan's review
        and the null is a 13 dB dip at 36.16 kHz, with the ratio reading 1.9 % high.
      - blocks
      - C_A samples y[n-2] plain. The phase table names plain and crossed for every transfer.
-     - behavioural model within 1e-4 of H(z) and y[2] = 1 - a^2 for an impulse (7)
-     - open
+     - behavioural model within 1e-4 of H(z) and y[2] = 1 - a^2 for an impulse (7).
+       ``tests/test_filter_ideal.py`` runs ``benches/filter_ideal.sp``: the 6/14 step record is within 4.98e-06 of
+       the step of the closed-form H(z), an impulse gives y[2] = 0.816324 against 0.816327, and the post script
+       gives 36.613818 kHz and a = 0.4285741. In ``tests/test_null.py`` the record of the crossed table, written
+       from its difference equation, gives 36.158 kHz, a 1.89 % high and 13.3 dB of depth, so the printed
+       figures expose it.
+     - closed
    * - O2
      - An adder that samples in P4 sees only u[n] and -y[n], so it forms 1/2 (F(z^2) + 1). The null then sits
        at fs/4 for any ratio and the open C_A unit moves nothing.
      - blocks
      - The u-capacitor samples OTA1's P1 read-out of S_u crossed, the y-capacitor samples -y[n] crossed in P4,
        and OTA2 averages in P2 and P3. The output is H(z) one period late.
-     - behavioural model at a = 6/14 and 5/14, 36.614 kHz and 42.82 kHz (7)
-     - open
+     - behavioural model at a = 6/14 and 5/14, 36.614 kHz and 42.82 kHz (7). ``tests/test_filter_ideal.py``
+       gives 36.613818 kHz for 6/14 and 42.821418 kHz for 5/14.
+     - closed
    * - O3
      - Obligations taken from the generator vanish with the ring that the fault removes, so the check passes
        the fault.
@@ -60,8 +66,11 @@ Findings of the plan's review
        44.6 dB of depth from truncation alone.
      - degrades margin
      - The record is long enough that sqrt(a)^N is under 1e-7: 40 periods for 6/14, 80 for 8/10.
-     - post-script tests against the ideal H(z) for all four ratios (7)
-     - open
+     - post-script tests against the ideal H(z) for all four ratios (7). ``tests/test_null.py`` gives every
+       ratio within 0.0004 % and at least 105.6 dB of depth from records of N periods with sqrt(a)^N below
+       1e-7. That rule asks 145 periods for 8/10, where the fix names 80. A record of 80 periods gives 8/10
+       within 0.0017 % and 80.1 dB on the closed form, and the post script refuses it as too short.
+     - closed
    * - L1
      - Regular-Vt complementary switches at VCMO, ss, 1.62 V, -40 C reach 385 kOhm for 1 um devices.
      - blocks
@@ -80,14 +89,18 @@ Findings of the plan's review
      - RST clears the banks. The bench waits 20 periods, records a baseline, and the post script fails
        without it.
      - post-script tests with a 1 mV offset, random starting banks and a missing baseline, and one run at
-       ss_1v62_m40c with 20 and 30 periods before the step (7, 8)
+       ss_1v62_m40c with 20 and 30 periods before the step (7, 8). ``tests/test_null.py`` leaves the figures
+       unchanged with a 1 mV offset, keeps the null within 0.0017 % for banks starting within +-3 mV, and
+       fails a record without either baseline. Banks starting within +-0.32 V, as without RST, move the null by
+       up to 0.18 %. The behavioural bench gives the same figures with 20 and 30 settled periods. The run at
+       ss_1v62_m40c waits for the transistor-level filter.
      - open
    * - L3
      - The adder has no way to obtain u[n-1] from the bank schedule (the cause of O2).
      - blocks
      - As O2.
      - as O2 (7)
-     - open
+     - closed
    * - L4
      - A regular-Vt PMOS pair at VCMI = 0.45 V leaves the tail -0.03 V at ss, 1.62 V, -40 C.
      - blocks the gain row at that corner
@@ -112,7 +125,9 @@ Findings of the plan's review
      - A 3 mV power-up offset with an early 0.2 V step spreads the null by 1.25 % (3 sigma).
      - blocks the Monte Carlo row if the step is early
      - A 0.5 V differential step after 20 settled periods.
-     - post-script test with a 3 mV power-up offset, null within 0.02 %, and the Monte Carlo row (7, 8)
+     - post-script test with a 3 mV power-up offset, null within 0.02 %, and the Monte Carlo row (7, 8).
+       ``tests/test_null.py`` gives -0.0002 % with the step after 20 periods. The Monte Carlo row waits for the
+       transistor-level filter.
      - open
    * - B3
      - The wiring share of the ratio budget was half of what the array row allows, so an array at its limit
@@ -153,9 +168,9 @@ Cases of the second review
      - The null bench records the last two periods before the step. The post script subtracts from each later
        sample the baseline of its own parity before it takes differences, and fails without both. The same
        script gives 36.6140 kHz and 0.428571 with own-parity baselines.
-     - post-script test with an alternating offset of +-0.25 mV (7), listed as
-       ``miss:null_alternating_offset`` until then
-     - open
+     - post-script test with an alternating offset of +-0.25 mV (7). ``tests/test_null.py`` leaves the null
+       and the ratio unchanged with the step in an even and in an odd period.
+     - closed
 
 CI ledger
 ---------
@@ -178,3 +193,9 @@ Measured CI time by configuration. Each figure names the run that made it.
      - 3.7
      - ``.ci/run`` on a clean clone with an empty HOME, pinned to two cores of the developers' machine (220 s in
        all)
+   * - filter proof, one run
+     - ``benches/filter_ideal.sp`` for 6/14 (62 periods, the step record of 40), then the null post script on
+       its log
+     - 0.12
+     - ``ngspice -b`` on the deck and the post script on its log, each pinned to one core of the developers'
+       machine with ``taskset``: ngspice 7.1 s and 6.8 s in two runs, the post script 0.11 s

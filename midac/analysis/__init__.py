@@ -1,1 +1,1 @@
-"""Analysis of extracted netlists."""
+"""Analysis of extracted netlists and step records."""

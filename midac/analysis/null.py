@@ -1,0 +1,205 @@
+"""Null, ratio and depth of a step record."""
+
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+# Search range; H(z) has a second zero at fs/2
+LOW = 1 / 20
+HIGH = 0.45
+GRID = 4000
+TOLERANCE = 1e-9
+
+# Record length: sqrt(a)^N below this
+RESIDUE = 1e-7
+
+HEADER = re.compile(r"(fs_hz|step_v)\s*=\s*(\S+)")
+
+
+class RecordError(Exception):
+    """A record that cannot be read, or that gives no null."""
+
+
+@dataclass
+class Record:
+    fs_hz: float
+    step_v: float
+    samples: dict
+
+    def impulse_response(self):
+        """Samples after the step, less the baseline of their own parity, differenced and per volt of step."""
+        settled = [self.samples[k] - self.samples[k % 2 - 2] for k in range(len(self.samples) - 2)]
+        return np.diff(np.concatenate([[0.0], settled])) / self.step_v
+
+
+@dataclass
+class Null:
+    frequency_hz: float
+    ratio: float
+    depth_db: float
+
+
+def value(word, where):
+    try:
+        number = float(word)
+    except ValueError:
+        raise RecordError(f"{where}: '{word}' is not a number") from None
+    if not math.isfinite(number):
+        raise RecordError(f"{where}: '{word}' is not a finite number")
+    return number
+
+
+def parse(text, name="record"):
+    """Read fs_hz, step_v and the sample lines; other lines are the simulator's and are passed over."""
+    headers, samples = {}, {}
+    for line_number, line in enumerate(text.splitlines(), 1):
+        where = f"{name}:{line_number}"
+        words = line.split()
+        if not words:
+            continue
+        if words[0] in ("fs_hz", "step_v"):
+            found = HEADER.fullmatch(line.strip())
+            if not found:
+                raise RecordError(f"{where}: '{line.strip()}' is not '{words[0]} = NUMBER'")
+            if found[1] in headers:
+                raise RecordError(f"{where}: {found[1]} is given twice")
+            headers[found[1]] = value(found[2], where)
+        elif words[0] == "sample":
+            if len(words) != 3 or not re.fullmatch(r"-?\d+", words[1]):
+                raise RecordError(f"{where}: '{line.strip()}' is not 'sample K VALUE'")
+            k = int(words[1])
+            if k < -2:
+                raise RecordError(f"{where}: sample {k} comes before the baselines at -2 and -1")
+            if k in samples:
+                raise RecordError(f"{where}: sample {k} is given twice")
+            samples[k] = value(words[2], where)
+
+    for key in ("fs_hz", "step_v"):
+        if key not in headers:
+            raise RecordError(f"{name}: no '{key} = ' line")
+    if headers["fs_hz"] <= 0:
+        raise RecordError(f"{name}: fs_hz must be positive")
+    if headers["step_v"] == 0:
+        raise RecordError(f"{name}: step_v is 0")
+    for k, parity in ((-2, "even"), (-1, "odd")):
+        if k not in samples:
+            raise RecordError(f"{name}: no baseline for the {parity} samples (sample {k})")
+    missing = sorted(set(range(-2, max(samples) + 1)) - set(samples))
+    if missing:
+        raise RecordError(f"{name}: the record has a gap at sample {missing[0]}")
+    if max(samples) < 0:
+        raise RecordError(f"{name}: the record holds no sample after the step")
+    return Record(headers["fs_hz"], headers["step_v"], samples)
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"the record {path} does not exist")
+    return parse(path.read_text(), str(path))
+
+
+def response(impulse, frequency):
+    """H at relative frequencies f/fs from an impulse response."""
+    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+    phase = np.exp(-2j * np.pi * np.outer(frequency, np.arange(len(impulse))))
+    return phase @ impulse
+
+
+def golden_minimum(function, low, high):
+    """Least point of a unimodal function on [low, high]."""
+    inverse = (math.sqrt(5) - 1) / 2
+    left, right = high - inverse * (high - low), low + inverse * (high - low)
+    left_value, right_value = function(left), function(right)
+    while high - low > TOLERANCE:
+        if left_value <= right_value:
+            high, right, right_value = right, left, left_value
+            left = high - inverse * (high - low)
+            left_value = function(left)
+        else:
+            low, left, left_value = left, right, right_value
+            right = low + inverse * (high - low)
+            right_value = function(right)
+    return (low + high) / 2
+
+
+def find_null(impulse):
+    """Relative frequency of the deepest minimum of |H| strictly inside the search range."""
+    if not np.any(impulse):
+        raise RecordError("the record does not respond to the step")
+    grid = np.linspace(LOW, HIGH, GRID + 1)
+    magnitude = np.abs(response(impulse, grid))
+
+    def at(frequency):
+        return abs(response(impulse, frequency)[0])
+
+    # Refine every minimum of the grid, the ends included, within its neighbours
+    found = []
+    for index in range(GRID + 1):
+        if index > 0 and magnitude[index] > magnitude[index - 1]:
+            continue
+        if index < GRID and magnitude[index] > magnitude[index + 1]:
+            continue
+        low, high = grid[max(index - 1, 0)], grid[min(index + 1, GRID)]
+        frequency = golden_minimum(at, low, high)
+        if frequency - LOW > 2 * TOLERANCE and HIGH - frequency > 2 * TOLERANCE:
+            found.append((at(frequency), frequency))
+    if not found:
+        raise RecordError(f"no null between fs/20 and 0.45 fs: |H| is least at an end of that range")
+    return min(found)[1]
+
+
+def measure(record):
+    """Null frequency, recovered ratio and depth of a record."""
+    impulse = record.impulse_response()
+    null = find_null(impulse)
+    ratio = 1 / (1 - 2 * math.cos(2 * math.pi * null))
+
+    # Refuse a record whose tail the response has not decayed through
+    if not 0 < abs(ratio) < 1:
+        raise RecordError(f"the null at {null * record.fs_hz / 1e3:.4f} kHz gives a = {ratio:.6f}, whose allpass "
+                          "does not decay, so no record is long enough")
+    needed = math.floor(2 * math.log(RESIDUE) / math.log(abs(ratio))) + 1
+    if len(impulse) < needed:
+        raise RecordError(f"the record holds {len(impulse)} samples after the step, and a = {ratio:.6f} needs "
+                          f"{needed} for sqrt(a)^N to fall below {RESIDUE:g}")
+
+    # Bound the depth by the record's float resolution
+    dc_gain = abs(np.sum(impulse))
+    if dc_gain == 0:
+        raise RecordError("the record has no DC gain")
+    floor = np.finfo(float).eps * np.sum(np.abs(impulse))
+    null_gain = max(abs(response(impulse, null)[0]), floor)
+    return Null(null * record.fs_hz, ratio, 20 * math.log10(dc_gain / null_gain))
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if len(arguments) > 1 or (arguments and arguments[0].startswith("-")):
+        print("usage: python3 -m midac.analysis.null [LOG]", file=sys.stderr)
+        return 2
+    if arguments:
+        path = Path(arguments[0])
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    else:
+        print("null: give a LOG, or set SIGNOFF_DIR to a run folder that holds run.log", file=sys.stderr)
+        return 2
+    try:
+        null = measure(read(path))
+    except RecordError as error:
+        print(f"null: {error}", file=sys.stderr)
+        return 1
+    print(f"null_khz = {null.frequency_hz / 1e3:.6f}")
+    print(f"ratio = {null.ratio:.7f}")
+    print(f"depth_db = {null.depth_db:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

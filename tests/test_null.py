@@ -1,0 +1,237 @@
+"""Null post script on closed-form records."""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import filter_model as model
+from midac.analysis import null
+
+ROOT = Path(__file__).resolve().parent.parent
+RATIO = 6 / 14
+PERIODS = model.record_length(RATIO)
+
+
+def figures(text):
+    found = null.measure(null.parse(text))
+    print(f"null: {found.frequency_hz / 1e3:.6f} kHz, a = {found.ratio:.7f}, depth {found.depth_db:.2f} dB")
+    return found
+
+
+def errors_pct(found, ratio=RATIO):
+    return (found.frequency_hz / model.null_hz(ratio) - 1) * 100, (found.ratio / ratio - 1) * 100
+
+
+def refused(text, message):
+    with pytest.raises(null.RecordError, match=message):
+        null.measure(null.parse(text))
+
+
+@pytest.mark.parametrize("count_a, count_b", [(6, 14), (8, 16), (6, 10), (8, 10)])
+def test_four_ratios_against_the_closed_form(count_a, count_b):
+    ratio = count_a / count_b
+    found = figures(model.write(model.step_outputs(ratio, model.record_length(ratio))))
+    null_error, ratio_error = errors_pct(found, ratio)
+    assert abs(null_error) < 0.01
+    assert abs(ratio_error) < 0.01
+    assert found.depth_db > 70
+
+
+def test_six_fourteen_null_by_hand():
+    found = figures(model.write(model.step_outputs(RATIO, PERIODS)))
+    assert found.frequency_hz == pytest.approx(36614.0, rel=1e-4)
+    assert found.ratio == pytest.approx(0.428571, rel=1e-4)
+
+
+def test_output_offset_is_removed():
+    found = figures(model.write(model.step_outputs(RATIO, PERIODS) + 1e-3))
+    assert max(map(abs, errors_pct(found))) < 0.01
+
+
+@pytest.mark.parametrize("settle, parity", [(20, "even"), (21, "odd")])
+def test_alternating_bank_offset_is_removed(settle, parity):
+    outputs = model.step_outputs(RATIO, PERIODS, settle=settle)
+    offset = 0.25e-3 * (-1.0) ** np.arange(len(outputs))
+    print(f"null: +-0.25 mV by bank, step in an {parity} period")
+    found = figures(model.write(outputs + offset, settle=settle))
+    assert max(map(abs, errors_pct(found))) < 0.01
+
+
+def test_power_up_offset_has_decayed():
+    outputs = model.step_outputs(RATIO, PERIODS)
+    decaying = 3e-3 * math.sqrt(RATIO) ** np.arange(len(outputs))
+    found = figures(model.write(outputs + decaying))
+    assert abs(errors_pct(found)[0]) < 0.02
+
+
+def test_random_banks_after_reset():
+    generator = np.random.default_rng(2026)
+    worst = 0
+    for draw in range(5):
+        state = tuple(generator.uniform(-3e-3, 3e-3, 4))
+        worst = max(worst, abs(errors_pct(figures(model.write(model.step_outputs(RATIO, PERIODS, state=state))))[0]))
+    print(f"null: worst of five random starts within 3 mV, {worst:.5f} %")
+    assert worst < 0.02
+
+
+def test_full_swing_banks_need_the_reset():
+    generator = np.random.default_rng(2026)
+    worst = 0
+    for draw in range(5):
+        state = tuple(generator.uniform(-0.32, 0.32, 4))
+        worst = max(worst, abs(errors_pct(figures(model.write(model.step_outputs(RATIO, PERIODS, state=state))))[0]))
+    print(f"null: worst of five random starts within 0.32 V, {worst:.5f} %")
+    assert worst > 0.02
+
+
+def test_adder_mismatch_depth_by_hand():
+    mismatch = 1e-3
+    weights = (0.5 * (1 + mismatch / 2), 0.5 * (1 - mismatch / 2))
+    found = figures(model.write(model.step_outputs(RATIO, PERIODS, weights=weights)))
+
+    # |F| = 1, so at the null the two paths leave their difference, mismatch/2 of the DC gain of 1
+    assert found.depth_db == pytest.approx(20 * math.log10(2 / mismatch), abs=0.1)
+    assert abs(errors_pct(found)[0]) < 0.01
+
+
+def test_crossed_phase_table_is_exposed():
+    found = figures(model.write(model.step_outputs(RATIO, PERIODS, crossed=True)))
+    ratio_error = (found.ratio / RATIO - 1) * 100
+    assert found.frequency_hz == pytest.approx(36160, abs=50)
+    assert 1.5 < ratio_error < 2.3
+    assert found.depth_db < 20
+
+
+def test_impulse_of_the_lattice():
+    impulse = np.zeros(PERIODS)
+    impulse[0] = 1
+    outputs = model.outputs(impulse, RATIO, weights=(1, 0))
+    assert outputs[3] == pytest.approx(1 - RATIO ** 2)
+    assert model.outputs(impulse, RATIO, crossed=True, weights=(1, 0))[3] == pytest.approx(1 + RATIO ** 2)
+
+
+@pytest.mark.parametrize("periods, accepted", [(38, False), (39, True)])
+def test_record_length_limit(periods, accepted):
+    text = model.write(model.step_outputs(RATIO, periods))
+    if accepted:
+        figures(text)
+    else:
+        refused(text, "needs 39 for sqrt")
+
+
+@pytest.mark.parametrize("missing, parity", [(-2, "even"), (-1, "odd")])
+def test_missing_baseline_fails(missing, parity):
+    text = model.write(model.step_outputs(RATIO, PERIODS))
+    lines = [line for line in text.splitlines() if line != f"sample {missing} 0"]
+    assert len(lines) == len(text.splitlines()) - 1
+    refused("\n".join(lines), f"no baseline for the {parity} samples")
+
+
+def with_line(text, start, new):
+    """The record with the line that begins with start replaced."""
+    lines = text.splitlines()
+    index = next(index for index, line in enumerate(lines) if line.startswith(start))
+    lines[index] = new
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("start, new, message", [
+    ("sample 5 ", "sample 5 0.25 V", "is not 'sample K VALUE'"),
+    ("sample 5 ", "sample five 0.25", "is not 'sample K VALUE'"),
+    ("sample 5 ", "sample 5", "is not 'sample K VALUE'"),
+    ("sample 7 ", "sample 7 0.12.3", "'0.12.3' is not a number"),
+    ("sample 7 ", "sample 7 nan", "'nan' is not a finite number"),
+    ("sample 9 ", "sample 9 inf", "'inf' is not a finite number"),
+    ("sample 3 ", "sample 4 0.5", "sample 4 is given twice"),
+    ("sample 12 ", "sample 41 0.5", "gap at sample 12"),
+    ("sample -2 ", "sample -3 0", "before the baselines"),
+    ("fs_hz", "fs_hz = 100 kHz", "is not 'fs_hz = NUMBER'"),
+    ("fs_hz", "fs_hz = -100000", "must be positive"),
+    ("fs_hz", "fs_hz 100000", "is not 'fs_hz = NUMBER'"),
+    ("step_v", "step_v = 0", "step_v is 0"),
+    ("step_v", "step_v = nan", "not a finite number"),
+    ("step_v", "", "no 'step_v = ' line"),
+    ("fs_hz", "", "no 'fs_hz = ' line"),
+    ("step_v", "step_v = 0.5\nstep_v = 0.5", "step_v is given twice"),
+])
+def test_garbled_record_fails(start, new, message):
+    refused(with_line(model.write(model.step_outputs(RATIO, PERIODS)), start, new), message)
+
+
+def test_record_without_step_samples_fails():
+    refused("fs_hz = 100000\nstep_v = 0.5\nsample -2 0\nsample -1 0\n", "no sample after the step")
+
+
+def test_record_that_does_not_respond_fails():
+    text = "fs_hz = 100000\nstep_v = 0.5\n" + "".join(f"sample {k} 0\n" for k in range(-2, PERIODS))
+    refused(text, "does not respond to the step")
+
+
+@pytest.mark.parametrize("frequency, inside", [
+    (null.HIGH - 0.001, True), (null.HIGH - 2e-6, True), (null.HIGH + 0.001, False), (null.HIGH + 2e-6, False),
+    (null.LOW + 0.001, True), (null.LOW + 2e-6, True), (null.LOW - 0.001, False), (null.LOW - 2e-6, False),
+])
+def test_search_range_ends(frequency, inside):
+    record = null.parse(model.fir_record([(1, frequency)], 60))
+    if inside:
+        assert null.find_null(record.impulse_response()) == pytest.approx(frequency, abs=1e-7)
+    else:
+        with pytest.raises(null.RecordError, match="no null between fs/20 and 0.45 fs"):
+            null.find_null(record.impulse_response())
+
+
+def test_null_just_inside_the_top_end_is_measured():
+    frequency = null.HIGH - 0.001
+    found = figures(model.fir_record([(1, frequency)], 60))
+    assert found.frequency_hz == pytest.approx(frequency * model.FS_HZ, abs=0.01)
+
+
+def test_null_below_a_quarter_of_fs_has_no_decaying_allpass():
+    refused(model.fir_record([(1, null.LOW + 0.001)], 60), "does not decay")
+
+
+@pytest.mark.parametrize("first, second", [((1, 0.30), (0.9, 0.40)), ((0.9, 0.30), (1, 0.40))])
+def test_deepest_of_two_minima_in_either_order(first, second):
+    deepest = first if first[0] == 1 else second
+    found = figures(model.fir_record([first, second], 80))
+    assert found.frequency_hz == pytest.approx(deepest[1] * model.FS_HZ, abs=0.01)
+
+
+def test_command_line_prints_three_figures(tmp_path, monkeypatch):
+    log = tmp_path / "run.log"
+    log.write_text("ngspice banner\n" + model.write(model.step_outputs(RATIO, PERIODS)))
+    result = subprocess.run([sys.executable, "-m", "midac.analysis.null", str(log)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
+    assert names == ["null_khz", "ratio", "depth_db"]
+
+    # Read $SIGNOFF_DIR/run.log without an argument
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert null.main([]) == 0
+
+
+def test_command_line_refusals(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert null.main([]) == 2
+    assert null.main([str(tmp_path / "absent.log")]) == 1
+    assert "does not exist" in capsys.readouterr().err
+    (tmp_path / "empty.log").write_text("")
+    assert null.main([str(tmp_path / "empty.log")]) == 1
+    assert null.main(["--verbose"]) == 2
+
+
+def test_eighty_periods_are_too_few_for_8_10():
+    ratio = 8 / 10
+    record = null.parse(model.write(model.step_outputs(ratio, 80)))
+    impulse = record.impulse_response()
+    frequency = null.find_null(impulse)
+    found = 1 / (1 - 2 * math.cos(2 * math.pi * frequency))
+    depth = 20 * math.log10(abs(impulse.sum()) / abs(null.response(impulse, frequency)[0]))
+    print(f"null: 8/10 from 80 periods, a {(found / ratio - 1) * 100:+.4f} %, depth {depth:.1f} dB")
+    assert abs(found / ratio - 1) < 1e-4 and depth > 70
+    refused(model.write(model.step_outputs(ratio, 80)), "needs 145 for sqrt")

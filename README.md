@@ -230,6 +230,21 @@ check, which must fail on that array. The fault `guard_ring_removed` (`tests/fau
 draws the complementary switch with `guard_ring=False` in `midac/library.py`, and the check must fail on its
 nfet ring.
 
+## Filter proof
+
+The filter's phase table is proved with ideal switches, capacitors and OTAs in `benches/filter_ideal.sp`, a
+bench that never enters a signed-off cell. Its step record gives the null, the recovered ratio and the depth
+through the null post script, which a bench of the transistor-level filter, or a record from the test chip,
+will use the same way:
+
+    make proof                                   # run the deck into build/filter_ideal/ and print the figures
+    python3 -m midac.analysis.null [LOG]         # null_khz, ratio and depth_db of a step record
+
+The ideal 6/14 filter gives 36.613818 kHz and a = 0.4285741 (36.614 kHz and 0.428571 by hand) in
+`tests/test_filter_ideal.py`, which also runs the impulse, the open C_A unit, the top-plate coupling, two sine
+inputs and a longer wait before the step. `doc/filter.rst` describes the filter, its phase table and the
+record, and gives every figure of the proof with the test that prints it.
+
 ## Use
 
 Two commands do all the set-up on a fresh machine, from the repository's root:
@@ -264,7 +279,8 @@ and exit code 2.
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine, and the sky130A kit under `$PDK_ROOT`. `make test`
+The project needs the `signoff` command of this machine, the sky130A kit under `$PDK_ROOT`, and ngspice on the
+PATH for the filter proof and the bench tests (`.ci/run` installs it where it is missing). `make test`
 runs `signoff run` on each configuration in `signoff/` (for now `signoff/primitives.toml`). Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which
 CI prints. The configurations include the locked limits in `signoff/*.limits.toml`, which are copies of the
@@ -274,11 +290,11 @@ specification and are never edited here.
 
 | Folder | Holds |
 | --- | --- |
-| `midac/` | the library and its command line; `midac/analysis/` reads extracted netlists |
+| `midac/` | the library and its command line; `midac/analysis/` reads extracted netlists and step records |
 | `cells/` | hand-written schematics, one subcircuit a cell |
-| `benches/` | ngspice decks that signoff runs on the cells |
+| `benches/` | ngspice decks that signoff runs on the cells, and the behavioural filter deck that the tests run |
 | `signoff/` | configurations, locked limits and the list of open items |
 | `tests/` | pytest; `tests/cases/` inputs written here, `tests/fixtures/` files copied from elsewhere, `tests/faults/` planted-bug patches |
-| `build/` | the environment, GDS, placements, reports and sign-off runs, never committed |
+| `build/` | the environment, GDS, placements, reports, sign-off runs and the filter proof's run, never committed |
 | `scripts/` | the study's copier, the placer's optima, the placement report, the switch datasheet, the guard-ring cases and review cases |
-| `doc/` | the placement report, the switch datasheet, the design review table and the CI ledger |
+| `doc/` | the filter guide, the placement report, the switch datasheet, the design review table and the CI ledger |
