@@ -150,7 +150,7 @@ def find_null(impulse):
         if frequency - LOW > 2 * TOLERANCE and HIGH - frequency > 2 * TOLERANCE:
             found.append((at(frequency), frequency))
     if not found:
-        raise RecordError(f"no null between fs/20 and 0.45 fs: |H| is least at an end of that range")
+        raise RecordError("no null between fs/20 and 0.45 fs: |H| is least at an end of that range")
     return min(found)[1]
 
 
