@@ -118,11 +118,11 @@ Fourier transform on 4000 steps of the search range, and refines every minimum o
 search to 1e-9 fs. A minimum that the refinement pushes to an end of the range is not a null. The depth is
 bounded by the record's float resolution.
 
-It exits with 1 and a message on a missing or garbled line, a header or sample given twice, a missing
-baseline of either parity, a gap in K, a sample before K = -2, a record that does not respond to the step, a
-record too short for the ratio that it finds, or no null inside the search range. A null below fs/4 gives a
-ratio whose allpass does not decay (a above 1, or negative), and such a record is refused as too short. Usage
-errors exit with 2.
+It exits with 1 and a message on a missing or garbled line, a header or sample given twice, a missing baseline
+of either parity, a gap in K, a sample before K = -2, a record that does not respond to the step or has no DC
+gain, a record too short for the ratio that it finds, or no null inside the search range. A null below fs/4
+gives a ratio whose allpass does not decay (a above 1, or negative), and such a record is refused as too
+short. Usage errors exit with 2.
 
 Proof
 -----

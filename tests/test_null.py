@@ -171,6 +171,10 @@ def test_record_that_does_not_respond_fails():
     refused(text, "does not respond to the step")
 
 
+def test_record_without_dc_gain_fails():
+    refused(model.fir_record([(1, 0), (1, 0.4)], 60), "no DC gain")
+
+
 @pytest.mark.parametrize("frequency, inside", [
     (null.HIGH - 0.001, True), (null.HIGH - 2e-6, True), (null.HIGH + 0.001, False), (null.HIGH + 2e-6, False),
     (null.LOW + 0.001, True), (null.LOW + 2e-6, True), (null.LOW - 0.001, False), (null.LOW - 2e-6, False),

@@ -171,9 +171,9 @@ def measure(record):
 
     # Bound the depth by the record's float resolution
     dc_gain = abs(np.sum(impulse))
-    if dc_gain == 0:
+    floor = 16 * np.finfo(float).eps * np.sum(np.abs(impulse))
+    if dc_gain <= floor:
         raise RecordError("the record has no DC gain")
-    floor = np.finfo(float).eps * np.sum(np.abs(impulse))
     null_gain = max(abs(response(impulse, null)[0]), floor)
     return Null(null * record.fs_hz, ratio, 20 * math.log10(dc_gain / null_gain))
 
