@@ -58,9 +58,11 @@ its output in P4 and P1. While RST is high, every hold and storage capacitor has
 bottom plate at VCMO, OTA2 is reset, and the hold capacitors do not sample the input. The bench holds RST for
 the first two periods.
 
-The two top plates of C_A and C_B sit at one potential at the end of every phase: at VCMI while they sample,
-and at OTA1's virtual ground in P3 and P4. The array's top-plate lines couple TOP_A to TOP_B by about 59 fF,
-and that coupling moves no charge as long as this holds.
+The top plate of C_A or C_B sits at VCMI while its capacitor samples, and both sit at OTA1's virtual ground
+in P3 and P4. In P1 and P2 the top plate of the capacitor that does not sample floats. The array's top-plate
+lines couple TOP_A to TOP_B by about 59 fF. That coupling's charge stays on the two top plates until both
+join OTA1's input in P3, where it cancels, and every move of a floating plate is the same in both halves. In
+the bench the coupling changes the record by 2.98e-09 of the step.
 
 Clocks
 ------
