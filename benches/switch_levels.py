@@ -1,9 +1,10 @@
 """Switch bench figures over input levels."""
 
-import math
 import os
 import sys
 from pathlib import Path
+
+from midac.analysis.figures import finite
 
 FIGURES = ("ron_kohm", "pedestal_mv", "bare_pedestal_mv", "nfet_ron_kohm")
 TOLERANCE_V = 1e-3
@@ -19,17 +20,6 @@ def expected_levels(vdd):
     return even + [vdd / 2 - 0.15, vdd / 2 + 0.15]
 
 
-def number(word, where):
-    """A finite float, or a LevelError that names the place."""
-    try:
-        value = float(word)
-    except ValueError:
-        raise LevelError(f"{where}: '{word}' is not a number") from None
-    if not math.isfinite(value):
-        raise LevelError(f"{where}: '{word}' is not a finite number")
-    return value
-
-
 def parse(text, source="run.log"):
     """The level lines of a run log, each as a dict of level_v and the four figures."""
     rows = []
@@ -40,9 +30,9 @@ def parse(text, source="run.log"):
         where = f"{source}:{index}"
         if len(words) != 3 + 2 * len(FIGURES) or tuple(words[3::2]) != FIGURES:
             raise LevelError(f"{where}: cannot read '{line.strip()}'")
-        row = {"level_v": number(words[2], where)}
+        row = {"level_v": finite(words[2], where, LevelError)}
         for name, word in zip(FIGURES, words[4::2]):
-            row[name] = number(word, where)
+            row[name] = finite(word, where, LevelError)
         rows.append(row)
     if not rows:
         raise LevelError(f"{source} holds no 'switch level' lines")
@@ -116,7 +106,7 @@ def read(directory, vdd_text):
     """Parse and check the run log in a run's folder at a supply given as text."""
     if vdd_text is None:
         raise LevelError("SIGNOFF_VDD is not set")
-    vdd = number(vdd_text, "SIGNOFF_VDD")
+    vdd = finite(vdd_text, "SIGNOFF_VDD", LevelError)
     if directory is None:
         raise LevelError("SIGNOFF_DIR is not set")
     log = Path(directory) / "run.log"

@@ -8,6 +8,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from midac.analysis.figures import finite
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = "signoff/primitives.limits.toml"
 CONFIG = "signoff/primitives.toml"
@@ -96,16 +98,6 @@ class DatasheetError(Exception):
     """Figures or cells that the datasheet cannot be written from."""
 
 
-def finite(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise DatasheetError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise DatasheetError(f"{where}: '{text}' is not a finite number")
-    return value
-
-
 def table(header, rows):
     """An RST simple table."""
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
@@ -145,7 +137,7 @@ def read_values(path, corners):
             key = (line["row"], line["where"])
             if key in found:
                 raise DatasheetError(f"{path}:{number}: a second value of {line['row']} at {line['where']}")
-            found[key] = (finite(line["value"], f"{path}:{number}"), line["netlist"])
+            found[key] = (finite(line["value"], f"{path}:{number}", DatasheetError), line["netlist"])
     for row in ROWS.values():
         for corner in corners:
             if (row, corner["name"]) not in found:
@@ -159,7 +151,7 @@ def read_posted(path):
         raise DatasheetError(f"{path} does not exist")
     printed = {}
     for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", path.read_text(errors="replace")):
-        printed[name] = finite(value, f"{path}: {name}")
+        printed[name] = finite(value, f"{path}: {name}", DatasheetError)
     missing = [name for name in POSTED if name not in printed]
     if missing:
         raise DatasheetError(f"{path} holds no {', '.join(missing)}")

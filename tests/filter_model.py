@@ -27,10 +27,10 @@ def outputs(inputs, ratio, crossed=False, weights=(0.5, 0.5), state=(0.0, 0.0, 0
     y_before, y_last, u_before, u_last = state
     y = {-2: y_before, -1: y_last}
     u = {-2: u_before, -1: u_last}
+    sign = 1 if crossed else -1
     w = []
     for n, value in enumerate(inputs):
         u[n] = value
-        sign = 1 if crossed else -1
         y[n] = u[n - 2] + ratio * (u[n] + sign * y[n - 2])
         w.append(weights[0] * y[n - 1] + weights[1] * u[n - 2])
     return np.array(w)

@@ -77,12 +77,6 @@ def runs(tmp_path_factory):
     return {name: null.parse(log) for name, (code, log, seconds) in done.items()}
 
 
-def settled(record):
-    """Samples after the step, less the baseline of their own parity, per volt of step."""
-    return np.array([record.samples[k] - record.samples[k % 2 - 2]
-                     for k in range(len(record.samples) - 2)]) / record.step_v
-
-
 def closed_form(inputs, ratio=RATIO):
     """Output of each period from the step on, from empty banks."""
     return model.outputs(inputs, ratio)
@@ -102,7 +96,7 @@ def test_step_record_follows_h(runs):
     record = runs["step"]
     assert record.fs_hz == 100e3 and record.step_v == STEP_V
     assert len(record.samples) - 2 == model.record_length(RATIO)
-    found = settled(record)
+    found = record.step_response()
     expected = closed_form(np.ones(len(found)))
     error = np.max(np.abs(found - expected))
     print(f"filter proof: step record against H(z), worst {error:.2e} of the step")
@@ -110,7 +104,7 @@ def test_step_record_follows_h(runs):
 
 
 def test_impulse_gives_one_less_a_squared(runs):
-    found = settled(runs["impulse"])
+    found = runs["impulse"].step_response()
     impulse = np.zeros(len(found))
     impulse[0] = 1
     assert np.max(np.abs(found - closed_form(impulse))) < 1e-4
@@ -136,7 +130,7 @@ def test_open_unit_moves_the_null(runs):
 
 
 def test_top_plate_coupling_moves_no_charge(runs):
-    change = np.max(np.abs(settled(runs["coupled"]) - settled(runs["step"])))
+    change = np.max(np.abs(runs["coupled"].step_response() - runs["step"].step_response()))
     print(f"filter proof: 59 fF from TOP_A to TOP_B changes the record by {change:.2e} of the step")
     assert change < 1e-4
 
@@ -162,7 +156,7 @@ def test_settled_periods_do_not_matter(runs):
           f"{thirty.frequency_hz:.3f} Hz")
     assert thirty.frequency_hz == pytest.approx(twenty.frequency_hz, rel=1e-6)
     assert thirty.ratio == pytest.approx(twenty.ratio, rel=1e-6)
-    assert np.max(np.abs(settled(runs["settle_30"]) - settled(runs["step"]))) < 1e-5
+    assert np.max(np.abs(runs["settle_30"].step_response() - runs["step"].step_response())) < 1e-5
 
 
 def test_stopped_run_prints_no_record(tmp_path):

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from midac.analysis.figures import finite
+
 # Search range; H(z) has a second zero at fs/2
 LOW = 1 / 20
 HIGH = 0.45
@@ -31,10 +33,14 @@ class Record:
     step_v: float
     samples: dict
 
+    def step_response(self):
+        """Samples after the step, less the baseline of their own parity, per volt of step."""
+        return np.array([self.samples[k] - self.samples[k % 2 - 2]
+                         for k in range(len(self.samples) - 2)]) / self.step_v
+
     def impulse_response(self):
-        """Samples after the step, less the baseline of their own parity, differenced and per volt of step."""
-        settled = [self.samples[k] - self.samples[k % 2 - 2] for k in range(len(self.samples) - 2)]
-        return np.diff(np.concatenate([[0.0], settled])) / self.step_v
+        """The step response, differenced."""
+        return np.diff(np.concatenate([[0.0], self.step_response()]))
 
 
 @dataclass
@@ -42,16 +48,6 @@ class Null:
     frequency_hz: float
     ratio: float
     depth_db: float
-
-
-def value(word, where):
-    try:
-        number = float(word)
-    except ValueError:
-        raise RecordError(f"{where}: '{word}' is not a number") from None
-    if not math.isfinite(number):
-        raise RecordError(f"{where}: '{word}' is not a finite number")
-    return number
 
 
 def parse(text, name="record"):
@@ -68,7 +64,7 @@ def parse(text, name="record"):
                 raise RecordError(f"{where}: '{line.strip()}' is not '{words[0]} = NUMBER'")
             if found[1] in headers:
                 raise RecordError(f"{where}: {found[1]} is given twice")
-            headers[found[1]] = value(found[2], where)
+            headers[found[1]] = finite(found[2], where, RecordError)
         elif words[0] == "sample":
             if len(words) != 3 or not re.fullmatch(r"-?\d+", words[1]):
                 raise RecordError(f"{where}: '{line.strip()}' is not 'sample K VALUE'")
@@ -77,7 +73,7 @@ def parse(text, name="record"):
                 raise RecordError(f"{where}: sample {k} comes before the baselines at -2 and -1")
             if k in samples:
                 raise RecordError(f"{where}: sample {k} is given twice")
-            samples[k] = value(words[2], where)
+            samples[k] = finite(words[2], where, RecordError)
 
     for key in ("fs_hz", "step_v"):
         if key not in headers:
