@@ -12,7 +12,7 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds) $(LIBRARY:%=$(BUILD)/gds/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(wildcard midac/*.py)
 
-.PHONY: all test proof clean
+.PHONY: all test proof pictures datasheets clean
 
 all: $(GDS) $(BUILD)/placements/cap_array_6_14.placement $(BUILD)/doc/placement_study.rst
 
@@ -47,6 +47,16 @@ proof: $(BUILD)/setup.stamp
 	cp benches/filter_ideal.sp $(BUILD)/filter_ideal/
 	cd $(BUILD)/filter_ideal && OMP_NUM_THREADS=1 ngspice -b filter_ideal.sp > run.log 2>&1
 	$(RUN) -m midac.analysis.null $(BUILD)/filter_ideal/run.log
+
+# Layout pictures of the library's cells for the datasheets, drawn by KLayout under $(PYTHON_EXE)
+pictures: $(GDS)
+	$(RUN) scripts/cell_pictures.py
+
+# Datasheet pages from their sources and the last signoff run of the primitives
+datasheets: $(BUILD)/setup.stamp
+	@for source in $(wildcard doc/source/*.rst); do \
+		$(RUN) -m midac datasheet $$source --run $(BUILD)/signoff/primitives --out doc/$$(basename $$source) || exit 1; \
+	done
 
 test: all
 	$(RUN) -m pytest -q

@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from midac import cap_array, library, placer, study
+from midac import cap_array, datasheet, library, placer, study
 from midac.checks import layout, obligations
 from midac.mimcap import UNIT_SIDE, Unit
 from midac.shapes import LayoutError, check_output, write_file
@@ -79,9 +79,26 @@ def place(arguments):
 
 
 def cell(arguments):
+    if arguments.list:
+        for name, about in library.CELLS.items():
+            print(f"{name:36s} {about[0]}")
+        return
+    if arguments.name is None or arguments.out is None:
+        raise LayoutError("give a cell and --out, or --list")
     print(f"midac: drawing {arguments.name}")
     ports = library.write(arguments.name, arguments.out)
     print(f"midac: wrote {arguments.out} with ports {' '.join(ports)}")
+
+
+def sheet(arguments):
+    print(f"midac: writing {arguments.out} from {arguments.source} and {arguments.run_folder}")
+    check_output(arguments.out)
+    try:
+        datasheet.write_page(arguments.source, arguments.run_folder, arguments.out)
+    except (datasheet.DatasheetError, OSError) as error:
+        print(f"midac: {arguments.out} not written: {error}", file=sys.stderr)
+        return 1
+    print(f"midac: wrote {arguments.out}")
 
 
 def check_layout(arguments):
@@ -116,9 +133,15 @@ def main(argv=None):
     placing.add_argument("--out", help="also write a placement file for midac array --placement")
     placing.set_defaults(run=place)
     drawn_cell = commands.add_parser("cell", help="draw a cell of the library")
-    drawn_cell.add_argument("name", choices=sorted(library.CELLS), help="the cell")
-    drawn_cell.add_argument("--out", required=True, help="GDS to write")
+    drawn_cell.add_argument("name", nargs="?", help="the cell; --list names them")
+    drawn_cell.add_argument("--out", help="GDS to write")
+    drawn_cell.add_argument("--list", action="store_true", help="list the cells and stop")
     drawn_cell.set_defaults(run=cell)
+    written = commands.add_parser("datasheet", help="write a datasheet page from its source and a signoff run")
+    written.add_argument("source", help="the page's source, such as doc/source/switch.rst")
+    written.add_argument("--run", dest="run_folder", required=True, help="signoff's run folder, such as build/signoff/primitives")
+    written.add_argument("--out", required=True, help="the page to write")
+    written.set_defaults(run=sheet)
     checked = commands.add_parser("check-layout", help="check the arrays and guard rings of the obligations list")
     checked.add_argument("--obligations", default=obligations.OBLIGATIONS,
                          help="the obligations list (default %(default)s)")

@@ -23,8 +23,8 @@ Placement study
 
 This report sets the placer's four arrangements beside the study's (Accurate On-Chip Capacitance Ratio
 Measurement Technique Using a Switched-Capacitor Filter, section Experimental Results) for its four ratios,
-each on the study's grid. The arrangements are named as in the plan: plain (a), symmetric (b), correlated (c)
-and centroid_correlated (d).
+each on the study's grid. The placer's names are followed by the letter of the study's matrix of the same
+kind: plain (a), symmetric (b), correlated (c) and centroid_correlated (d).
 
 The correlation coefficient uses a spatial correlation of 0.9 to the power of the distance between unit
 centres in unit pitches, summed over unit pairs. The centroid distance is the distance between the A and B

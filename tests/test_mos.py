@@ -221,7 +221,7 @@ def test_switch_below_the_least_width_is_refused():
     ("nand2", 4, {"A", "B", "Y", "VDD", "VSS"}),
 ])
 def test_cells_match_their_schematics_in_count_and_ports(name, count, ports):
-    cell = library.CELLS[name]()
+    cell = library.draw(name)[1]
     found = gates(cell)
     text = (ROOT / f"cells/{name}.spice").read_text()
     devices = re.findall(r"^X\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__", text, re.M)

@@ -268,6 +268,13 @@ class Nets:
             raise Failure(f"labels {name} mark {len(roots)} separate nets")
         return roots.pop()
 
+    def box(self, unit):
+        """Bounding box of a unit's capm, (left, bottom, right, top) in um."""
+        shapes = [self.shapes[number] for number in unit]
+        corners = (min(shape.left for shape in shapes), min(shape.bottom for shape in shapes),
+                   max(shape.right for shape in shapes), max(shape.top for shape in shapes))
+        return tuple(round(corner * self.step, 6) for corner in corners)
+
     def centre(self, unit):
         """Centroid of a unit's capm area, in database units."""
         polygons = [self.shapes[number].points for number in unit]
@@ -296,23 +303,38 @@ def pitch(centres):
     return min(counts, key=lambda distance: (-counts[distance], distance))
 
 
-def measure(entry, path):
-    """Centroids of the units whose top plates are on the array's nets a and b; raises Failure."""
+def trace(entry, path):
+    """The traced nets of an array and its units by the net of their top plates, nets a and b; raises Failure."""
     cell, net_a, net_b = entry["cell"], entry["a"], entry["b"]
-    polygons, labels, step = read_cell(path, cell)
+    polygons, labels, step = read_cell(Path(path), cell)
     nets = Nets(polygons, labels, step)
     if not nets.units:
         raise Failure(f"{cell} has no capm shapes")
     root_a, root_b = nets.net(net_a), nets.net(net_b)
     if root_a == root_b:
         raise Failure(f"{net_a} and {net_b} are one net")
-    centres = numpy.array([nets.centre(unit) for unit in nets.units])
     roots = [find(nets.parent, unit[0]) for unit in nets.units]
     found = {}
     for name, root in ((net_a, root_a), (net_b, root_b)):
-        found[name] = centres[[number for number, unit_root in enumerate(roots) if unit_root == root]]
-        if not len(found[name]):
+        found[name] = [unit for unit, unit_root in zip(nets.units, roots) if unit_root == root]
+        if not found[name]:
             raise Failure(f"no unit has its top plate on {name}")
+    return nets, found
+
+
+def unit_boxes(entry, path):
+    """Boxes of the units on the array's nets a and b, by net: (left, bottom, right, top) in um; raises Failure."""
+    nets, found = trace(entry, path)
+    return {name: [nets.box(unit) for unit in units] for name, units in found.items()}
+
+
+def measure(entry, path):
+    """Centroids of the units whose top plates are on the array's nets a and b; raises Failure."""
+    cell, net_a, net_b = entry["cell"], entry["a"], entry["b"]
+    nets, found = trace(entry, path)
+    step = nets.step
+    centres = numpy.array([nets.centre(unit) for unit in nets.units])
+    found = {name: numpy.array([nets.centre(unit) for unit in units]) for name, units in found.items()}
     spacing = pitch(centres) * step
     if spacing == 0:
         raise Failure(f"units of {cell} share their centres")

@@ -1,0 +1,90 @@
+.. datasheet:: config signoff/primitives.toml
+
+Inverter and NAND2
+==================
+
+The inverter (``inverter``) drives the gates of the switches, one inverter for CLK and one for CLKB. Its nfet
+has two fingers of 2 um and its pfet two fingers of 4 um, all regular-threshold devices of 0.15 um. The NAND2
+(``nand2``) decodes the clock phases, with two series nfets and two parallel pfets of 1 um. Each cell has its
+nfets in a p+ guard ring and its pfets in an n+ ring with their n-well, joined over a channel of met2 buses in
+the same way as the switches.
+
+Layout
+------
+
+.. figure:: pictures/inverter.png
+   :alt: Layout of inverter
+
+   ``inverter``: the nfet row in its p+ ring below, the pfet row in its n+ ring and n-well above.
+
+.. figure:: pictures/nand2.png
+   :alt: Layout of nand2
+
+   ``nand2``: the series nfets below, the parallel pfets above.
+
+.. datasheet:: cells inverter nand2
+
+Ports
+-----
+
+.. datasheet:: ports inverter
+
+   A    Input
+   Y    Output, the complement of A
+   VDD  Supply and n-well (pfet body), 1.62 V to 1.98 V
+   VSS  Ground and p-substrate (nfet body)
+
+.. datasheet:: ports nand2
+
+   A    Input, the gate of the nfet nearest VSS
+   B    Input, the gate of the nfet nearest Y
+   Y    Output, low only while A and B are both high
+   VDD  Supply and n-well (pfet body), 1.62 V to 1.98 V
+   VSS  Ground and p-substrate (nfet body)
+
+Devices
+-------
+
+Each row lists like fingers of one cell, with W and L in um.
+
+.. datasheet:: devices
+
+   inverter  driver
+   nand2     logic
+
+Results
+-------
+
+.. datasheet:: source
+
+The logic bench drives each gate from one of the library's inverters, fed with 50 ps edges, and loads its
+output with four gates of its own kind (a fanout of four), each on the input under test. The delay runs from the
+input to the output, both at VDD/2. tpHL is the delay of a falling output and tpLH that of a rising one. A NAND2
+input is measured with the other input at VDD. The input capacitance is the charge that the input takes while
+the driver swings it from 0 to VDD, divided by VDD. It holds the gate, overlap and Miller charge, so it is the
+load that a gate puts on its driver. These rows are recorded only, and no limit of the specification applies
+to them.
+
+.. datasheet:: rows inverter_tphl inverter_tplh inverter_cin nand2_a_tphl nand2_a_tplh nand2_b_tphl nand2_b_tplh nand2_cin_a nand2_cin_b
+
+.. datasheet:: corners logic
+
+   Inverter tpHL (ps)  = inverter_tphl
+   tpLH (ps)           = inverter_tplh
+   Cin (fF)            = inverter_cin
+
+.. datasheet:: corners logic
+
+   NAND2 A tpHL (ps)   = nand2_a_tphl
+   A tpLH (ps)         = nand2_a_tplh
+   B tpHL (ps)         = nand2_b_tphl
+   B tpLH (ps)         = nand2_b_tplh
+   Cin A (fF)          = nand2_cin_a
+   Cin B (fF)          = nand2_cin_b
+
+On the schematics, ``signoff sim signoff/primitives.toml logic --corner tt --schematic`` gave an input
+capacitance of 15.09 fF for the inverter and 2.58 fF and 2.67 fF for the NAND2's inputs A and B, with delays of
+40 to 77 ps. The drawn NAND2 has about 2.3 fF of wiring on A and 3.3 fF on B besides its gates, and B couples to
+Y by 1.18 fF against 0.33 fF for A (the netlist that the run above extracted). Its input capacitance therefore
+doubles on the layout, and so do its delays, whose load is four such inputs. On the layout B is the slower
+input, because its load is the heavier, while on the schematics A, whose nfet is nearest VSS, is the slower.

@@ -7,29 +7,34 @@ array.
 
 ## Cells
 
-| Cell | Contents | Ports |
-| --- | --- | --- |
-| `cap_array_6_14_plain` | 6 C_A and 14 C_B units, A filling the first columns | `TOP_A BOTTOM_A TOP_B BOTTOM_B VSS` |
-| `cap_array_6_14_symmetric` | the same units, A in point-mirrored pairs about the centre | as above |
-| `cap_array_6_14_correlated` | the same units, highest correlation off centroid | as above |
-| `cap_array_6_14_centroid_correlated` | the same units, highest correlation on a common centroid | as above |
-| `switch_complementary` | LVT nfet and pfet of 2 x 1.5 um, half-size dummies on both sides | `A B CLK CLKB VDD VSS` |
-| `switch_complementary_bare` | the same main fingers without dummies, for comparison | as above |
-| `switch_nfet` | the nfet row of the complementary switch, for virtual-ground nodes | `A B CLK CLKB VSS` |
-| `inverter` | nfet 2 x 2 um and pfet 2 x 4 um, the switch driver | `A Y VDD VSS` |
-| `nand2` | series nfets and parallel pfets of 1 um, for phase decoding | `A B Y VDD VSS` |
+| Cell | Contents | Ports | Datasheet |
+| --- | --- | --- | --- |
+| `cap_array_6_14_plain` | 6 C_A and 14 C_B units, A filling the first columns | `TOP_A BOTTOM_A TOP_B BOTTOM_B VSS` | `doc/arrays.rst` |
+| `cap_array_6_14_symmetric` | the same units, A in point-mirrored pairs about the centre | as above | `doc/arrays.rst` |
+| `cap_array_6_14_correlated` | the same units, highest correlation off centroid | as above | `doc/arrays.rst` |
+| `cap_array_6_14_centroid_correlated` | the same units, highest correlation on a common centroid | as above | `doc/arrays.rst` |
+| `switch_complementary` | LVT nfet and pfet of 2 x 1.5 um, half-size dummies on both sides | `A B CLK CLKB VDD VSS` | `doc/switch.rst` |
+| `switch_complementary_bare` | the same main fingers without dummies, for comparison | as above | `doc/switch.rst` |
+| `switch_nfet` | the nfet row of the complementary switch, for virtual-ground nodes | `A B CLK CLKB VSS` | `doc/switch.rst` |
+| `inverter` | nfet 2 x 2 um and pfet 2 x 4 um, the switch driver | `A Y VDD VSS` | `doc/logic.rst` |
+| `nand2` | series nfets and parallel pfets of 1 um, for phase decoding | `A B Y VDD VSS` | `doc/logic.rst` |
+
+You draw any of them by name, and `--list` names them all:
+
+    python3 -m midac cell cap_array_6_14_centroid_correlated --out build/gds/cap_array_6_14_centroid_correlated.gds
+    python3 -m midac cell --list
 
 Each array holds 20 units of cap_mim_m3_1 (W = L = 6.92 um, about 100 fF each) on a 4 by 5 grid inside a ring
-of 22 dummy units. Bottom plates are met3, and top plates reach met4 through via3. Every unit is drawn alike, on
-an 8.75 um pitch. Each active unit feeds its top plate through one via4 to a met5 row line and its bottom plate
-through one via2 to a met2 row line. Both lines of both nets pass over or under every active unit, and only the
-position of the two vias tells an A unit from a B unit. A lines join a trunk over the left dummy column and B
-lines a trunk over the right one. Dummy units have both plates tied to VSS, and the ring is joined on met4.
+of 22 dummy units, with the same wiring over every unit. The four matrices are the placer's, for 6 and 14 units,
+committed in `cells/cap_array_6_14.placement`. That file is written by `python3 -m midac place 6 14 --rows 4
+--cols 5 --out FILE`, the command that its first line names, and `make` writes it again into
+`build/placements/`, where signoff's rebuilt check compares the two. `midac cell` draws an array from that file
+in the repository, and refuses to draw it where the file is missing. The schematics in `cells/` are written by
+hand.
 
-The four matrices are the placer's, for 6 and 14 units, committed in `cells/cap_array_6_14.placement`. That
-file is written by `python3 -m midac place 6 14 --rows 4 --cols 5 --out FILE`, the command that its first line
-names, and `make` writes it again into `build/placements/`,
-where signoff's rebuilt check compares the two. The schematics in `cells/` are written by hand.
+Each datasheet gives the cell's ports, devices and sizes, a picture of its layout, its DRC, LVS, wiring
+capacitance and area, and its figures at every corner with the run that made them. The arrays' page also gives
+the four arrangements, the capacitance between their nets, and why both top plates must sit at one potential.
 
 ## Placer
 
@@ -73,24 +78,36 @@ coefficients and centroid errors. It is written by `scripts/placement_study.py`.
 centroid-correlated arrangements match or beat the study's correlation in every case, and the study's sixteen
 coefficients are reproduced to four decimals from its matrices.
 
-## Results
+## Datasheets
 
-| Cell | DRC | LVS | Wiring capacitance | Area | Ratio error at tt | Over the five corners |
-| --- | --- | --- | --- | --- | --- | --- |
-| `cap_array_6_14_plain` | clean | 42 devices, 5 ports match | 301.4 fF | 3057 um2 | +0.0156 % | +0.0137 % to +0.0179 % |
-| `cap_array_6_14_symmetric` | clean | 42 devices, 5 ports match | 304.9 fF | 3057 um2 | +0.0206 % | +0.0181 % to +0.0237 % |
-| `cap_array_6_14_correlated` | clean | 42 devices, 5 ports match | 310.9 fF | 3057 um2 | +0.0164 % | +0.0144 % to +0.0188 % |
-| `cap_array_6_14_centroid_correlated` | clean | 42 devices, 5 ports match | 309.7 fF | 3057 um2 | +0.0164 % | +0.0144 % to +0.0188 % |
+A datasheet page is written from a hand-written source in `doc/source/`, which holds the prose, and from a
+signoff run, which gives the figures. The writer fills in each table that the source asks for with a
+`.. datasheet::` line, and refuses to write the page when a figure, a log, a schematic or a picture is missing
+or cannot be read:
 
-All figures are from `signoff run signoff/primitives.toml`. DRC is clean in KLayout and Magic. The ratio error
-row allows +-0.2 %, and the design target is 0.1 %. The least error in each row is at the slow corners, whose
-units are larger, and the greatest at the fast ones.
+    python3 -m midac datasheet doc/source/arrays.rst --run build/signoff/primitives --out doc/arrays.rst
+    make datasheets                              # every page, after make test has run signoff
 
-The unit capacitance is 99.97 fF by the kit's model formula, 2 fF/um2 times (W + 0.15 um)(L + 0.15 um) at the
-typical corner. Magic also extracts wiring capacitance between the two plates of each active unit, about
-4.6 fF a unit in every array, which sets the ratio error. Between the nets of different capacitors it extracts
-0.30 to 0.45 fF. The met5 lines couple TOP_A to TOP_B by 54 to 59 fF, so both top plates must sit at the same
-potential whenever charge is counted, as they do at a virtual ground.
+| Line | Table |
+| --- | --- |
+| `config CONFIG` | none; names the configuration whose rows and corners the page uses, and comes first |
+| `source` | the sentence naming the command, the netlists and the corners of the figures |
+| `ports CELL` | the schematic's ports in order, each with the function that the indented lines give |
+| `devices` | like devices of each indented `CELL ROLE` line, from the schematic; shorted ones are dummies |
+| `cells CELL...` | DRC, LVS, wiring capacitance and area from the run's `report.json` |
+| `rows ROW...` | each row's figure and limit |
+| `verdict ROW...` | one sentence, the corners where each row is missed |
+| `corners BENCH` | a line a corner; each indented `HEADING = SOURCE` is a column |
+| `arrangements FILE` | the four arrangements of a placement file with their figures |
+| `coupling CELL...` | capacitance of each indented `HEADING = NET NET` pair, from the run's extracted netlists |
+
+A column's source is a row (its one value at the corner in `spec/values.csv`, checked against the bench's
+logs), a figure that the bench's deck or post script printed, `NAME of ROW` (a printed figure that must be one
+of the row's values), or `margin` before either of the last two kinds or a row. A margin is the distance to
+the nearer limit, negative when the row is missed.
+
+The pictures in `doc/pictures/` are drawn by `make pictures` (`scripts/cell_pictures.py`) from the built GDS,
+with KLayout's Python module under `$PYTHON_EXE`.
 
 ## Transistors, guard rings and switches
 
@@ -118,15 +135,34 @@ A complementary switch with less than 3 um of main width is refused (finding L1 
 switch's buses are ordered so that the held node B couples to CLK and CLKB alike. Magic extracts 0.335 fF from B
 to CLK and 0.314 fF to CLKB, and each fF of difference moves the held node by about 18 mV.
 
-| Cell | DRC | LVS | Wiring capacitance | Area |
-| --- | --- | --- | --- | --- |
-| `switch_complementary` | clean | 8 devices, 6 ports match | 16.9 fF | 86.9 um2 |
-| `switch_complementary_bare` | clean | 4 devices, 6 ports match | 8.4 fF | 47.1 um2 |
-| `switch_nfet` | clean | 4 devices, 5 ports match | 4.4 fF | 27.6 um2 |
-| `inverter` | clean | 4 devices, 4 ports match | 8.5 fF | 52.0 um2 |
-| `nand2` | clean | 4 devices, 5 ports match | 8.4 fF | 52.3 um2 |
+`doc/switch.rst` and `doc/logic.rst` give their DRC, LVS, wiring capacitance and area.
 
-All figures are from `signoff run signoff/primitives.toml`. No bench measures the NAND2 yet.
+### Drawing a row in a guard ring
+
+You can draw a row of your own and put it in a ring from Python. This example, which `tests/test_guide.py`
+runs, draws an LVT nfet of two 1 um by 0.5 um fingers with a dummy at each end, puts it in a p+ guard ring with
+its nets brought out on met2, and writes it to GDS:
+
+```python
+import gdstk
+from midac import mos, rows
+
+# Two fingers of 1 um by 0.5 um, a dummy at each end on the bulk net
+row = mos.transistor("nfet_01v8_lvt", 1.0, 0.5, fingers=2, dummies=1, bulk="VSS")
+
+# Put the row in a p+ ring and bring its nets out on met2
+cell = rows.assemble("nfet_example", rows.Block(row, "VSS"), ports=("D", "G", "S", "VSS"))
+
+# Write the cell
+library = gdstk.Library(unit=1e-6, precision=1e-9)
+library.add(cell, *cell.dependencies(True))
+library.write_gds("nfet_example.gds")
+```
+
+A pfet row (`pfet_01v8` or `pfet_01v8_lvt`) goes in an n+ ring with its n-well in the same way. `rows.assemble`
+takes a second block, which it mirrors above the first with the channel between them, as the switches and the
+logic cells are drawn. The example is not a signed-off cell. Before you use a cell of your own, give it a
+schematic in `cells/` and add it to a configuration, so that signoff checks its DRC and LVS.
 
 ## Switch bench
 
@@ -159,8 +195,8 @@ extracted layout:
 | `ff_1v98_125c_high_rc` (ff with high R and C) | 1.81 kohm | -1.54 mV |
 
 The hold capacitor of the bench is ideal, so the passive corners move only the wiring capacitance.
-`doc/switch.rst`, written by `scripts/switch_datasheet.py` from the run's figures, gives every corner, the
-margins and the drive conditions. `tests/test_switch_bench.py` compares the on-resistance at tt with a hand
+`doc/switch.rst`, written by the datasheet writer from the run's figures, gives every corner, the margins and
+the drive conditions. `tests/test_switch_bench.py` compares the on-resistance at tt with a hand
 calculation from the operating point (each finger's gds with the kit's diffusion resistance in series), and the
 bare switch's step at 0.3 V with the channel charge of the nfet.
 
@@ -280,7 +316,8 @@ and exit code 2.
 ## Sign-off
 
 The project needs the `signoff` command of this machine, the sky130A kit under `$PDK_ROOT`, and ngspice on the
-PATH for the filter proof and the bench tests (`.ci/run` installs it where it is missing). `make test`
+PATH for the filter proof and the bench tests (`.ci/run` installs it where it is missing). The layout pictures
+and their tests need a Python with KLayout's `klayout` module, named by `$PYTHON_EXE`. `make test`
 runs `signoff run` on each configuration in `signoff/` (for now `signoff/primitives.toml`). Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which
 CI prints. The configurations include the locked limits in `signoff/*.limits.toml`, which are copies of the
@@ -296,5 +333,5 @@ specification and are never edited here.
 | `signoff/` | configurations, locked limits and the list of open items |
 | `tests/` | pytest; `tests/cases/` inputs written here, `tests/fixtures/` files copied from elsewhere, `tests/faults/` planted-bug patches |
 | `build/` | the environment, GDS, placements, reports, sign-off runs and the filter proof's run, never committed |
-| `scripts/` | the study's copier, the placer's optima, the placement report, the switch datasheet, the guard-ring cases and review cases |
-| `doc/` | the filter guide, the placement report, the switch datasheet, the design review table and the CI ledger |
+| `scripts/` | the study's copier, the placer's optima, the placement report, the layout pictures, the guard-ring cases and review cases |
+| `doc/` | the datasheets (written from `doc/source/`) with their pictures in `doc/pictures/`, the filter guide, the placement report, the design review table and the CI ledger |
