@@ -187,15 +187,15 @@ Measured CI time by configuration. Each figure names the run that made it.
      - Minutes
      - Run
    * - primitives
-     - the project's environment built in ``build/venv`` from PyPI, pytest (385 tests in 187 s, most of it the
-       placer's heuristic against every small optimum, the switch bench tests and the filter proof's seven
-       ngspice runs, which took 40 s on their own on the same two cores), the centroid and guard-ring checks,
-       then drc, lvs, pex, the array bench of four 6/14 arrays and the switch bench at five corners, the rebuilt
-       placement and report, and the faults array_off_centroid and guard_ring_removed; the pair and mirror rows
-       pending
-     - 5.0
-     - ``.ci/run`` on a clean clone with an empty HOME, pinned to two cores of the developers' machine (298 s in
-       all)
+     - the project's environment built in ``build/venv`` from PyPI, pytest (435 tests in 221 s, among them the
+       placer's heuristic against every small optimum, the switch and logic bench tests, the layout pictures and
+       the filter proof's seven ngspice runs), the centroid and guard-ring checks, then drc, lvs, pex, the array
+       bench of four 6/14 arrays, the switch bench and the logic bench at five corners (the spec check took
+       89 s), the rebuilt placement and report, and the faults array_off_centroid and guard_ring_removed; the
+       pair and mirror rows pending
+     - 5.6
+     - ``.ci/run`` on a clean clone of the commit that added the datasheet writer, with an empty HOME, pinned
+       to two cores of the developers' machine (337 s in all)
    * - filter proof, one run
      - ``benches/filter_ideal.sp`` for 6/14 (62 periods, the step record of 40), then the null post script on
        its log

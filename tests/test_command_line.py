@@ -70,3 +70,33 @@ def test_unwritable_output_is_refused(capsys, command, out):
     message = refused(capsys, [*command, "--out", out])
     assert message.startswith(f"midac: cannot write {out}: ")
     assert not Path(out).exists()
+
+
+def test_cell_list_names_every_cell_of_the_readme(capsys):
+    readme = (Path(__file__).resolve().parent.parent / "README.md").read_text()
+    table = readme[readme.index("## Cells"):readme.index("## Placer")]
+    named = [line.split("`")[1] for line in table.splitlines() if line.startswith("| `")]
+    assert main(["cell", "--list"]) == 0
+    listed = [line.split()[0] for line in capsys.readouterr().out.splitlines()]
+    print(f"command line: the README names {len(named)} cells, midac cell --list {len(listed)}")
+    assert listed == named
+
+
+@pytest.mark.parametrize("name", ["cap_array_6_14_plain", "cap_array_6_14_centroid_correlated"])
+def test_cell_draws_an_array_by_name(tmp_path, capsys, name):
+    out = tmp_path / f"{name}.gds"
+    assert main(["cell", name, "--out", str(out)]) == 0
+    assert out.is_file()
+    assert "ports BOTTOM_A BOTTOM_B TOP_A TOP_B VSS" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["cell", "nokit_cell", "--out", "unused.gds"], "no cell 'nokit_cell'"),
+    (["cell", "inverter"], "give a cell and --out, or --list"),
+    (["cell", "--out", "unused.gds"], "give a cell and --out, or --list"),
+])
+def test_cell_without_a_known_name_or_output_is_refused(tmp_path, monkeypatch, capsys, arguments, message):
+    monkeypatch.chdir(tmp_path)
+    assert main(arguments) == 2
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "unused.gds").exists()
