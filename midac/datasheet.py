@@ -278,16 +278,16 @@ class Page:
 
     # Ports from the schematic, functions from the source
     def ports(self, arguments, body):
-        if len(arguments) != 1:
-            raise DatasheetError(f"{self.source}: ports takes one cell")
-        cell = arguments[0]
-        ports, _ = read_schematic(self.root, cell)
+        if not arguments:
+            raise DatasheetError(f"{self.source}: ports names no cell")
         functions = [line.split(None, 1) for line in body]
         named = [words[0] for words in functions]
-        if named != ports:
-            raise DatasheetError(f"{cell} has the ports {' '.join(ports)}, not {' '.join(named)}")
+        for cell in arguments:
+            ports, _ = read_schematic(self.root, cell)
+            if named != ports:
+                raise DatasheetError(f"{cell} has the ports {' '.join(ports)}, not {' '.join(named)}")
         if any(len(words) < 2 for words in functions):
-            raise DatasheetError(f"{self.source}: every port of {cell} needs its function")
+            raise DatasheetError(f"{self.source}: every port of {' '.join(arguments)} needs its function")
         return table(["Port", "Function"], functions)
 
     # Devices and sizes from the schematics

@@ -188,6 +188,8 @@ def small_source(tmp_path, body):
     ("unknown directive", ".. datasheet:: plot switch\n", "unknown directive 'plot'"),
     ("ports out of order", ".. datasheet:: ports inverter\n\n   Y  out\n   A  in\n   VDD  s\n   VSS  g\n",
      "inverter has the ports A Y VDD VSS, not Y A VDD VSS"),
+    ("ports of two cells", ".. datasheet:: ports inverter nand2\n\n   A  in\n   Y  out\n   VDD  s\n   VSS  g\n",
+     "nand2 has the ports A B Y VDD VSS, not A Y VDD VSS"),
     ("port without function", ".. datasheet:: ports inverter\n\n   A\n   Y  out\n   VDD  s\n   VSS  g\n",
      "every port of inverter needs its function"),
     ("unknown row", ".. datasheet:: rows switch_speed\n", "has no row switch_speed"),

@@ -49,7 +49,7 @@ extracts between the two plates, about 4.6 fF a unit.
 Ports
 -----
 
-.. datasheet:: ports cap_array_6_14_plain
+.. datasheet:: ports cap_array_6_14_plain cap_array_6_14_symmetric cap_array_6_14_correlated cap_array_6_14_centroid_correlated
 
    TOP_A     Top plate of C_A, labelled on met5; goes to a virtual ground
    BOTTOM_A  Bottom plate of C_A, labelled on met2; the switched side
@@ -57,7 +57,7 @@ Ports
    BOTTOM_B  Bottom plate of C_B, labelled on met2; the switched side
    VSS       Dummy ring and both plates of every dummy unit, labelled on met4
 
-Every array has these ports.
+The four arrays have these ports in this order.
 
 Arrangements
 ------------

@@ -92,7 +92,7 @@ or cannot be read:
 | --- | --- |
 | `config CONFIG` | none; names the configuration whose rows and corners the page uses, and comes first |
 | `source` | the sentence naming the command, the netlists and the corners of the figures |
-| `ports CELL` | the schematic's ports in order, each with the function that the indented lines give |
+| `ports CELL...` | the schematics' ports in order, which must agree, each with the function that the indented lines give |
 | `devices` | like devices of each indented `CELL ROLE` line, from the schematic; shorted ones are dummies |
 | `cells CELL...` | DRC, LVS, wiring capacitance and area from the run's `report.json` |
 | `rows ROW...` | each row's figure and limit |
