@@ -200,7 +200,6 @@ class Page:
         self.source, self.run, self.root = Path(source), run, Path(root)
         self.specification = None
         self.netlists = set()
-        self.corner_count = 0
 
     def write(self, out):
         lines = self.source.read_text().splitlines()
@@ -250,7 +249,8 @@ class Page:
         netlist = next(iter(self.netlists))
         where = "the schematics" if netlist == "schematic" else "the extracted layout"
         command = self.run.command(self.specification.config, netlist)
-        sentence = f"The figures below were made by ``{command}``, on {where}, at all {self.corner_count} corners."
+        count = len(self.specification.corners)
+        sentence = f"The figures below were made by ``{command}``, on {where}, at all {count} corners."
         return text.replace(self.SOURCE_MARK, sentence)
 
     def directive(self, kind, arguments, body):
@@ -270,7 +270,6 @@ class Page:
         if len(arguments) != 1:
             raise DatasheetError(f"{self.source}: config takes one path")
         self.specification = Specification(arguments[0], self.root)
-        self.corner_count = len(self.specification.corners)
         return ""
 
     def source_sentence(self, arguments, body):

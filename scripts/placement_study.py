@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from midac import placer, study
+from midac.datasheet import table
 
 MATRICES = "tests/fixtures/study_matrices.txt"
 TABLE = "tests/fixtures/study_table.tsv"
@@ -43,15 +44,6 @@ def read_table(path):
     with open(path) as table:
         rows = [line for line in table if not line.startswith("#")]
     return {(row["ratio"], row["figure"][-2]): row for row in csv.DictReader(rows, delimiter="\t")}
-
-
-def table(header, rows):
-    """An RST simple table."""
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return "\n".join(lines + [rule])
 
 
 def report(matrices_path=MATRICES, table_path=TABLE):

@@ -304,7 +304,8 @@ def pitch(centres):
 
 
 def trace(entry, path):
-    """The traced nets of an array and its units by the net of their top plates, nets a and b; raises Failure."""
+    """The traced nets of an array, and the numbers of its units whose top plates are on nets a and b; raises
+    Failure."""
     cell, net_a, net_b = entry["cell"], entry["a"], entry["b"]
     polygons, labels, step = read_cell(Path(path), cell)
     nets = Nets(polygons, labels, step)
@@ -316,7 +317,7 @@ def trace(entry, path):
     roots = [find(nets.parent, unit[0]) for unit in nets.units]
     found = {}
     for name, root in ((net_a, root_a), (net_b, root_b)):
-        found[name] = [unit for unit, unit_root in zip(nets.units, roots) if unit_root == root]
+        found[name] = [number for number, unit_root in enumerate(roots) if unit_root == root]
         if not found[name]:
             raise Failure(f"no unit has its top plate on {name}")
     return nets, found
@@ -325,7 +326,7 @@ def trace(entry, path):
 def unit_boxes(entry, path):
     """Boxes of the units on the array's nets a and b, by net: (left, bottom, right, top) in um; raises Failure."""
     nets, found = trace(entry, path)
-    return {name: [nets.box(unit) for unit in units] for name, units in found.items()}
+    return {name: [nets.box(nets.units[number]) for number in numbers] for name, numbers in found.items()}
 
 
 def measure(entry, path):
@@ -334,7 +335,7 @@ def measure(entry, path):
     nets, found = trace(entry, path)
     step = nets.step
     centres = numpy.array([nets.centre(unit) for unit in nets.units])
-    found = {name: numpy.array([nets.centre(unit) for unit in units]) for name, units in found.items()}
+    found = {name: centres[numbers] for name, numbers in found.items()}
     spacing = pitch(centres) * step
     if spacing == 0:
         raise Failure(f"units of {cell} share their centres")
