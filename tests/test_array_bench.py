@@ -1,18 +1,16 @@
 """Array bench and the summed capacitances."""
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from midac.analysis import capacitance
 from midac.analysis.capacitance import CapacitanceError
+from signoff_sim import CONFIG, printed_at_tt, signoff
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
-CONFIG = "signoff/primitives.toml"
 DECK = ROOT / "benches/array.sp"
 UNITS_A, UNITS_B = 6, 14
 
@@ -31,22 +29,12 @@ def arrays():
     return found
 
 
-def signoff(*arguments):
-    assert shutil.which("signoff"), "the signoff command is not on PATH"
-    print(f"array bench: signoff {' '.join(arguments)}")
-    run = subprocess.run(["signoff", *arguments], cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert run.returncode == 0, f"signoff {' '.join(arguments)} failed:\n{run.stdout}\n{run.stderr}"
-    return run.stdout
-
-
 def bench_figures(*options):
     """The figures of the array bench at tt, as signoff sim prints them."""
-    printed = signoff("sim", CONFIG, "array", "--corner", "tt", *options)
-    line = re.search(r"(?m)^array tt: (.*)$", printed)
-    assert line, f"signoff sim printed no line for the array bench at tt:\n{printed}"
+    words = printed_at_tt("array", *options)
     # A name printed by several arrays shows a range (low..high) and is left out; each array has its own name
     number = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
-    return {name: float(value) for name, value in re.findall(rf"(\w+)=({number})(?:, |$)", line[1])}
+    return {name: float(word) for name, word in words.items() if re.fullmatch(number, word)}
 
 
 # Capacitance reader

@@ -9,9 +9,9 @@ from pathlib import Path
 import pytest
 
 from midac.analysis.figures import finite
+from signoff_sim import printed_at_tt
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "signoff/primitives.toml"
 RUN = ROOT / "build/signoff/primitives.sim.logic/spec/logic/tt"
 VDD = 1.8
 
@@ -120,25 +120,18 @@ def crossing(times, values, level, rising):
 
 @pytest.fixture(scope="module")
 def bench_log():
-    assert shutil.which("signoff"), "the signoff command is not on PATH"
-    print("logic bench: signoff sim logic at tt on the schematic")
-    run = subprocess.run(["signoff", "sim", CONFIG, "logic", "--corner", "tt", "--schematic"],
-                         cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, f"signoff sim failed:\n{run.stdout}\n{run.stderr}"
+    printed = printed_at_tt("logic", "--schematic", timeout=300)
     log = RUN / "run.log"
     assert log.is_file(), f"signoff sim left no {log}"
-    return log.read_text(errors="replace"), run.stdout
+    return log.read_text(errors="replace"), printed
 
 
 @pytest.fixture(scope="module")
 def bench(bench_log):
-    text, printed = bench_log
+    text, printed_figures = bench_log
     figures = parse(text, str(RUN / "run.log"))
 
     # Printed figures against the log
-    line = re.search(r"(?m)^logic tt: (.*)$", printed)
-    assert line, f"signoff sim printed no line for the logic bench at tt:\n{printed}"
-    printed_figures = dict(re.findall(r"(\w+)=([^,\s]+)", line[1]))
     for name, value in figures.items():
         print(f"logic bench: {name} = {value:.4g}")
         assert float(printed_figures[name]) == pytest.approx(value, rel=1e-4), name

@@ -9,8 +9,9 @@ from pathlib import Path
 
 import pytest
 
+from signoff_sim import printed_at_tt
+
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "signoff/primitives.toml"
 RUN = ROOT / "build/signoff/primitives.sim.switch/spec/switch/tt"
 VDD = 1.8
 HOLD_F = 100e-15
@@ -54,17 +55,10 @@ def row_at(rows, level):
 
 @pytest.fixture(scope="module")
 def bench_rows():
-    assert shutil.which("signoff"), "the signoff command is not on PATH"
-    print("switch bench: signoff sim switch at tt on the schematic")
-    run = subprocess.run(["signoff", "sim", CONFIG, "switch", "--corner", "tt", "--schematic"],
-                         cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, f"signoff sim failed:\n{run.stdout}\n{run.stderr}"
+    printed = printed_at_tt("switch", "--schematic", timeout=300)
     _, rows = switch_levels.read(RUN, str(VDD))
 
     # Printed worst against the levels in the log
-    line = re.search(r"(?m)^switch tt: (.*)$", run.stdout)
-    assert line, f"signoff sim printed no line for the switch bench at tt:\n{run.stdout}"
-    printed = dict(re.findall(r"(\w+)=([^,\s]+)", line[1]))
     for name, value in switch_levels.figures(rows).items():
         assert float(printed[name]) == pytest.approx(value), name
     return rows
