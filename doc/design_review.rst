@@ -107,15 +107,22 @@ Findings of the first review
      - A regular-Vt PMOS pair at VCMI = 0.45 V leaves the tail -0.03 V at ss, 1.62 V, -40 C.
      - blocks the gain row at that corner
      - LVT input pair.
-     - OTA bench at ss_1v62_m40c, printing the tail voltage beside gain_db (OTA schematic)
+     - OTA bench at ss_1v62_m40c, printing the tail voltage beside gain_db (OTA schematic). The drawn LVT pair
+       (``diff_pair``, 8 x 25/1 um a side, its well on TAIL) at VCMI = 0.45 V with 40 uA leaves 0.494 V across
+       the tail mirror at ss_1v62_m40c in the mirror bench of ``signoff run signoff/primitives.toml`` on the
+       extracted layout; the OTA bench is not built yet.
      - open
    * - L5
      - A simple tail mirror with 0.365 V across its output misses its ratio by -8 % to +8 % at the extreme
        corners.
      - blocks the mirror row
      - The tail reference drain is replica-biased to the tail node.
-     - mirror bench at the tail's operating point at ss_1v62_m40c and ff_1v98_125c (pair and mirrors)
-     - open
+     - mirror bench at the tail's operating point at ss_1v62_m40c and ff_1v98_125c (pair and mirrors). In
+       ``signoff run signoff/primitives.toml``, on the extracted layout, each tail mirror feeds the drawn pair:
+       at ss_1v62_m40c, with 0.494 V across the output, the simple mirror ``mirror_tail_simple`` misses its
+       ratio by -1.668 % and the replica-biased ``mirror_tail`` by -0.0034 %; at ff_1v98_125c they give
+       +0.230 % and +0.255 %. ``mirror_ratio_error`` is met at all five corners by every mirror.
+     - closed
    * - B1
      - Three more filters with the full 6/14 rows take CI to about 123 minutes on two cores.
      - blocks CI from the later ratios on

@@ -152,6 +152,14 @@ class Run:
             raise DatasheetError(f"{self.values_path} has no value of {row} at {corner}")
         return found
 
+    def sampled(self, row):
+        """[(where, value, netlist), ...] of a Monte Carlo row, whose where names the corner and the statistic."""
+        found = [(where, value, netlist) for (name, where), entries in self.values.items() if name == row
+                 for value, netlist in entries]
+        if not found:
+            raise DatasheetError(f"{self.values_path} has no value of {row}")
+        return found
+
     def printed(self, bench, corner):
         """{name: [value, ...]} printed by the bench's deck and post script at one corner."""
         key = (bench, corner)
@@ -257,7 +265,7 @@ class Page:
         handlers = {
             "config": self.config, "source": self.source_sentence, "ports": self.ports, "devices": self.devices,
             "rows": self.rows, "corners": self.corners, "verdict": self.verdict, "cells": self.cells,
-            "arrangements": self.arrangements, "coupling": self.coupling,
+            "arrangements": self.arrangements, "coupling": self.coupling, "samples": self.samples,
         }
         if kind not in handlers:
             raise DatasheetError(f"{self.source}: unknown directive '{kind}'")
@@ -318,6 +326,21 @@ class Page:
             row = self.specification.row(name)
             lines.append([name, row["figure"], limit_text(row)])
         return table(["Row", "Figure", "Limit"], lines)
+
+    # Monte Carlo rows, each at the corner and with the statistic that values.csv names
+    def samples(self, arguments, body):
+        if not arguments:
+            raise DatasheetError(f"{self.source}: samples names no row")
+        lines = []
+        for name in arguments:
+            row = self.specification.row(name)
+            if "samples" not in row:
+                raise DatasheetError(f"{self.source}: {name} is not a row over samples")
+            for where, value, netlist in self.run.sampled(name):
+                self.netlists.add(netlist)
+                lines.append([name, where, f"{number_text(value)} {row['unit']}", limit_text(row),
+                              number_text(margin(value, row), MARGIN_DIGITS)])
+        return table(["Row", "Where", "Figure", "Limit", "Margin"], lines)
 
     # Figures at each corner
     def corners(self, arguments, body):
@@ -400,13 +423,20 @@ class Page:
         missed = {}
         for name in arguments:
             row = self.specification.row(name)
+            if "samples" in row:
+                for where, value, netlist in self.run.sampled(name):
+                    self.netlists.add(netlist)
+                    if margin(value, row) < 0:
+                        missed.setdefault(name, []).append(where)
+                continue
             for corner in self.specification.corners:
                 for value, _ in self.take(name, corner["name"]):
                     if margin(value, row) < 0 and corner["name"] not in missed.get(name, []):
                         missed.setdefault(name, []).append(corner["name"])
         if not missed:
             every = {1: "the row is", 2: "both rows are"}.get(len(arguments), f"all {len(arguments)} rows are")
-            return f"On these figures {every} met at every corner."
+            sampled = all("samples" in self.specification.row(name) for name in arguments)
+            return f"On these figures {every} met{'' if sampled else ' at every corner'}."
         return "On these figures " + " and ".join(
             f"{name} is missed at {', '.join(corners)}" for name, corners in missed.items()) + "."
 

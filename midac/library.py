@@ -4,7 +4,7 @@ from pathlib import Path
 
 import gdstk
 
-from midac import cap_array, logic, placer, switch
+from midac import cap_array, diff_pair, logic, mirror, placer, switch
 from midac.shapes import LayoutError, write_file
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -49,6 +49,22 @@ CELLS = {
                     single(lambda: switch.nfet_switch())),
     "inverter": ("nfet 2 x 2 um and pfet 2 x 4 um, the switch driver", single(lambda: logic.inverter())),
     "nand2": ("series nfets and parallel pfets of 1 um, for phase decoding", single(lambda: logic.nand2())),
+    "diff_pair": ("the OTA's input pair: LVT pfets of 8 x 25/1 um a side in ABBA units, in an n-well ring",
+                  single(lambda: diff_pair.pair())),
+    "mirror_tail": ("the OTA's tail, 10 uA to 40 uA: pfet units of 2 x 4/2 um, the reference's drain held by a "
+                    "replica of the pair", single(lambda: mirror.mirror(
+                        "mirror_tail", "pfet_01v8", 4.0, 2.0, {"OUT": 4}, style="replica",
+                        replica=("pfet_01v8_lvt", 25.0, 1.0, 4), gate="VCMI", replica_well=True))),
+    "mirror_tail_simple": ("the same units without the replica, for comparison",
+                           single(lambda: mirror.mirror("mirror_tail_simple", "pfet_01v8", 4.0, 2.0, {"OUT": 4}))),
+    "mirror_sinks": ("the OTA's folding sinks, 10 uA to 2 x 40 uA: nfet units of 2 x 2/2 um, the reference's drain "
+                     "held by a replica of the folding cascode", single(lambda: mirror.mirror(
+                         "mirror_sinks", "nfet_01v8", 2.0, 2.0, {"OUTP": 4, "OUTN": 4}, style="replica",
+                         replica=("nfet_01v8", 4.0, 0.5, 2), gate="CASCODE"))),
+    "mirror_loads": ("the OTA's cascode loads, 10 uA to 2 x 20 uA: pfet units of 2 x 4/2 um under LVT "
+                     "cascodes of 2 x 4/0.5 um", single(lambda: mirror.mirror(
+                         "mirror_loads", "pfet_01v8", 4.0, 2.0, {"OUTP": 2, "OUTN": 2}, style="cascode",
+                         cascode=("pfet_01v8_lvt", 4.0, 0.5)))),
 }
 
 

@@ -33,6 +33,9 @@ STRAP = 0.26
 PAD_METAL = 0.29
 PAD_LI = snap(tech.CUTS["licon"]["size"] + 2 * (tech.LI_ENCLOSES_CONTACT + 0.01))
 
+# Least length of a tied gate: its contact with poly's enclosure on both sides
+TIED_LEAST_LENGTH = 0.27
+
 # Tolerance of the kit's bin edges, um
 BIN_SLACK = 1e-4
 
@@ -93,10 +96,11 @@ class Row:
 
     terminals holds a net for each diffusion region, gates a net for each gate between them. Nets in
     internal are contacted but get no metal stub. Gates of one net are joined by a poly bar on one side,
-    the net upper's (by default the first gate net's) above the diffusion, the other's below.
+    the net upper's (by default the first gate net's) above the diffusion, the other's below. A gate of
+    a net in tied, such as an end dummy's, has a pad of its own on a side where no bar passes it.
     """
 
-    def __init__(self, kind, width, length, terminals, gates, internal=(), upper=None):
+    def __init__(self, kind, width, length, terminals, gates, internal=(), upper=None, tied=()):
         if kind not in KINDS:
             raise LayoutError(f"unknown device {kind!r}; the generator draws {', '.join(KINDS)}")
         self.kind, self.polarity, self.lvt = kind, KINDS[kind]["polarity"], KINDS[kind]["lvt"]
@@ -106,7 +110,8 @@ class Row:
         if not gates or len(terminals) != len(gates) + 1:
             raise LayoutError(f"a row needs one terminal more than its {len(gates)} gates, not {len(terminals)}")
         self.terminals, self.gates, self.internal = list(terminals), list(gates), set(internal)
-        nets = list(dict.fromkeys(gates))
+        self.tied = set(tied)
+        nets = list(dict.fromkeys(gate for gate in gates if gate not in self.tied))
         if len(nets) > 2:
             raise LayoutError(f"a row joins at most two gate nets, one on each side, not {', '.join(nets)}")
         if upper is not None:
@@ -117,6 +122,20 @@ class Row:
         self.sides = {net: side for net, side in zip(nets, ("up", "down"))}
         self.pitch = snap(self.length + BETWEEN)
         self.right = snap(2 * END + len(gates) * self.length + (len(gates) - 1) * BETWEEN)
+        self.tied_sides = {index: self.free_side(index) for index, gate in enumerate(gates) if gate in self.tied}
+        if self.tied_sides and self.length < TIED_LEAST_LENGTH - 1e-9:
+            raise LayoutError(f"a tied gate holds its own contact, so it needs L of {TIED_LEAST_LENGTH} um or more, "
+                              f"not {self.length:g} um")
+
+    def free_side(self, index):
+        """The side of a tied gate where no bar passes it: below first, else above."""
+        bars = {side: [place for place, gate in enumerate(self.gates) if self.sides.get(gate) == side]
+                for side in ("up", "down")}
+        if not bars["down"] or index < bars["down"][0]:
+            return "down"
+        if not bars["up"] or index > bars["up"][-1]:
+            return "up"
+        raise LayoutError(f"the tied gate {index} of the row has a bar passing it on both sides")
 
     def gate_left(self, index):
         return snap(END + index * self.pitch)
@@ -141,7 +160,7 @@ class Row:
 
     def extent(self):
         """Bounding box of diffusion, poly and pads."""
-        sides = set(self.sides.values())
+        sides = set(self.sides.values()) | set(self.tied_sides.values())
         top = self.bar_box("up").top if "up" in sides else self.width + tech.POLY_ENDCAP
         bottom = self.bar_box("down").bottom if "down" in sides else -tech.POLY_ENDCAP
         half_pad = max(PAD_METAL, PAD_LI) / 2
@@ -195,6 +214,17 @@ class Row:
                 else:
                     rect(cell, "poly", Box(gate_x, bar.bottom, gate_x + length, width + tech.POLY_ENDCAP))
             stubs.append(Stub(net, self.draw_pad(cell, x, y)))
+
+        # Tied gates, each reaching its own pad at the height of the free side's bar
+        for index, side in sorted(self.tied_sides.items()):
+            bar = self.bar_box(side)
+            gate_x = self.gate_left(index)
+            if side == "up":
+                rect(cell, "poly", Box(gate_x, -tech.POLY_ENDCAP, gate_x + length, bar.top))
+            else:
+                rect(cell, "poly", Box(gate_x, bar.bottom, gate_x + length, width + tech.POLY_ENDCAP))
+            pad = self.draw_pad(cell, snap(gate_x + length / 2), snap(bar.centre[1]))
+            stubs.append(Stub(self.gates[index], pad))
         return stubs
 
     @staticmethod

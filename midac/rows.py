@@ -18,6 +18,9 @@ BUS_MARGIN = 0.3
 # Extra space between the two halves' buses, so that their drops clear each other
 HALF_GAP = 0.2
 
+# Least channel between two n-wells, which their drawn enclosure of the rings brings closer
+WELL_CHANNEL = snap(tech.NWELL_SPACE + 2 * tech.NWELL_ENCLOSES_DIFF)
+
 # Jumpers between the two halves of the channel, on met1
 JUMPER = 0.29
 JUMPER_PITCH = snap(JUMPER + tech.MET1_SPACE)
@@ -38,10 +41,13 @@ class Drop:
 
 
 class Block:
-    """A row inside its guard ring, or beside a bulk tie when the ring is off; drawn with the channel up."""
+    """A row inside its guard ring, or beside a bulk tie when the ring is off; drawn with the channel up.
+    With bulk_to_channel, the bulk net's terminals reach the channel as well as the ring, for a bulk
+    that is also a signal of the cell."""
 
-    def __init__(self, row, bulk, guard_ring=True):
+    def __init__(self, row, bulk, guard_ring=True, bulk_to_channel=False):
         self.row, self.bulk, self.guard_ring = row, bulk, guard_ring
+        self.bulk_to_channel = bulk_to_channel
         self.kind = "p+" if row.polarity == "n" else "n+"
 
     def draw(self, cell):
@@ -56,14 +62,20 @@ class Block:
         if row.polarity == "p":
             rect(cell, "nwell", Box(ring.outer.left, ring.outer.bottom, ring.outer.right, top).grown(tech.NWELL_ENCLOSES_DIFF))
 
-        # Take each stub up to the channel edge, or down onto the tap for the bulk net
+        # Take each stub up to the channel edge, or onto the tap for the bulk net: a pad above the
+        # diffusion onto the ring's top side where there is one, all else onto the bottom side
         drops = []
         for stub in stubs:
             box = stub.box
             if stub.net == bulk:
-                mcon = ring.land(cell, "bottom", box.centre[0])
-                rect(cell, "met1", Box(box.left, mcon.bottom - tech.MET1_ENCLOSES_MCON, box.right, box.bottom))
-                continue
+                if box.bottom > row.width and "top" in ring.lines:
+                    mcon = ring.land(cell, "top", box.centre[0])
+                    rect(cell, "met1", Box(box.left, box.top, box.right, mcon.top + tech.MET1_ENCLOSES_MCON))
+                else:
+                    mcon = ring.land(cell, "bottom", box.centre[0])
+                    rect(cell, "met1", Box(box.left, mcon.bottom - tech.MET1_ENCLOSES_MCON, box.right, box.bottom))
+                if not (self.bulk_to_channel and 0 <= box.bottom and box.top <= row.width):
+                    continue
             rect(cell, "met1", Box(box.left, box.top, box.right, top))
             drops.append(Drop(stub.net, box.left, box.right, top))
         outer = Box(ring.outer.left, ring.outer.bottom, ring.outer.right, top)
@@ -118,7 +130,11 @@ def assemble(name, lower, upper=None, ports=(), order=()):
     rings = [moved(ring.outer, dx, dy)]
     bus_y = {("lower", net): snap(channel_bottom + BUS_MARGIN + index * BUS_PITCH) for index, net in enumerate(lower_nets)}
     buses = max(len(lower_nets) + len(upper_nets) - 1, 0)
-    channel_top = snap(channel_bottom + 2 * BUS_MARGIN + buses * BUS_PITCH + (HALF_GAP if upper else 0))
+    height = 2 * BUS_MARGIN + buses * BUS_PITCH + (HALF_GAP if upper else 0)
+    if upper is not None and lower.row.polarity == upper.row.polarity == "p":
+        height = max(height, WELL_CHANNEL)
+    channel_top = snap(channel_bottom + height)
+    lower_rail = moved(ring.rail, dx, dy)
 
     # Upper block mirrored, its channel edge at the channel's top
     placed["upper"] = []
@@ -128,6 +144,12 @@ def assemble(name, lower, upper=None, ports=(), order=()):
         place(cell, scratch, dx, dy, flip=True)
         placed["upper"] = [Drop(drop.net, drop.left + dx, drop.right + dx, snap(dy - drop.y)) for drop in drops]
         rings.append(moved(ring.outer, dx, dy, flip=True))
+
+        # Join the rails of a bulk net common to both rings; a bulk tie's rail lies across its row's end
+        if upper.bulk == lower.bulk and upper.guard_ring and lower.guard_ring:
+            upper_rail = moved(ring.rail, dx, dy, flip=True)
+            rect(cell, "met1", Box(max(lower_rail.left, upper_rail.left), lower_rail.top,
+                                   min(lower_rail.right, upper_rail.right), upper_rail.bottom))
         for index, net in enumerate(upper_nets):
             bus_y[("upper", net)] = snap(channel_top - BUS_MARGIN - index * BUS_PITCH)
 

@@ -80,6 +80,8 @@ def test_missing_file_fails(tmp_path):
     ("w=6.92 l=6.92 m=3", "w=6.92 l=6.92 m=1.5", "whole number of units"),
     ("Cw4 TOP_A TOP_B 59.3f", "Q1 TOP_A TOP_B VSS npn", "cannot read 'Q1"),
     ("Cw4 TOP_A TOP_B 59.3f", "X4 TOP_A TOP_B sky130_fd_pr__cap_mim_m3_2 w=6.92 l=6.92", "cannot read 'X4"),
+    ("Cw4 TOP_A TOP_B 59.3f", "X5 TOP_A TOP_B VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15", "cannot read 'X5"),
+    ("Cw4 TOP_A TOP_B 59.3f", "X5 TOP_A TOP_B VSS VSS sky130_fd_pr__nfet_5v0 w=1 l=0.5", "cannot read 'X5"),
     (".ends small_array", "", "has no .ends"),
     (".subckt small_array", "Cw9 TOP_A VSS 1f\n.subckt small_array", "stands outside a .subckt"),
 ])
@@ -90,6 +92,17 @@ def test_damaged_case_fails(tmp_path, old, new, message):
     (tmp_path / "damaged.spice").write_text(text.replace(old, new))
     with pytest.raises(CapacitanceError, match=re.escape(message)):
         capacitance.read(tmp_path / "damaged.spice")
+
+
+def test_transistors_add_no_wiring(tmp_path):
+    print("capacitance: an nfet and an LVT pfet between the plates")
+    text = (CASES / "capacitance_array.spice").read_text()
+    devices = ("X8 TOP_A TOP_B BOTTOM_A VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=0.15\n"
+               "X9 TOP_B TOP_A BOTTOM_B VSS sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35\n.ends")
+    (tmp_path / "devices.spice").write_text(text.replace(".ends", devices))
+    netlist = capacitance.read(tmp_path / "devices.spice")
+    assert netlist.capacitance_ff("TOP_B", "TOP_A") == pytest.approx(59.3, abs=1e-9)
+    assert netlist.capacitance_ff("TOP_A", "BOTTOM_A") == pytest.approx(206.4396, abs=1e-9)
 
 
 def test_capacitor_from_a_net_to_itself_is_no_capacitance(tmp_path):

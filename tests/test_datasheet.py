@@ -240,6 +240,40 @@ def test_verdict_names_every_missed_row(tmp_path):
         "On these figures switch_pedestal is missed at ff_1v98_m40c and switch_on_resistance is missed at tt.")
 
 
+SAMPLED = 'pair_offset_sigma,"tt, sigma of 30 samples",{value},mV,layout\n'
+
+
+@pytest.mark.parametrize("value, margin, verdict", [
+    (0.9076, "2.09", "On these figures the row is met."),
+    (3.05, "-0.05", "On these figures pair_offset_sigma is missed at tt, sigma of 30 samples."),
+])
+def test_samples_show_a_row_over_seeds(tmp_path, value, margin, verdict):
+    print(f"datasheet: a Monte Carlo row of {value} mV")
+    text = VALUES.read_text().replace("schematic", "layout") + SAMPLED.format(value=value)
+    folder = write_run(tmp_path / "primitives", text)
+    body = ".. datasheet:: samples pair_offset_sigma\n\n.. datasheet:: verdict pair_offset_sigma\n"
+    page = datasheet.Page(small_source(tmp_path, body), datasheet.Run(folder), ROOT)
+    written = page.write(tmp_path / "unused.rst")
+    line = next(line for line in written.splitlines() if line.startswith("pair_offset_sigma"))
+    assert line.split() == ["pair_offset_sigma", "tt,", "sigma", "of", "30", "samples", f"{value:.4g}", "mV", "at",
+                            "most", "3", "mV", margin]
+    assert verdict in written
+
+
+@pytest.mark.parametrize("body, message", [
+    (".. datasheet:: samples switch_pedestal\n", "switch_pedestal is not a row over samples"),
+    (".. datasheet:: samples pair_offset_sigma\n", "has no value of pair_offset_sigma"),
+    (".. datasheet:: samples\n", "samples names no row"),
+])
+def test_samples_refuse(tmp_path, body, message):
+    folder = write_run(tmp_path / "primitives", VALUES.read_text().replace("schematic", "layout"))
+    out = page_folder(tmp_path) / "small.rst"
+    result = run(small_source(tmp_path, body), folder, out)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not out.exists()
+
+
 def test_instance_names_are_shortened_to_ranges():
     assert datasheet.names_text(["XB1", "XB2", "XB3", "XB4"]) == "XB1 to XB4"
     assert datasheet.names_text(["XN2", "XN4"]) == "XN2, XN4"

@@ -87,7 +87,11 @@ def test_committed_obligations_list_the_rings():
     expected = [(cell, *pair) for cell in ("switch_complementary", "switch_complementary_bare") for pair in pairs]
     expected += [("switch_nfet", "nfet", "p+")]
     expected += [(cell, *pair) for cell in ("inverter", "nand2") for pair in pairs]
+    expected += [("diff_pair", "pfet", "n+"), ("mirror_tail", "pfet", "n+"), ("mirror_tail_simple", "pfet", "n+"),
+                 ("mirror_sinks", "nfet", "p+"), ("mirror_loads", "pfet", "n+")]
     assert [(entry["cell"], entry["devices"], entry["ring"]) for entry in listed.rings] == expected
+    assert {entry["cell"]: entry["rings"] for entry in listed.rings if "rings" in entry} == \
+        {"mirror_tail": 2, "mirror_sinks": 2, "mirror_loads": 2}
     assert all("layout" not in entry for entry in listed.rings)
     assert len(listed.arrays) == 2
 
@@ -265,12 +269,64 @@ def test_gates_in_two_separate_rings_fail(tmp_path, cases, capsys):
                         "rings, and the group must share one")
 
 
+def side_by_side(directory, name, first, second):
+    """A case holding two others' shapes, the second moved 20 um to the right."""
+    cell = gdstk.Cell(name)
+    for index, source in enumerate((first, second)):
+        for polygon in gdstk.read_gds(str(source)).top_level()[0].polygons:
+            cell.add(polygon.copy().translate(20.0 * index, 0))
+    library = gdstk.Library()
+    library.add(cell)
+    path = directory / f"{name}.gds"
+    library.write_gds(str(path))
+    return path
+
+
+def test_gates_in_the_listed_number_of_rings_pass(tmp_path, cases, capsys):
+    print("guard ring: two separate rings where the obligation lists two")
+    entry = {"cell": "guard_ring_two_rings", "devices": "nfet", "ring": "p+", "rings": 2}
+    result = guard_ring.check_ring(entry, layouts(cases))
+    assert result.state == "pass"
+    assert result.message.startswith("2 nfet gates in 2 closed p+ rings, the worst with a hole of ")
+
+
+@pytest.mark.parametrize("rings", [1, 3])
+def test_gates_in_another_number_of_rings_fail(tmp_path, cases, rings):
+    print(f"guard ring: two separate rings where the obligation lists {rings}")
+    entry = {"cell": "guard_ring_two_rings", "devices": "nfet", "ring": "p+", "rings": rings}
+    result = guard_ring.check_ring(entry, layouts(cases))
+    assert result.state == "fail"
+    listed = "the group must share one" if rings == 1 else "the obligation lists 3"
+    assert result.message == f"2 nfet gates sit in 2 separate p+ rings, and {listed}"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("other, state, distance", [
+    ("guard_ring_reach_within", "pass", WITHIN),
+    ("guard_ring_reach_past", "fail", PAST),
+])
+def test_worst_of_two_rings_in_either_order(tmp_path, cases, reverse, other, state, distance):
+    # A closed ring with cuts all round beside a ring whose cut gap lies near or past the reach
+    names = [cases / "guard_ring_present.gds", cases / f"{other}.gds"]
+    if reverse:
+        names.reverse()
+    print(f"guard ring: {names[0].stem} left of {names[1].stem}")
+    path = side_by_side(tmp_path, "two", *names)
+    result = guard_ring.check_ring({"cell": "two", "devices": "nfet", "ring": "p+", "rings": 2, "layout": str(path)})
+    assert result.state == state
+    assert result.distance == pytest.approx(distance, abs=1e-6)
+    assert result.farthest == pytest.approx((3.0 if reverse else 23.0, 0.0))
+
+
 RING = '[[ring]]\ncell = "guard_ring_present"\ndevices = "nfet"\nring = "p+"\n'
 
 
 @pytest.mark.parametrize("text, message", [
     ('[[ring]\ncell = "guard_ring_present"\n', "cannot read"),
     (RING + 'side = "left"\n', "ring 1 has unknown keys side"),
+    (RING + "rings = 0\n", "ring 1 needs a whole number of 1 or more for rings, not 0"),
+    (RING + 'rings = "2"\n', "ring 1 needs a whole number of 1 or more for rings, not '2'"),
+    (RING + "rings = 1.5\n", "ring 1 needs a whole number of 1 or more for rings, not 1.5"),
     ('[[ring]]\ncell = "guard_ring_present"\ndevices = "nfet"\n', "ring 1 lacks ring"),
     ('[[ring]]\ncell = 3\ndevices = "nfet"\nring = "p+"\n', "ring 1 needs a name for cell, not 3"),
     ('[[ring]]\ncell = "guard_ring_present"\ndevices = ["nfet"]\nring = "p+"\n', "ring 1 needs a name for devices"),

@@ -1,15 +1,12 @@
 """Logic bench against a second simulation and hand calculations."""
 
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from midac.analysis.figures import finite
-from signoff_sim import printed_at_tt
+from signoff_sim import kit_header, ngspice, printed_at_tt
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build/signoff/primitives.sim.logic/spec/logic/tt"
@@ -42,13 +39,6 @@ FALL = 3e-9
 CIN_TOLERANCE = 0.03
 REPLICA_TOLERANCE = 0.15
 SENSE_TOLERANCE = 0.20
-
-SPICEINIT = """\
-set num_threads=1
-set ng_nomodcheck
-set ngbehavior=hsa
-"""
-
 
 class FigureError(Exception):
     """A run log whose figures are missing, garbled or not finite."""
@@ -86,27 +76,7 @@ def loaded_gate(arc, input):
 
 
 def header(title):
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    return [
-        f"* {title}",
-        f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt",
-        f".include {ROOT}/cells/inverter.spice",
-        f".include {ROOT}/cells/nand2.spice",
-        ".temp 27",
-        f"Vdd vdd 0 {VDD}",
-    ]
-
-
-def ngspice(folder, name, lines):
-    """Run one deck on one thread in its own folder and return its output."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / name).write_text("\n".join(lines + [".end", ""]))
-    run = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=300)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0, f"ngspice failed on {name}:\n{output}"
-    assert "Error" not in output, f"ngspice reported an error on {name}:\n{output}"
-    return output
+    return kit_header(title, ("inverter", "nand2"), VDD)
 
 
 def crossing(times, values, level, rising):

@@ -7,6 +7,7 @@ from pathlib import Path
 from midac.mimcap import model_capacitance_ff
 
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+MOSFET = re.compile(r"sky130_fd_pr__[np]fet_01v8(?:_lvt)?")
 
 # SPICE scale suffixes; F is femto, as in ngspice
 SUFFIXES = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -108,6 +109,9 @@ def _sum(circuit, corner):
             pairs[nets] += number(fields[3], where) * 1e15
         elif kind == "X" and len(fields) >= 4 and fields[3].lower() == MIM_MODEL:
             pairs[nets] += _mim_ff(fields[4:], where, corner)
+        elif kind == "X" and len(fields) >= 6 and MOSFET.fullmatch(fields[5].lower()):
+            # The models hold a device's own capacitance; the netlist's capacitors are the wiring's
+            continue
         elif kind == "R" and len(fields) == 4:
             number(fields[3], where)
             resistors.update(nets)

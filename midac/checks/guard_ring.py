@@ -193,15 +193,38 @@ def measure(entry, path):
             message += f"; {ARTICLE[other]} {other} ring closes around the group instead"
         raise Failure(message)
 
-    # Require one ring around the whole group. Gates in two separate rings fail, because a listed group is matched
-    # and its devices must share one ring.
+    # Require the listed number of rings, one unless the obligation says more. Gates in more rings fail,
+    # because a listed group is matched and its devices must share them.
+    expected = entry.get("rings", 1)
     holes = []
     for polygon, _ in found:
         if not any(polygon is hole for hole in holes):
             holes.append(polygon)
+    if len(holes) != expected:
+        if expected == 1:
+            raise Failure(f"{count} {noun} sit in {len(holes)} separate {ring} rings, and the group must share one")
+        raise Failure(f"{count} {noun} sit in {len(holes)} separate {ring} rings, and the obligation lists {expected}")
+
+    # Measure every ring and keep the one whose inner edge lies farthest from a contact
+    worst = None
+    for hole in holes:
+        measured = reach(layout, hole, ring, count, noun)
+        if worst is None or measured[0] > worst[0]:
+            worst = measured
+    distance, farthest, contacts, size, described = worst
     if len(holes) > 1:
-        raise Failure(f"{count} {noun} sit in {len(holes)} separate {ring} rings, and the group must share one")
-    hole = holes[0]
+        described = (f"{count} {noun} in {len(holes)} closed {ring} rings, the worst with a hole of "
+                     f"{size[0]:.3f} x {size[1]:.3f} um")
+    message = (f"{described}, {contacts} contacts, farthest inner-edge point "
+               f"({farthest[0]:.3f}, {farthest[1]:.3f}) um is {distance:.3f} um from a contact")
+    state = "pass" if distance <= REACH else "fail"
+    message += f" (reach {REACH} um)" if state == "pass" else f", past the reach of {REACH} um"
+    return Result(cell, devices, ring, state, message, count, size, contacts, distance, farthest)
+
+
+def reach(layout, hole, ring, count, noun):
+    """Distance from the ring's inner edge to its nearest contact at the farthest point, that point, the
+    ring's contact count and hole size, and its description; raises Failure for a ring without contacts."""
     (left, bottom), (right, top) = hole.bounding_box()
     size = (right - left, top - bottom)
     described = f"{count} {noun} in one closed {ring} ring, hole {size[0]:.3f} x {size[1]:.3f} um"
@@ -216,14 +239,9 @@ def measure(entry, path):
     points = samples(hole)
     on_ring = numpy.array(gdstk.inside(points, gdstk.offset(material, GRAIN)), dtype=bool)
     points = points[on_ring]
-    reach = distances(points, contacts)
-    worst = int(numpy.argmax(reach))
-    distance, farthest = float(reach[worst]), tuple(points[worst].tolist())
-    message = (f"{described}, {len(contacts)} contacts, farthest inner-edge point "
-               f"({farthest[0]:.3f}, {farthest[1]:.3f}) um is {distance:.3f} um from a contact")
-    state = "pass" if distance <= REACH else "fail"
-    message += f" (reach {REACH} um)" if state == "pass" else f", past the reach of {REACH} um"
-    return Result(cell, devices, ring, state, message, count, size, len(contacts), distance, farthest)
+    gaps = distances(points, contacts)
+    worst = int(numpy.argmax(gaps))
+    return float(gaps[worst]), tuple(points[worst].tolist()), len(contacts), size, described
 
 
 def check_ring(entry, pattern=LAYOUT):

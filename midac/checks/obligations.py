@@ -10,8 +10,11 @@ LAYOUT = "build/gds/{cell}.gds"
 # Keys of each table kind, required and optional
 KEYS = {
     "array": ({"cell", "a", "b"}, {"layout"}),
-    "ring": ({"cell", "devices", "ring"}, {"layout"}),
+    "ring": ({"cell", "devices", "ring"}, {"layout", "rings"}),
 }
+
+# Keys that hold a count rather than a name
+COUNTS = {"rings"}
 DEVICES = ("nfet", "pfet")
 RINGS = ("p+", "n+")
 
@@ -71,7 +74,11 @@ def check_keys(path, kind, number, entry):
     if unknown:
         raise ObligationError(f"{path}: {kind} {number} has unknown keys {', '.join(unknown)}")
     for key, value in entry.items():
-        if not isinstance(value, str) or not value.strip():
+        if key in COUNTS:
+            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+                raise ObligationError(f"{path}: {kind} {number} needs a whole number of 1 or more for {key}, "
+                                      f"not {value!r}")
+        elif not isinstance(value, str) or not value.strip():
             raise ObligationError(f"{path}: {kind} {number} needs a name for {key}, not {value!r}")
 
 

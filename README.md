@@ -18,6 +18,11 @@ array.
 | `switch_nfet` | the nfet row of the complementary switch, for virtual-ground nodes | `A B CLK CLKB VSS` | `doc/switch.rst` |
 | `inverter` | nfet 2 x 2 um and pfet 2 x 4 um, the switch driver | `A Y VDD VSS` | `doc/logic.rst` |
 | `nand2` | series nfets and parallel pfets of 1 um, for phase decoding | `A B Y VDD VSS` | `doc/logic.rst` |
+| `diff_pair` | the OTA's input pair: LVT pfets of 8 x 25/1 um a side in ABBA units, in an n-well ring | `INP INN DP DN TAIL WELL` | `doc/pair.rst` |
+| `mirror_tail` | the OTA's tail, 1:4, the reference's drain held by a replica of the pair | `IN OUT VCMI REPLICA VDD` | `doc/mirrors.rst` |
+| `mirror_tail_simple` | the same units without the replica, for comparison | `IN OUT VDD` | `doc/mirrors.rst` |
+| `mirror_sinks` | the OTA's folding sinks, 1:4:4, the reference's drain held by a replica of the folding cascode | `IN OUTP OUTN CASCODE REPLICA VSS` | `doc/mirrors.rst` |
+| `mirror_loads` | the OTA's cascode loads, 1:2:2, with a wide-swing reference | `IN OUTP OUTN CASCODE VDD` | `doc/mirrors.rst` |
 
 You draw any of them by name, and `--list` names them all:
 
@@ -99,7 +104,8 @@ or cannot be read:
 | `verdict ROW...` | one sentence, the corners where each row is missed |
 | `corners BENCH` | a line a corner; each indented `HEADING = SOURCE` is a column |
 | `arrangements FILE` | the four arrangements of a placement file with their figures |
-| `coupling CELL...` | capacitance of each indented `HEADING = NET NET` pair, from the run's extracted netlists |
+| `coupling CELL...` | capacitance of each indented `HEADING = NET NET` pair, from the run's extracted netlists; the devices' own capacitance is the models' and is left out |
+| `samples ROW...` | each value of a row over mismatch seeds, with where and how it was taken, its limit and margin |
 
 A column's source is a row (its one value at the corner in `spec/values.csv`, checked against the bench's
 logs), a figure that the bench's deck or post script printed, `NAME of ROW` (a printed figure that must be one
@@ -114,7 +120,9 @@ with KLayout's Python module under `$PYTHON_EXE`.
 `midac/mos.py` draws a row of fingers on one diffusion strip: a net for each diffusion region and a net for each
 gate between them. Every region is contacted along its whole width, and every region on a routed net gets a met1
 strap. The gates of one net are joined by a poly bar above the diffusion, those of the other (a row takes two)
-by a bar below, each ending in a poly contact beyond the row's end. `mos.transistor` gives the usual device,
+by a bar below, each ending in a poly contact beyond the row's end. A gate of a net that you list in `tied`,
+such as an end dummy's, gets a poly contact of its own on a side where no bar passes it; it needs L of 0.27 um
+or more. `mos.transistor` gives the usual device,
 sources at both ends for an even finger count, with dummy fingers on the bulk net. The kit's models are read from
 `$PDK_ROOT`, and a finger whose W and L fall in none of the model's bins is refused with a message (the least
 length of pfet_01v8_lvt is 0.35 um, and the least width of nfet_01v8_lvt is 0.42 um).
@@ -123,8 +131,10 @@ length of pfet_01v8_lvt is 0.35 um, and the least width of nfet_01v8_lvt is 0.42
 contacted on every side and labelled on a met1 rail along its left side. With one side only it is a bulk tie.
 `midac/rows.py` puts each row in its ring (nfets in p+, pfets in n+) and joins the rows over a channel between
 the two rings. Each net that reaches the channel gets a met2 bus in its row's half, and a net of both rows gets a
-met1 jumper past the right end. Straps of the bulk net land on the ring instead. A cell drawn with
-`guard_ring=False` keeps only the tie on the far side of each row.
+met1 jumper past the right end. Straps of the bulk net land on the ring instead, and reach the channel as
+well where the block is made with `bulk_to_channel=True`. Two rings on one net have their rails joined on
+met1, and two n-wells keep 1.27 um between them. A cell drawn with `guard_ring=False` keeps only the tie on the
+far side of each row.
 
 `midac/switch.py` and `midac/logic.py` draw the switches, the inverter and the NAND2, and `midac/library.py`
 lists them by name:
@@ -200,6 +210,28 @@ the drive conditions. `tests/test_switch_bench.py` compares the on-resistance at
 calculation from the operating point (each finger's gds with the kit's diffusion resistance in series), and the
 bare switch's step at 0.3 V with the channel charge of the nfet.
 
+## Pair and mirrors
+
+`midac/diff_pair.py` draws the OTA's common-centroid input pair, and `midac/mirror.py` draws simple, cascode and
+replica-biased mirrors of equal two-finger units in a common-centroid order, with a ratio given as the number
+of units of each output:
+
+    python3 -m midac cell diff_pair --out build/gds/diff_pair.gds
+    python3 -m midac cell mirror_tail --out build/gds/mirror_tail.gds
+
+In Python, `mirror.mirror(name, kind, width, length, {"OUT": 4})` gives a simple 1:4 mirror, and
+`style="cascode"` with `cascode=(kind, width, length)` or `style="replica"` with `replica=(kind, width,
+length, fingers)` the other two. An order that has no common centroid, such as 1:1, is refused; give the
+reference two units instead.
+
+The bench `pair` (`benches/pair.sp`) sweeps the differential input of the drawn pair with its drains at 0.3 V
+and prints `offset_mv`, the input at which both drain currents are equal; the row `pair_offset_sigma` takes its
+sigma over 30 seeds at tt. The bench `mirror` (`benches/mirror.sp`) runs every mirror at its operating point in
+the OTA and prints each output's `error_pct`, which the row `mirror_ratio_error` judges at every corner, and
+the same figure under the mirror's own name. `doc/pair.rst` and `doc/mirrors.rst` give the designs and the
+figures. `tests/test_pair_bench.py` holds the sigma to a Pelgrom estimate from the kit's matching constant, and
+`tests/test_mirror_bench.py` holds the simple mirror's error to its output conductance.
+
 ## Array bench
 
 The bench `array` (`benches/array.sp`) measures the charge ratio C_A/C_B of each drawn array with its wiring.
@@ -225,8 +257,8 @@ The project's own common-centroid and guard-ring checks read the GDS of each cel
     python3 -m midac check-layout [--obligations midac/checks/obligations.toml] [--layout 'build/gds/{cell}.gds']
 
 An `[[array]]` table names a cell and the nets `a` and `b` of its two top plates. A `[[ring]]` table names a
-cell, its `devices` (`nfet` or `pfet`) and the `ring` that they need (`p+` or `n+`). Either table may give its own
-`layout`. A list with unknown keys, a value of the wrong type, an unknown device or ring type, or no table at all
+cell, its `devices` (`nfet` or `pfet`) and the `ring` that they need (`p+` or `n+`), and `rings`, the number of
+separate rings that the group sits in, where that is more than one. Either table may give its own `layout`. A list with unknown keys, a value of the wrong type, an unknown device or ring type, or no table at all
 is refused. The paths are taken from the folder where you start the command, so start it in the repository's
 root. A list that does not exist is a usage error, not a failed check: the command names the path where it
 looked and exits with 2.
@@ -247,7 +279,8 @@ is a pfet, and any other gate is an nfet. Ring material is drawn from these laye
 A group passes when every gate of the listed kind lies in one hole of the listed ring material, and the hole does
 not reach the free space outside the cell. Material of the other type does not count, but the message notes it
 when it closes around the group. A cell without a gate of the listed kind fails, and so do gates that sit in two
-separate rings, because a listed group is matched and must share one ring. The ring must also be contacted all
+separate rings, because a listed group is matched and must share one ring, unless the table lists `rings`; then
+the gates must sit in exactly that many rings, and each is measured. The ring must also be contacted all
 round: every point of the hole's edge, sampled every 0.25 um, must lie within 1 um of a licon cut that is on the
 ring and covered by li1. A row of cuts at a 0.5 um pitch keeps that distance near 0.2 um, and a stretch of about
 2 um without cuts fails.
@@ -256,7 +289,7 @@ The command prints a line for each array and each ring, such as
 `midac: guard ring switch_nfet nfet in p+ FAIL: ...`, and one summary that names the worst of each. It exits
 with 0 when every obligation passes, 1 when one fails, and 2 when the list or a GDS cannot be read. The list
 names the symmetric and the centroid-correlated 6/14 arrays, and the rings of the complementary switch and its
-bare twin, the nfet switch, the inverter and the NAND2. `make test` runs the check. The GDS cases of
+bare twin, the nfet switch, the inverter, the NAND2, the pair and the four mirrors. `make test` runs the check. The GDS cases of
 `tests/test_guard_ring_check.py` are drawn by `python3 scripts/guard_ring_cases.py --out FOLDER` into a folder
 of the test run; the project commits no GDS.
 
