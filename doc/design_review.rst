@@ -194,15 +194,15 @@ Measured CI time by configuration. Each figure names the run that made it.
      - Minutes
      - Run
    * - primitives
-     - the project's environment built in ``build/venv`` from PyPI, pytest (435 tests in 221 s, among them the
-       placer's heuristic against every small optimum, the switch and logic bench tests, the layout pictures and
-       the filter proof's seven ngspice runs), the centroid and guard-ring checks, then drc, lvs, pex, the array
-       bench of four 6/14 arrays, the switch bench and the logic bench at five corners (the spec check took
-       89 s), the rebuilt placement and report, and the faults array_off_centroid and guard_ring_removed; the
-       pair and mirror rows pending
-     - 5.6
-     - ``.ci/run`` on a clean clone of the commit that added the datasheet writer, with an empty HOME, pinned
-       to two cores of the developers' machine (337 s in all)
+     - the project's environment built in ``build/venv`` from PyPI, pytest (498 tests in 232 s, among them the
+       placer's heuristic against every small optimum, the switch, logic, pair and mirror bench tests, the
+       layout pictures and the filter proof's seven ngspice runs), the centroid and guard-ring checks, then drc,
+       lvs, pex of fourteen cells, the array bench of four 6/14 arrays, the switch, logic and mirror benches at
+       five corners and the pair bench over 30 seeds at tt (the spec check took 85 s), the rebuilt placement and
+       report, and the faults array_off_centroid and guard_ring_removed; SIGNOFF PASS
+     - 5.8
+     - ``.ci/run`` on a clean clone of the commit that added the pair and the mirrors, with an empty HOME,
+       pinned to two cores of the developers' machine (350 s in all)
    * - filter proof, one run
      - ``benches/filter_ideal.sp`` for 6/14 (62 periods, the step record of 40), then the null post script on
        its log

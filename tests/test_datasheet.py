@@ -199,6 +199,11 @@ def small_source(tmp_path, body):
     ("printed figure not judged", ".. datasheet:: corners switch\n\n   x = ron_level_v of switch_on_resistance\n",
      "ron_level_v is 1.2, which is not a value of switch_on_resistance"),
     ("column without source", ".. datasheet:: corners switch\n\n   Ron (kohm)\n", "cannot read the column"),
+    ("samples of a row without seeds", ".. datasheet:: samples switch_pedestal\n",
+     "switch_pedestal is not a row over samples"),
+    ("samples missing from values.csv", ".. datasheet:: samples pair_offset_sigma\n",
+     "has no value of pair_offset_sigma"),
+    ("samples without a row", ".. datasheet:: samples\n", "samples names no row"),
 ])
 def test_source_refuses(tmp_path, case, body, message):
     print(f"datasheet: refusing the source on {case}")
@@ -258,20 +263,6 @@ def test_samples_show_a_row_over_seeds(tmp_path, value, margin, verdict):
     assert line.split() == ["pair_offset_sigma", "tt,", "sigma", "of", "30", "samples", f"{value:.4g}", "mV", "at",
                             "most", "3", "mV", margin]
     assert verdict in written
-
-
-@pytest.mark.parametrize("body, message", [
-    (".. datasheet:: samples switch_pedestal\n", "switch_pedestal is not a row over samples"),
-    (".. datasheet:: samples pair_offset_sigma\n", "has no value of pair_offset_sigma"),
-    (".. datasheet:: samples\n", "samples names no row"),
-])
-def test_samples_refuse(tmp_path, body, message):
-    folder = write_run(tmp_path / "primitives", VALUES.read_text().replace("schematic", "layout"))
-    out = page_folder(tmp_path) / "small.rst"
-    result = run(small_source(tmp_path, body), folder, out)
-    assert result.returncode != 0
-    assert message in result.stderr
-    assert not out.exists()
 
 
 def test_instance_names_are_shortened_to_ranges():
