@@ -151,3 +151,19 @@ def test_ties_without_rings_are_not_joined():
     assert len(rails) == 2
     metal = gdstk.boolean(polygons(cell, "met1"), [], "or")
     assert not any(all(polygon.contain(point) for point in rails) for polygon in metal)
+
+
+@pytest.mark.parametrize("style, extra", [
+    ("simple", {}),
+    ("cascode", {"cascode": ("{kind}", 4.0, 0.5)}),
+    ("replica", {"replica": ("{kind}", 4.0, 0.5, 2), "gate": "BIAS"}),
+])
+@pytest.mark.parametrize("kind", ["nfet_01v8", "pfet_01v8"])
+def test_every_style_draws_in_both_polarities(style, extra, kind):
+    print(f"mirror: {style} of {kind}")
+    arguments = {key: (tuple(part.format(kind=kind) if isinstance(part, str) else part for part in value)
+                       if isinstance(value, tuple) else value) for key, value in extra.items()}
+    cell = mirror.mirror(f"{style}_{kind}", kind, 2.0, 1.0, {"OUTP": 2, "OUTN": 2}, style=style, **arguments)
+    rail = mirror.RAILS[kind[0]]
+    expected = {"IN", "OUTP", "OUTN", rail} | {"cascode": {"CASCODE"}, "replica": {"BIAS", "REPLICA"}}.get(style, set())
+    assert {text.text for text in cell.labels} == expected

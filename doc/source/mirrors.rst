@@ -174,6 +174,23 @@ ff_1v98_125c the two come out alike, +0.23 % simple and +0.25 % replica: IN rise
 VCMI plus the LVT replica's threshold, so the replica leaves saturation and REPLICA sits 187 mV above the tail.
 The output's conductance is small at that drain voltage, and the ratio stays well inside the row.
 
+Mismatch
+--------
+
+The row holds each mirror without mismatch. With the kit's mismatch, ``signoff sim signoff/primitives.toml mirror
+--corner tt --samples 30`` gave these sigmas of the error over 30 seeds on the extracted layout, in %:
+
+=========  ======  =======  =======  =======  =======
+Replica    Simple  Sinks P  Sinks N  Loads P  Loads N
+=========  ======  =======  =======  =======  =======
+1.16       1.35    1.27     1.23     1.34     1.02
+=========  ======  =======  =======  =======  =======
+
+A 3-sigma mirror therefore moves its current by about 4 %, more than the row allows for the systematic error.
+Most of it comes from the reference, one unit against four for each output of the tails and the sinks, and
+against two for each output of the loads. In the OTA these errors move bias currents, and the difference
+between the two sinks, or the two loads, adds to the OTA's input offset.
+
 Crossings
 ---------
 
