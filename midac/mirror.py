@@ -12,9 +12,9 @@ RAILS = {"n": "VSS", "p": "VDD"}
 def order(counts):
     """A palindrome of unit nets with equal centroids: the one net of odd count in the centre, pairs
     of units taken from the ends inwards, the nets in turn and every other round reversed (ABBA)."""
-    odd = [net for net, count in counts.items() if count % 2]
     if any(not isinstance(count, int) or count < 1 for count in counts.values()):
         raise LayoutError(f"each net needs a whole number of units, not {counts}")
+    odd = [net for net, count in counts.items() if count % 2]
     if len(odd) > 1:
         raise LayoutError(f"only one net may have an odd number of units, not {', '.join(odd)}")
     left, remaining, round_number = [], {net: count // 2 for net, count in counts.items()}, 0
@@ -27,15 +27,16 @@ def order(counts):
     return left + odd + left[::-1]
 
 
-def unit_row(kind, width, length, units, drains, gate, rail):
+def unit_row(kind, width, length, units, drains, gate, rail, dummy_gate=None):
     """A row of two-finger units about their drains, sources on the rail shared between units, and a
-    dummy finger at each end on the rail."""
-    terminals, gates = [rail, rail], [rail]
+    dummy finger at each end shorted to the rail, its gate on dummy_gate (the rail by default)."""
+    dummy_gate = dummy_gate or rail
+    terminals, gates = [rail, rail], [dummy_gate]
     for unit in units:
         terminals += [drains[unit], rail]
         gates += [gate, gate]
     terminals.append(rail)
-    gates.append(rail)
+    gates.append(dummy_gate)
     return Row(kind, width, length, terminals, gates, upper=gate)
 
 
@@ -78,10 +79,10 @@ def mirror(name, kind, width, length, outputs, style="simple", reference=1, guar
     counts = {"IN": reference, **outputs}
     units = order(counts)
     ports = ["IN", *outputs, rail]
+    own = {net: net for net in counts}
 
     if style == "simple":
-        drains = {"IN": "IN", **{net: net for net in outputs}}
-        lower = Block(unit_row(kind, width, length, units, drains, "IN", rail), rail, guard_ring)
+        lower = Block(unit_row(kind, width, length, units, own, "IN", rail), rail, guard_ring)
         return assemble(name, lower, ports=ports, order=("IN", *outputs))
 
     if style == "cascode":
@@ -95,8 +96,7 @@ def mirror(name, kind, width, length, outputs, style="simple", reference=1, guar
         nets = list(outputs)
         groups = [(net, outputs[net]) for net in nets[:len(nets) // 2]] + [("IN", reference)] + \
                  [(net, outputs[net]) for net in nets[len(nets) // 2:]]
-        drains = {"IN": "IN", **{net: net for net in outputs}}
-        upper = Block(cascode_row(cascode_kind, cascode_width, cascode_length, groups, middles, drains, "CASCODE", rail),
+        upper = Block(cascode_row(cascode_kind, cascode_width, cascode_length, groups, middles, own, "CASCODE", rail),
                       rail, guard_ring)
         return assemble(name, lower, upper, ports=[*ports, "CASCODE"], order=("IN", *outputs))
 
@@ -110,16 +110,10 @@ def mirror(name, kind, width, length, outputs, style="simple", reference=1, guar
     if replica_well and polarity != "p":
         raise LayoutError("only a pfet replica can sit in a well of its own")
     bulk = "REPLICA" if replica_well else rail
-    drains = {"IN": "REPLICA", **{net: net for net in outputs}}
-    lower = Block(unit_row(kind, width, length, units, drains, "IN", rail), rail, guard_ring)
+    lower = Block(unit_row(kind, width, length, units, own | {"IN": "REPLICA"}, "IN", rail), rail, guard_ring)
 
     # Replica row: fingers about IN, dummy fingers shorted to REPLICA with their gates on the bulk
-    terminals, gates = ["REPLICA", "REPLICA"], [bulk]
-    for _ in range(fingers // 2):
-        terminals += ["IN", "REPLICA"]
-        gates += [gate, gate]
-    terminals.append("REPLICA")
-    gates.append(bulk)
-    upper = Block(Row(replica_kind, replica_width, replica_length, terminals, gates, upper=gate), bulk,
-                  guard_ring, bulk_to_channel=replica_well)
+    replica_row = unit_row(replica_kind, replica_width, replica_length, ["IN"] * (fingers // 2), own, gate,
+                           "REPLICA", dummy_gate=bulk)
+    upper = Block(replica_row, bulk, guard_ring, bulk_to_channel=replica_well)
     return assemble(name, lower, upper, ports=[*ports, gate, "REPLICA"], order=("REPLICA", "IN", *outputs))
