@@ -53,10 +53,12 @@ proof: $(BUILD)/setup.stamp
 pictures: $(GDS)
 	$(RUN) scripts/cell_pictures.py
 
-# Datasheet pages from their sources and the last signoff run of the primitives
+# Datasheet pages from their sources and the last signoff run of each page's configuration
 datasheets: $(BUILD)/setup.stamp
 	@for source in $(wildcard doc/source/*.rst); do \
-		$(RUN) -m midac datasheet $$source --run $(BUILD)/signoff/primitives --out doc/$$(basename $$source) || exit 1; \
+		config=$$(sed -n 's|^\.\. datasheet:: config signoff/\(.*\)\.toml$$|\1|p' $$source); \
+		[ -n "$$config" ] || { echo "make: $$source names no configuration"; exit 1; }; \
+		$(RUN) -m midac datasheet $$source --run $(BUILD)/signoff/$$config --out doc/$$(basename $$source) || exit 1; \
 	done
 
 test: all

@@ -110,8 +110,11 @@ Findings of the first review
      - OTA bench at ss_1v62_m40c, printing the tail voltage beside gain_db (OTA schematic). The drawn LVT pair
        (``diff_pair``, 8 x 25/1 um a side, its well on TAIL) at VCMI = 0.45 V with 40 uA leaves 0.494 V across
        the tail mirror at ss_1v62_m40c in the mirror bench of ``signoff run signoff/primitives.toml`` on the
-       extracted layout; the OTA bench is not built yet.
-     - open
+       extracted layout. In ``signoff run signoff/sc_filter_6_14.toml``, on the OTA's schematic, the tail sits
+       at 1.126 V at ss_1v62_m40c, 0.494 V below VDD, and gain_db is 67.39 dB there (64.17 dB at the lowest
+       corner, ss_1v62_125c); the goal on ``ota_tail_headroom`` holds it above 0.2 V at every corner. The same
+       run on the extracted OTA comes with its layout, under the pending row of ``ota_dc_gain``.
+     - closed
    * - L5
      - A simple tail mirror with 0.365 V across its output misses its ratio by -8 % to +8 % at the extreme
        corners.
@@ -151,7 +154,11 @@ Findings of the first review
      - The gain line overstated its sensitivity and the random line mixed null and ratio figures.
      - cosmetic
      - Both lines restated. Gain boosting only if the 60 dB row is missed.
-     - null bench at the corner of lowest gain, ratio error within 20 % of -0.5/(A beta) (filter schematic)
+     - null bench at the corner of lowest gain, ratio error within 20 % of -0.5/(A beta) (filter schematic).
+       The ``ota`` bench prints -0.5/(A beta) at beta = 0.65 as ``gain_error_pct``: -0.028 % to -0.048 % over
+       the five corners in ``signoff run signoff/sc_filter_6_14.toml`` on the OTA's schematic, the lowest gain
+       at ss_1v62_125c. The pair's gate capacitance, 493 fF a side, makes beta about 0.56 in P3 with C_B and C_A
+       of 14 and 6 units (``tests/test_ota_bench.py``). The null-bench half waits for the filter.
      - open
 
 Cases of the second review

@@ -13,6 +13,7 @@ from midac.analysis.figures import finite
 
 DIRECTIVE = re.compile(r"^\.\. datasheet:: *(\w+)(.*)$")
 PICTURE = re.compile(r"^\.\. (?:figure|image):: *(\S+)")
+RESISTOR_WIDTH = re.compile(r"_(\d+p\d+)$")
 PRINTED = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+from=.*)?$")
 
 # Figures of a corner table: value and margin digits
@@ -266,6 +267,7 @@ class Page:
             "config": self.config, "source": self.source_sentence, "ports": self.ports, "devices": self.devices,
             "rows": self.rows, "corners": self.corners, "verdict": self.verdict, "cells": self.cells,
             "arrangements": self.arrangements, "coupling": self.coupling, "samples": self.samples,
+            "blocks": self.blocks, "resistors": self.resistors,
         }
         if kind not in handlers:
             raise DatasheetError(f"{self.source}: unknown directive '{kind}'")
@@ -306,6 +308,8 @@ class Page:
                 raise DatasheetError(f"{self.source}: devices needs a cell and a role on each line, not '{line}'")
             cell, role = words
             for group in read_schematic(self.root, cell)[1]:
+                if group["kind"] not in ("transistor", "capacitor"):
+                    continue
                 kinds.add(group["kind"])
                 shown_role = "dummy" if group["shorted"] else role
                 rows.append([cell, names_text(group["names"]), group["model"], shown_role, group["net"],
@@ -316,6 +320,38 @@ class Page:
             raise DatasheetError(f"{self.source}: one devices table takes transistors or capacitors, not both")
         net, count = ("Gate", "Fingers") if kinds == {"transistor"} else ("Top plate", "Units")
         return table(["Cell", "Devices", "Model", "Role", net, "W", "L", count], rows)
+
+    # Instances of other cells, each port with its net
+    def blocks(self, arguments, body):
+        if not arguments:
+            raise DatasheetError(f"{self.source}: blocks names no cell")
+        rows = []
+        for cell in arguments:
+            found = [group for group in read_schematic(self.root, cell)[1] if group["kind"] == "instance"]
+            if not found:
+                raise DatasheetError(f"{self.source}: {cell} holds no instance of another cell")
+            for group in found:
+                ports, nets = read_schematic(self.root, group["model"])[0], group["net"].split()
+                if len(ports) != len(nets):
+                    raise DatasheetError(f"{cell}: {names_text(group['names'])} gives {len(nets)} nets to "
+                                         f"{group['model']}, which has {len(ports)} ports")
+                connections = " ".join(f"{port}={net}" for port, net in zip(ports, nets))
+                rows.append([cell, names_text(group["names"]), group["model"], connections])
+        return table(["Cell", "Instances", "Subcircuit", "Connections"], rows)
+
+    # Resistors and their nets
+    def resistors(self, arguments, body):
+        if not arguments:
+            raise DatasheetError(f"{self.source}: resistors names no cell")
+        rows = []
+        for cell in arguments:
+            found = [group for group in read_schematic(self.root, cell)[1] if group["kind"] == "resistor"]
+            if not found:
+                raise DatasheetError(f"{self.source}: {cell} holds no resistor")
+            for group in found:
+                rows.append([cell, names_text(group["names"]), group["model"], group["net"].replace(" ", " to "),
+                             group["w"], group["l"]])
+        return table(["Cell", "Devices", "Model", "Between", "W", "L"], rows)
 
     # Rows and limits
     def rows(self, arguments, body):
@@ -512,7 +548,8 @@ class Page:
 
 
 def read_schematic(root, cell):
-    """Ports and groups of like devices of a hand-written schematic."""
+    """Ports and groups of like devices of a hand-written schematic: transistors, capacitors, resistors, and
+    instances of other cells."""
     path = Path(root) / f"cells/{cell}.spice"
     if not path.is_file():
         raise DatasheetError(f"{path} does not exist")
@@ -526,9 +563,20 @@ def read_schematic(root, cell):
         elif words[0][0] in "Xx":
             sizes = dict(word.lower().split("=", 1) for word in words if "=" in word)
             terminals = [word for word in words[1:] if "=" not in word]
-            if set(sizes) != {"w", "l"}:
+            model = terminals[-1] if terminals else ""
+            if not sizes and (Path(root) / f"cells/{model}.spice").is_file():
+                key = ("instance", model, " ".join(terminals[:-1]), False, "", "")
+            elif len(terminals) == 4 and "__res_" in model:
+                if set(sizes) != {"l"}:
+                    raise DatasheetError(f"{path}: {words[0]} needs L alone; its width is the model's")
+                width = RESISTOR_WIDTH.search(model)
+                if not width:
+                    raise DatasheetError(f"{path}: {words[0]}'s model {model} names no width")
+                key = ("resistor", model, f"{terminals[0]} {terminals[1]}", False,
+                       width.group(1).replace("p", "."), sizes["l"])
+            elif set(sizes) != {"w", "l"}:
                 raise DatasheetError(f"{path}: {words[0]} needs W and L")
-            if len(terminals) == 5 and "fet" in terminals[4]:
+            elif len(terminals) == 5 and "fet" in terminals[4]:
                 drain, gate, source, _, model = terminals
                 key = ("transistor", model, gate, drain == source, sizes["w"], sizes["l"])
             elif len(terminals) == 3 and "cap" in terminals[2]:

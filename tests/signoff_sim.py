@@ -19,9 +19,9 @@ def signoff(*arguments, timeout=600):
     return run.stdout
 
 
-def printed_at_tt(bench, *options, timeout=600):
+def printed_at_tt(bench, *options, timeout=600, config=CONFIG):
     """Run a bench at tt; returns each name=word of the line that signoff prints for the bench."""
-    printed = signoff("sim", CONFIG, bench, "--corner", "tt", *options, timeout=timeout)
+    printed = signoff("sim", config, bench, "--corner", "tt", *options, timeout=timeout)
     line = re.search(rf"(?m)^{bench} tt: (.*)$", printed)
     assert line, f"signoff sim printed no line for the {bench} bench at tt:\n{printed}"
     return dict(re.findall(r"(\w+)=([^,\s]+)", line[1]))

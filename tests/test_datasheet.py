@@ -300,3 +300,57 @@ def test_arrangements_of_the_committed_placement(tmp_path):
     distance = ((a_centre[0] - b_centre[0]) ** 2 + (a_centre[1] - b_centre[1]) ** 2) ** 0.5
     print(f"datasheet: plain centroid distance {distance:.4f} by hand")
     assert plain.split()[-2] == f"{distance:.4f}"
+
+
+def test_blocks_and_resistors_of_the_ota(tmp_path):
+    body = ".. datasheet:: blocks ota\n\n.. datasheet:: resistors ota\n\n.. datasheet:: devices\n\n   ota  amplifier\n"
+    folder = write_run(tmp_path / "primitives", VALUES.read_text().replace("schematic", "layout"))
+    out = page_folder(tmp_path) / "small.rst"
+    result = run(small_source(tmp_path, body), folder, out)
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    print("datasheet: the OTA's instances, resistor and transistors")
+    assert "ota   Xpair      diff_pair     INP=INP INN=INN DP=FOLDN DN=FOLDP TAIL=TAIL WELL=TAIL" in text
+    assert "ota   XRN      sky130_fd_pr__res_xhigh_po_0p35  FOLD_CASCODE to CMREF  0.35  9" in text
+    assert "XMP1 to XMP8, XMN1 to XMN8  sky130_fd_pr__nfet_01v8" in text and "diff_pair" not in text.split("XRN")[1]
+
+
+def schematic_root(tmp_path, text):
+    """A project root whose cells/ holds the diff pair and one cell under test."""
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "diff_pair.spice").write_text((ROOT / "cells/diff_pair.spice").read_text())
+    (cells / "amplifier.spice").write_text(".subckt amplifier A B VSS\n" + text + ".ends\n")
+    return tmp_path
+
+
+@pytest.mark.parametrize("case, text, message", [
+    ("resistor with a width", "XR A B VSS sky130_fd_pr__res_xhigh_po_0p35 W=0.35 L=9\n", "needs L alone"),
+    ("resistor of no width", "XR A B VSS sky130_fd_pr__res_xhigh_po L=9\n", "names no width"),
+    ("instance of no cell", "XP A B A B VSS VSS nokit_pair\n", "needs W and L"),
+])
+def test_schematic_refuses(tmp_path, case, text, message):
+    print(f"datasheet: refusing the schematic on {case}")
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_schematic(schematic_root(tmp_path, text), "amplifier")
+
+
+def test_blocks_refuse_an_instance_of_the_wrong_count(tmp_path):
+    root = schematic_root(tmp_path, "XP A B A B VSS diff_pair\n")
+    page = datasheet.Page(tmp_path / "page.rst", None, root)
+    with pytest.raises(datasheet.DatasheetError, match="gives 5 nets to diff_pair, which has 6 ports"):
+        page.blocks(["amplifier"], [])
+    print("datasheet: an instance with a net short refused")
+
+
+@pytest.mark.parametrize("kind, message", [
+    ("blocks", "inverter holds no instance of another cell"),
+    ("resistors", "inverter holds no resistor"),
+])
+def test_tables_of_a_cell_without_them_are_refused(tmp_path, kind, message):
+    print(f"datasheet: refusing {kind} of the inverter")
+    folder = write_run(tmp_path / "primitives", VALUES.read_text().replace("schematic", "layout"))
+    out = page_folder(tmp_path) / "small.rst"
+    result = run(small_source(tmp_path, f".. datasheet:: {kind} inverter\n"), folder, out)
+    assert result.returncode != 0 and message in result.stderr
+    assert not out.exists()

@@ -93,12 +93,17 @@ or cannot be read:
     python3 -m midac datasheet doc/source/arrays.rst --run build/signoff/primitives --out doc/arrays.rst
     make datasheets                              # every page, after make test has run signoff
 
+`make datasheets` takes each page's figures from the run of the configuration that its `config` line names
+(`build/signoff/primitives` or `build/signoff/sc_filter_6_14`).
+
 | Line | Table |
 | --- | --- |
 | `config CONFIG` | none; names the configuration whose rows and corners the page uses, and comes first |
 | `source` | the sentence naming the command, the netlists and the corners of the figures |
 | `ports CELL...` | the schematics' ports in order, which must agree, each with the function that the indented lines give |
-| `devices` | like devices of each indented `CELL ROLE` line, from the schematic; shorted ones are dummies |
+| `devices` | like transistors or capacitors of each indented `CELL ROLE` line, from the schematic; shorted ones are dummies |
+| `blocks CELL...` | each instance of another cell, with the net on each of its ports |
+| `resistors CELL...` | like resistors of the cells, with the nets between which each sits; W is the model's |
 | `cells CELL...` | DRC, LVS, wiring capacitance and area from the run's `report.json` |
 | `rows ROW...` | each row's figure and limit |
 | `verdict ROW...` | one sentence, the corners where each row is missed |
@@ -232,6 +237,36 @@ the same figure under the mirror's own name. `doc/pair.rst` and `doc/mirrors.rst
 figures. `tests/test_pair_bench.py` holds the sigma to a Pelgrom estimate from the kit's matching constant, and
 `tests/test_mirror_bench.py` holds the simple mirror's error to its output conductance.
 
+## OTA
+
+`cells/ota.spice` is the filter's folded-cascode OTA. It instantiates `diff_pair`, `mirror_tail`,
+`mirror_sinks` and `mirror_loads`, whose schematics it includes, and adds the folding cascodes, the
+common-mode control fingers and the bias branches fed from IREF. `cells/cmfb.spice` is its switched-capacitor
+common-mode feedback. Both are listed in `signoff/sc_filter_6_14.toml` without a layout, so signoff holds each
+row on their schematics (the item `ROW/schematic`) and leaves the row itself open in `signoff/pending` until the
+OTA is drawn.
+
+| Cell | Contents | Ports |
+| --- | --- | --- |
+| `ota` | LVT pair, replica-biased tail, folding sinks and cascodes, cascode loads, common-mode control fingers and bias | `INP INN OUTP OUTN CMC CMREF VCMI IREF VDD VSS` |
+| `cmfb` | two sense and two switched MIM units a side, eight complementary switches | `OUTP OUTN CMC CMREF VCMO SENSE SENSEB REFRESH REFRESHB VDD VSS` |
+
+The bench `ota` (`benches/ota.sp`) closes the common-mode loop with an ideal amplifier and prints `gain_db` at
+VCMO, `swing_gain_db` with each output 0.32 V from VCMO, the unity-gain frequency, phase margin, settling time,
+supply current, tail voltage and output common mode. The bench `cmfb` (`benches/cmfb.sp`) runs the OTA with
+its CMFB for 20 periods at 100 kHz with a 0.64 V differential output swing and prints `cm_error_mv`. The
+project's own budgets (supply current, settling, tail headroom, CMFB common mode) are stretch rows, each held by
+a `[[goal]]` on its schematic figure, because the locked pending list takes no new row. Run one bench while
+working:
+
+    signoff sim signoff/sc_filter_6_14.toml ota --corner tt --schematic
+    signoff sim signoff/crossings/ota_crossings.toml ota --corner ff_1v62_125c --schematic   # outside CI
+
+`tests/test_ota_bench.py` holds the gain to a hand calculation from the operating point, the unity-gain
+frequency to gm over the load, the gain at the swing to the DC transfer's slope, the settling figure to a
+closed-loop step, and the CMFB's common mode to its refresh level. `doc/ota.rst` gives the design and the
+figures.
+
 ## Array bench
 
 The bench `array` (`benches/array.sp`) measures the charge ratio C_A/C_B of each drawn array with its wiring.
@@ -351,7 +386,8 @@ and exit code 2.
 The project needs the `signoff` command of this machine, the sky130A kit under `$PDK_ROOT`, and ngspice on the
 PATH for the filter proof and the bench tests (`.ci/run` installs it where it is missing). The layout pictures
 and their tests need a Python with KLayout's `klayout` module, named by `$PYTHON_EXE`. `make test`
-runs `signoff run` on each configuration in `signoff/` (for now `signoff/primitives.toml`). Only a last line of
+runs `signoff run` on each configuration in `signoff/` (`signoff/primitives.toml` and
+`signoff/sc_filter_6_14.toml`). Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which
 CI prints. The configurations include the locked limits in `signoff/*.limits.toml`, which are copies of the
 specification and are never edited here.
