@@ -321,36 +321,34 @@ class Page:
         net, count = ("Gate", "Fingers") if kinds == {"transistor"} else ("Top plate", "Units")
         return table(["Cell", "Devices", "Model", "Role", net, "W", "L", count], rows)
 
+    def groups(self, directive, arguments, kind, missing):
+        """(cell, group) for each group of one kind in the named cells; a cell with none is refused."""
+        if not arguments:
+            raise DatasheetError(f"{self.source}: {directive} names no cell")
+        found = []
+        for cell in arguments:
+            groups = [group for group in read_schematic(self.root, cell)[1] if group["kind"] == kind]
+            if not groups:
+                raise DatasheetError(f"{self.source}: {cell} holds no {missing}")
+            found += [(cell, group) for group in groups]
+        return found
+
     # Instances of other cells, each port with its net
     def blocks(self, arguments, body):
-        if not arguments:
-            raise DatasheetError(f"{self.source}: blocks names no cell")
         rows = []
-        for cell in arguments:
-            found = [group for group in read_schematic(self.root, cell)[1] if group["kind"] == "instance"]
-            if not found:
-                raise DatasheetError(f"{self.source}: {cell} holds no instance of another cell")
-            for group in found:
-                ports, nets = read_schematic(self.root, group["model"])[0], group["net"].split()
-                if len(ports) != len(nets):
-                    raise DatasheetError(f"{cell}: {names_text(group['names'])} gives {len(nets)} nets to "
-                                         f"{group['model']}, which has {len(ports)} ports")
-                connections = " ".join(f"{port}={net}" for port, net in zip(ports, nets))
-                rows.append([cell, names_text(group["names"]), group["model"], connections])
+        for cell, group in self.groups("blocks", arguments, "instance", "instance of another cell"):
+            ports, nets = read_schematic(self.root, group["model"])[0], group["net"].split()
+            if len(ports) != len(nets):
+                raise DatasheetError(f"{cell}: {names_text(group['names'])} gives {len(nets)} nets to "
+                                     f"{group['model']}, which has {len(ports)} ports")
+            connections = " ".join(f"{port}={net}" for port, net in zip(ports, nets))
+            rows.append([cell, names_text(group["names"]), group["model"], connections])
         return table(["Cell", "Instances", "Subcircuit", "Connections"], rows)
 
     # Resistors and their nets
     def resistors(self, arguments, body):
-        if not arguments:
-            raise DatasheetError(f"{self.source}: resistors names no cell")
-        rows = []
-        for cell in arguments:
-            found = [group for group in read_schematic(self.root, cell)[1] if group["kind"] == "resistor"]
-            if not found:
-                raise DatasheetError(f"{self.source}: {cell} holds no resistor")
-            for group in found:
-                rows.append([cell, names_text(group["names"]), group["model"], group["net"].replace(" ", " to "),
-                             group["w"], group["l"]])
+        rows = [[cell, names_text(group["names"]), group["model"], group["net"].replace(" ", " to "), group["w"],
+                 group["l"]] for cell, group in self.groups("resistors", arguments, "resistor", "resistor")]
         return table(["Cell", "Devices", "Model", "Between", "W", "L"], rows)
 
     # Rows and limits

@@ -343,14 +343,16 @@ def test_blocks_refuse_an_instance_of_the_wrong_count(tmp_path):
     print("datasheet: an instance with a net short refused")
 
 
-@pytest.mark.parametrize("kind, message", [
-    ("blocks", "inverter holds no instance of another cell"),
-    ("resistors", "inverter holds no resistor"),
+@pytest.mark.parametrize("line, message", [
+    ("blocks inverter", "inverter holds no instance of another cell"),
+    ("resistors inverter", "inverter holds no resistor"),
+    ("blocks", "blocks names no cell"),
+    ("resistors", "resistors names no cell"),
 ])
-def test_tables_of_a_cell_without_them_are_refused(tmp_path, kind, message):
-    print(f"datasheet: refusing {kind} of the inverter")
+def test_tables_of_a_cell_without_them_are_refused(tmp_path, line, message):
+    print(f"datasheet: refusing '{line}'")
     folder = write_run(tmp_path / "primitives", VALUES.read_text().replace("schematic", "layout"))
     out = page_folder(tmp_path) / "small.rst"
-    result = run(small_source(tmp_path, f".. datasheet:: {kind} inverter\n"), folder, out)
+    result = run(small_source(tmp_path, f".. datasheet:: {line}\n"), folder, out)
     assert result.returncode != 0 and message in result.stderr
     assert not out.exists()
