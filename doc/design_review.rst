@@ -201,15 +201,20 @@ Measured CI time by configuration. Each figure names the run that made it.
      - Minutes
      - Run
    * - primitives
-     - the project's environment built in ``build/venv`` from PyPI, pytest (498 tests in 232 s, among them the
-       placer's heuristic against every small optimum, the switch, logic, pair and mirror bench tests, the
+     - the project's environment built in ``build/venv`` from PyPI, pytest (518 tests in 271 s, among them the
+       placer's heuristic against every small optimum, the switch, logic, pair, mirror and OTA bench tests, the
        layout pictures and the filter proof's seven ngspice runs), the centroid and guard-ring checks, then drc,
        lvs, pex of fourteen cells, the array bench of four 6/14 arrays, the switch, logic and mirror benches at
-       five corners and the pair bench over 30 seeds at tt (the spec check took 85 s), the rebuilt placement and
+       five corners and the pair bench over 30 seeds at tt (the spec check took 73 s), the rebuilt placement and
        report, and the faults array_off_centroid and guard_ring_removed; SIGNOFF PASS
-     - 5.8
-     - ``.ci/run`` on a clean clone of the commit that added the pair and the mirrors, with an empty HOME,
-       pinned to two cores of the developers' machine (350 s in all)
+     - 7.9 with the next line
+     - ``.ci/run`` on a clean clone of the commit that added the OTA schematic, with an empty HOME, pinned to
+       two cores of the developers' machine (474 s in all, both configurations)
+   * - sc_filter_6_14
+     - the ``ota`` and ``cmfb`` benches at five corners on the OTA's schematic (the spec check took 103 s), the
+       goals, and the four faults, open until their patches are written; SIGNOFF OPEN
+     - in the line above
+     - the same run
    * - filter proof, one run
      - ``benches/filter_ideal.sp`` for 6/14 (62 periods, the step record of 40), then the null post script on
        its log
