@@ -204,6 +204,11 @@ def small_source(tmp_path, body):
     ("samples missing from values.csv", ".. datasheet:: samples pair_offset_sigma\n",
      "has no value of pair_offset_sigma"),
     ("samples without a row", ".. datasheet:: samples\n", "samples names no row"),
+    ("blocks of a cell without instances", ".. datasheet:: blocks inverter\n",
+     "inverter holds no instance of another cell"),
+    ("resistors of a cell without them", ".. datasheet:: resistors inverter\n", "inverter holds no resistor"),
+    ("blocks without a cell", ".. datasheet:: blocks\n", "blocks names no cell"),
+    ("resistors without a cell", ".. datasheet:: resistors\n", "resistors names no cell"),
 ])
 def test_source_refuses(tmp_path, case, body, message):
     print(f"datasheet: refusing the source on {case}")
@@ -341,18 +346,3 @@ def test_blocks_refuse_an_instance_of_the_wrong_count(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="gives 5 nets to diff_pair, which has 6 ports"):
         page.blocks(["amplifier"], [])
     print("datasheet: an instance with a net short refused")
-
-
-@pytest.mark.parametrize("line, message", [
-    ("blocks inverter", "inverter holds no instance of another cell"),
-    ("resistors inverter", "inverter holds no resistor"),
-    ("blocks", "blocks names no cell"),
-    ("resistors", "resistors names no cell"),
-])
-def test_tables_of_a_cell_without_them_are_refused(tmp_path, line, message):
-    print(f"datasheet: refusing '{line}'")
-    folder = write_run(tmp_path / "primitives", VALUES.read_text().replace("schematic", "layout"))
-    out = page_folder(tmp_path) / "small.rst"
-    result = run(small_source(tmp_path, f".. datasheet:: {line}\n"), folder, out)
-    assert result.returncode != 0 and message in result.stderr
-    assert not out.exists()

@@ -3,7 +3,6 @@
 import math
 import re
 import threading
-from pathlib import Path
 
 import pytest
 
