@@ -13,7 +13,7 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds) $(LIBRARY:%=$(BUILD)/gds/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(wildcard midac/*.py)
 
-.PHONY: all test proof pictures datasheets clean
+.PHONY: all test proof pictures datasheets pages clean
 
 all: $(GDS) $(BUILD)/placements/cap_array_6_14.placement $(BUILD)/doc/placement_study.rst
 
@@ -46,27 +46,58 @@ proof: $(BUILD)/setup.stamp
 	rm -rf $(BUILD)/filter_ideal
 	mkdir -p $(BUILD)/filter_ideal
 	cp benches/filter_ideal.sp $(BUILD)/filter_ideal/
-	cd $(BUILD)/filter_ideal && OMP_NUM_THREADS=1 ngspice -b filter_ideal.sp > run.log 2>&1
+	@echo "make: ngspice -b filter_ideal.sp in $(BUILD)/filter_ideal"
+	@cd $(BUILD)/filter_ideal && OMP_NUM_THREADS=1 ngspice -b filter_ideal.sp > run.log 2>&1 || { \
+		echo "make: ngspice failed; its log is $(BUILD)/filter_ideal/run.log"; \
+		echo "make: $$(grep -m1 -iE 'error|not found|stopped' run.log || tail -n1 run.log)"; exit 1; }
 	$(RUN) -m midac.analysis.null $(BUILD)/filter_ideal/run.log
 
 # Layout pictures of the library's cells for the datasheets, drawn by KLayout under $(PYTHON_EXE)
 pictures: $(GDS)
 	$(RUN) scripts/cell_pictures.py
 
-# Datasheet pages from their sources and the last signoff run of each page's configuration
-datasheets: $(BUILD)/setup.stamp
+# Write every page into folder $(1) from the last signoff run of the page's configuration
+define write_pages
 	@for source in $(wildcard doc/source/*.rst); do \
 		config=$$(sed -n 's|^\.\. datasheet:: config signoff/\(.*\)\.toml$$|\1|p' $$source); \
 		[ -n "$$config" ] || { echo "make: $$source names no configuration"; exit 1; }; \
-		$(RUN) -m midac datasheet $$source --run $(BUILD)/signoff/$$config --out doc/$$(basename $$source) || exit 1; \
+		$(RUN) -m midac datasheet $$source --run $(BUILD)/signoff/$$config --out $(1)/$$(basename $$source) || exit 1; \
 	done
+endef
+
+# Datasheet pages from their sources and the last signoff run of each page's configuration
+datasheets: $(BUILD)/setup.stamp
+	$(call write_pages,doc)
+
+# Pages and pictures written again into build/pages, which must equal the committed ones
+pages: $(GDS)
+	rm -rf $(BUILD)/pages
+	mkdir -p $(BUILD)/pages
+	$(RUN) scripts/cell_pictures.py --out $(BUILD)/pages/pictures
+	$(call write_pages,$(BUILD)/pages)
+	@status=0; for page in $(wildcard doc/source/*.rst); do \
+		name=$$(basename $$page); \
+		cmp -s doc/$$name $(BUILD)/pages/$$name || { \
+			echo "make: doc/$$name differs from the page written from this run:"; \
+			diff -u doc/$$name $(BUILD)/pages/$$name | head -n 20; status=1; }; \
+	done; \
+	for picture in doc/pictures/*.png $(BUILD)/pages/pictures/*.png; do \
+		name=$$(basename $$picture); \
+		cmp -s doc/pictures/$$name $(BUILD)/pages/pictures/$$name || { \
+			echo "make: doc/pictures/$$name differs from the picture drawn now"; status=1; }; \
+	done; \
+	[ $$status = 0 ] && echo "make: every page and picture equals the one written from this run"; \
+	[ $$status = 0 ] || echo "make: run make datasheets and make pictures, and commit what they write"; \
+	exit $$status
 
 test: all
 	$(RUN) -m pytest -q
 	$(RUN) -m midac check-layout
 	@status=0; for config in $(CONFIGS); do \
 		echo "make: signoff run $$config"; signoff run $$config || status=1; \
-	done; exit $$status
+	done; \
+	echo "make: pages"; $(MAKE) --no-print-directory pages || status=1; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

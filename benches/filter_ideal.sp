@@ -17,8 +17,8 @@
 .param impulse = 0
 .param sine_hz = 0
 
-* Periods settled before the step, after the two of RST
-.param settle = 20
+* Periods settled before the step, after the two of RST, enough that sqrt(a)^N is below 2e-4
+.param settle = {ceil(2*ln(2e-4)/ln(na/nb))}
 
 * Recorded periods after the step, enough that sqrt(a)^N is below 1e-7
 .param record = {ceil(-14*ln(10)/ln(na/nb)) + 1}
@@ -42,6 +42,7 @@
 
 .csparam fs_hz = {fs}
 .csparam step_volts = {step_v}
+.csparam settle_periods = {settle}
 .csparam first = {step_period}
 .csparam count = {record}
 .csparam period_time = {period}
@@ -222,9 +223,10 @@ end
 linearize v(o2p) v(o2n)
 let output = v(o2p) - v(o2n)
 
-* Print the record: two baselines, then one sample a period at the end of P3
+* Print the record: the headers, two baselines, then one sample a period at the end of P3
 echo "fs_hz = $&fs_hz"
 echo "step_v = $&step_volts"
+echo "settle_periods = $&settle_periods"
 let k = -2
 while k < count
   let index = floor(((first + k)*period_time + sample_offset)/10n + 0.5)

@@ -5,7 +5,8 @@ This table follows every finding of the design review, held on the architecture 
 of later reviews, to the test or run that covers it. A row stays open until that test exists and passes. The
 part in brackets is the part of the project that builds the covering test: the placer and arrays, the switches
 and logic cells, the pair and mirrors, the OTA schematic and layout, the filter proof, and the filter
-schematic and layout.
+schematic and layout. The failing cases give the reviews' own figures, worked on closed forms, ideal decks and
+the plan's numbers; the covering column gives this project's tests and runs.
 
 Findings of the first review
 ----------------------------
@@ -69,9 +70,10 @@ Findings of the first review
      - degrades margin
      - The record is long enough that sqrt(a)^N is under 1e-7: 40 periods for 6/14, 80 for 8/10.
      - post-script tests against the ideal H(z) for all four ratios (filter proof). ``tests/test_null.py`` gives
-       every ratio within 0.0004 % and at least 105.6 dB of depth from records of N periods with sqrt(a)^N below
-       1e-7. That rule asks 145 periods for 8/10, where the fix names 80. A record of 80 periods gives 8/10 within
-       0.0017 % and 80.1 dB on the closed form, and the post script refuses it as too short.
+       every ratio within 0.0004 % and at least 105.63 dB of depth from records of N periods with sqrt(a)^N below
+       1e-7, the deck's rule (146 periods for 8/10). Since R8 the post script refuses a record only where the cut
+       alone moves the ratio by more than 0.01 %: a record of 80 periods gives 8/10 within 0.00169 % and 80.06 dB
+       on the closed form, and is taken.
      - closed
    * - L1
      - Regular-Vt complementary switches at VCMO, ss, 1.62 V, -40 C reach 385 kOhm for 1 um devices.
@@ -92,10 +94,11 @@ Findings of the first review
        without it.
      - post-script tests with a 1 mV offset, random starting banks and a missing baseline, and one run at
        ss_1v62_m40c with 20 and 30 periods before the step (filter proof, filter schematic).
-       ``tests/test_null.py`` leaves the figures unchanged with a 1 mV offset, keeps the null within 0.0017 % for
+       ``tests/test_null.py`` leaves the figures unchanged with a 1 mV offset, keeps the null within 0.00085 % for
        banks starting within +-3 mV, and fails a record without either baseline. Banks starting within +-0.32 V,
-       as without RST, move the null by up to 0.18 %. The behavioural bench gives the same figures with 20 and 30
-       settled periods. The run at ss_1v62_m40c waits for the transistor-level filter.
+       as without RST, move the null by up to 0.10343 %. The behavioural bench gives the same figures with 21 and
+       30 settled periods (``tests/test_filter_ideal.py``). The run at ss_1v62_m40c waits for the
+       transistor-level filter.
      - open
    * - L3
      - The adder has no way to obtain u[n-1] from the bank schedule (the cause of O2).
@@ -138,8 +141,8 @@ Findings of the first review
      - blocks the Monte Carlo row if the step is early
      - A 0.5 V differential step after 20 settled periods.
      - post-script test with a 3 mV power-up offset, null within 0.02 %, and the Monte Carlo row (filter proof,
-       filter schematic). ``tests/test_null.py`` gives -0.0002 % with the step after 20 periods. The Monte Carlo
-       row waits for the transistor-level filter.
+       filter schematic). ``tests/test_null.py`` gives a null -0.00014 % off with the step after the deck's 21
+       periods. The Monte Carlo row waits for the transistor-level filter.
      - open
    * - B3
      - The wiring share of the ratio budget was half of what the array row allows, so an array at its limit
@@ -188,6 +191,70 @@ Cases of the second review
        null and the ratio unchanged with the step in an even and in an odd period.
      - closed
 
+Cases of the review of the filter proof
+---------------------------------------
+
+These cases were worked on copies of the ideal deck and on closed-form records through the null post script.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 20 5
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (part)
+     - Status
+   * - R6
+     - The plan said that both top plates sit at one potential at the end of every phase. In the proved table
+       C_A's top plate floats in P1 and C_B's in P2. With 59 fF between them, 5 fF of switch charge on each top
+       plate, 10 % larger in one half, and the array's substrate figures, the ideal deck moves the ratio by
+       +0.0065 %, and at 60 dB of gain floating costs 0.02 % of a against a table with both plates held. The
+       moves are differential but do not depend on the signal, so the baselines remove them.
+     - none at 6/14; the claim was wrong
+     - Each top plate is held, or floats with moves that do not depend on the signal, and both join OTA1's input
+       before reset. A table that holds them must still open the top plate first.
+     - transistor-level null bench at five corners (filter schematic). So far only the ideal deck covers it:
+       with 59 fF from TOP_A to TOP_B in each half the record changes by 2.97e-09 of the step
+       (``tests/test_filter_ideal.py``). Switch charge and the OTAs' finite gain wait for the transistor-level
+       filter.
+     - open
+   * - R7
+     - Twenty settled periods leave sqrt(a)^20 of the power-up response, 2.1e-4 for 6/14 but 0.107 for 8/10,
+       ringing near the 8/10 null. With a 3 mV power-up state the 8/10 ratio reads about +-0.095 %, ten times
+       the bench budget of 0.01 %.
+     - blocks the accuracy of the 8/10 ratio row
+     - The deck settles the least number of periods for which sqrt(a) to that power is under 2e-4: 21 for 6/14
+       (sqrt(a)^20 is 2.09e-4, just over) and 77 for 8/10.
+     - post-script test on an 8/10 record with a 3 mV power-up state (filter proof). In ``tests/test_null.py``
+       3 mV left in the even bank reads a +0.1678 % after 20 settled periods and -0.00024 % after 77, and in
+       the odd bank +0.1022 % and +0.00008 %. In ``tests/test_filter_ideal.py`` the deck prints 21 settled
+       periods for 6/14 and 77 for 8/10, and the 8/10 deck gives a = 0.7999983.
+     - closed
+   * - R8
+     - The post script held sqrt(a)^N under 1e-7 for the measured a, while the deck sets N from the nominal one,
+       so an 8/10 record reading 0.3 % high, inside the row, was refused at N = 146.
+     - blocks measuring a part inside the 8/10 band
+     - The refusal follows from the bench budget: a record is refused only where cutting the ideal response of
+       the measured a at the record's length moves the ratio by more than 0.01 %.
+     - post-script tests (filter proof). In ``tests/test_null.py`` an 8/10 record 0.5 % high at the deck's 146
+       periods is measured within -0.00031 % of its own a, 8/10 records of 73 and 74 samples are refused and
+       taken (-0.01081 % and -0.00794 % from the cut), 6/14 records of 23 and 24 likewise, and the script's
+       predicted shift at 60 periods, -0.01134 %, agrees with the -0.01121 % that the cut record reads.
+     - closed
+   * - R9
+     - The depth against OTA gain is weakest at 8/10: 47.6 dB at 60 dB of gain (65.1 dB for 6/14) and 37.8 dB
+       at 50 dB, which misses the 40 dB row. OTA1's coupling from input to output also moves the ratio: 1.5 fF
+       gives +0.067 %, 4.4 fF +0.20 %.
+     - degrades margin
+     - The OTA's 60 dB gain row protects the 8/10 depth, and OTA1's coupling from input to output is budgeted
+       at 1 fF in the filter layout.
+     - OTA bench at five corners, and the coupling read from the extracted filter (OTA schematic and layout,
+       filter layout). ``signoff run signoff/sc_filter_6_14.toml`` gives at least 64.17 dB of gain on the OTA's
+       schematic (ss_1v62_125c). The extracted OTA and the filter layout are not built, so the row stays open.
+     - open
+
 CI ledger
 ---------
 
@@ -216,8 +283,9 @@ Measured CI time by configuration. Each figure names the run that made it.
      - in the line above
      - the same run
    * - filter proof, one run
-     - ``benches/filter_ideal.sp`` for 6/14 (62 periods, the step record of 40), then the null post script on
-       its log
-     - 0.12
+     - ``benches/filter_ideal.sp`` for 6/14 (63 periods, the step record of 40) and for 8/10 (225 periods, the
+       step record of 146), then the null post script on each log
+     - 0.13 for 6/14, 0.45 for 8/10
      - ``ngspice -b`` on the deck and the post script on its log, each pinned to one core of the developers'
-       machine with ``taskset``: ngspice 7.1 s and 6.8 s in two runs, the post script 0.11 s
+       machine with ``taskset``: 6/14 took 7.57 s and 7.38 s in two runs and its post script 0.12 s and 0.11 s;
+       8/10 took 26.63 s and 25.72 s and its post script 0.14 s both times

@@ -10,7 +10,8 @@ F is an allpass for any a, so the two paths of H cancel at one frequency only, t
 
     w_n = acos((a - 1)/(2a)),   a = 1/(1 - 2 cos w_n)
 
-For a = 6/14 the null lies at 36.614 kHz, and one C_A unit open (5/14) moves it to 42.82 kHz. H(z) also has a
+For a = 6/14 the null lies at 36.614 kHz, and one C_A unit open (5/14) moves it to 42.82 kHz (both from the
+formula above). H(z) also has a
 zero at fs/2, so the null is searched between fs/20 and 0.45 fs. This page describes the filter as the
 behavioural bench ``benches/filter_ideal.sp`` builds it, with ideal switches, capacitors and OTAs, and the
 post script that turns its step record into the null, the ratio and the depth. The transistor-level filter is
@@ -60,9 +61,9 @@ the first two periods.
 
 The top plate of C_A or C_B sits at VCMI while its capacitor samples, and both sit at OTA1's virtual ground
 in P3 and P4. In P1 and P2 the top plate of the capacitor that does not sample floats. The array's top-plate
-lines couple TOP_A to TOP_B by about 59 fF. That coupling's charge stays on the two top plates until both
+lines couple TOP_A to TOP_B by about 59 fF (the arrays' datasheet). That coupling's charge stays on the two top plates until both
 join OTA1's input in P3, where it cancels, and every move of a floating plate is the same in both halves. In
-the bench the coupling changes the record by 2.98e-09 of the step.
+the bench the coupling changes the record by 2.97e-09 of the step (Proof, below).
 
 Clocks
 ------
@@ -82,22 +83,24 @@ close in P3 and in P4, and open in the gap between them, where the charge on OTA
 Step record
 -----------
 
-The bench waits 20 periods after RST. It prints the differential output at the end of P3 of the last two
-periods before the step, as one baseline for each bank parity (K = -2 and -1), then applies a 0.5 V
-differential step and prints the output of each following period (K = 0, 1, ...). The start of the record
-of ``make proof`` reads:
+The bench waits N periods after RST, the least N for which sqrt(a)^N, the power-up state left by the
+allpass, is below 2e-4: 21 for 6/14 (sqrt(a)^20 is 2.09e-4) and 77 for 8/10. It prints the differential output at
+the end of P3 of the last two periods before the step, as one baseline for each bank parity (K = -2 and -1), then
+applies a 0.5 V differential step and prints the output of each following period (K = 0, 1, ...). The start of
+the record of ``make proof`` reads:
 
     fs_hz = 100000
     step_v = 0.5
-    sample -2 1.28242E-12
-    sample -1 1.22879E-12
-    sample 0 -1.39156E-10
+    settle_periods = 21
+    sample -2 1.22879E-12
+    sample -1 6.85119E-13
+    sample 0 -1.39825E-10
     sample 1 0.107142
     sample 2 0.357142
 
 K = 0 is an even period when the bench waits an even number of periods. The record holds N samples after the
-step, with sqrt(a)^N below 1e-7, the decay of the allpass: 40 for 6/14. ngspice prints each sample to six
-significant digits.
+step, with sqrt(a)^N below 1e-7: 40 for 6/14 and 146 for 8/10. ngspice prints each sample to six significant
+digits.
 
 Null post script
 ----------------
@@ -120,18 +123,26 @@ Fourier transform on 4000 steps of the search range, and refines every minimum o
 search to 1e-9 fs. A minimum that the refinement pushes to an end of the range is not a null. The depth is
 bounded by the record's float resolution.
 
-It exits with 1 and a message on a missing or garbled line, a header or sample given twice, a missing baseline
-of either parity, a gap in K, a sample before K = -2, a record that does not respond to the step or has no DC
-gain, a record too short for the ratio that it finds, or no null inside the search range. A null below fs/4
-gives a ratio whose allpass does not decay (a above 1, or negative), and such a record is refused as too
-short. Usage errors exit with 2.
+The record must be long enough for the bench budget of 0.01 % on the ratio. For the ratio a that it finds, the
+script cuts the ideal response of H(z) at the record's length, finds that response's null, and refuses the record
+where the cut alone moves a by more than 0.01 %. The message names the least longer record within the budget.
+Because the allpass rings at fs/4, the error of the cut does not fall evenly with the length: for 6/14 a record
+of 23 samples is refused and one of 24 is taken, and for 8/10 one of 73 is refused and one of 74 taken. A part
+that reads 0.5 % high is therefore measured from the deck's record as well.
+
+It exits with 1 and a one-line message on a missing or garbled line, a byte that is not UTF-8, a header or
+sample given twice, a missing baseline of either parity, a gap in K, a sample before K = -2, a record that does
+not respond to the step or has no DC gain, a record too short for the budget, or no null inside the search
+range. A null below fs/4 gives a ratio whose allpass does not decay (a above 1, or negative), and such a record
+is refused as too short. Usage errors exit with 2.
 
 Proof
 -----
 
 The behavioural bench proves the phase table. Each figure below is printed by
-``python3 -m pytest -s tests/test_filter_ideal.py``, which runs ngspice on one thread in a folder of its own
-for each variant of the deck and the post script on its log.
+``build/venv/bin/python -m pytest -s tests/test_filter_ideal.py``, which runs ngspice on one thread in a folder of its own
+for each variant of the deck and the post script on its log. The same test fails where this table does not give
+the figure that it prints.
 
 ===========================================  ===============================  ==================================
 Run                                          Figure                           Requirement
@@ -140,45 +151,62 @@ Run                                          Figure                           Re
 6/14 impulse                                 y[2] = 0.816324                  1 - a^2 = 0.816327, within 1e-4
 6/14 step, post script                       36.613818 kHz, a = 0.4285741     36.614 kHz and 0.428571, 0.01 %
                                              depth 118.0 dB
+8/10 step (77 settled periods, a record of   26.994675 kHz, a = 0.7999983     a within 0.01 % of 0.8
+146)                                         depth 105.1 dB
 5/14 step (one C_A unit open)                42.821418 kHz                    42.82 kHz
-59 fF from TOP_A to TOP_B in each half       record changes by 2.98e-09 of    less than 1e-4 of the step
+59 fF from TOP_A to TOP_B in each half       record changes by 2.97e-09 of    less than 1e-4 of the step
                                              the step
 sine at 20 kHz                               \|H\| = 0.966313, and 0.966313   within 0.5 %
                                              from the step record
 sine at the null                             -111.0 dB                        below -60 dB
-20 and 30 settled periods                    36613.818 Hz both                the same figures
+21 and 30 settled periods                    36613.818 Hz both                the same figures
 ===========================================  ===============================  ==================================
 
 ``tests/test_null.py`` holds the post script to records written from the closed-form H(z) by
-``tests/filter_model.py``, printed to six digits as ngspice prints them:
+``tests/filter_model.py``, printed to six digits as ngspice prints them. Each figure below is printed by
+``build/venv/bin/python -m pytest -s tests/test_null.py``:
 
-==========================================  =================================================
-Record                                      Result
-==========================================  =================================================
-6/14, 8/16, 6/10 and 8/10                   ratio within 0.0004 %, depth 105.6 dB or more
-1 mV output offset                          no change
-+-0.25 mV by bank parity, step in an even   no change
+===========================================  ===================================================================
+Record                                       Result
+===========================================  ===================================================================
+6/14, 8/16, 6/10 and 8/10                    a within 0.0004 % (0.5999978 for 6/10), depth 105.63 dB or more
+1 mV output offset                           no change (36.613971 kHz)
++-0.25 mV by bank parity, step in an even    no change
 or an odd period
-3 mV offset from power-up, decaying by      null -0.0002 %
-sqrt(a) a period
-banks starting within +-3 mV, five draws    null within 0.0017 %
-banks starting within +-0.32 V (no RST)     null up to 0.18 % off, so RST is needed
-adder capacitors 0.1 % apart                depth 66.04 dB (66.02 dB by hand)
-C_A sampled crossed (the earlier table)     36.158 kHz, a +1.89 %, depth 13.3 dB
-==========================================  =================================================
+3 mV offset from power-up, decaying by       null -0.00014 %, a +0.00020 %
+sqrt(a) a period, 21 settled periods
+8/10, 3 mV left in the even or the odd bank  a +0.1678 % and +0.1022 % after 20 settled periods, -0.00024 % and
+                                             +0.00008 % after the deck's 77
+banks starting within +-3 mV, five draws     worst of five random starts within 3 mV, 0.00085 %
+banks starting within +-0.32 V (no RST)      worst of five random starts within 0.32 V, 0.10343 %, so RST is
+                                             needed
+adder capacitors 0.1 % apart                 depth 66.04 dB (66.02 dB by hand)
+C_A sampled crossed (the earlier table)      36.158497 kHz, a = 0.4366562 (+1.89 %), depth 13.30 dB
+8/10 reading 0.5 % high, 146 periods         a -0.00031 % of its own
+8/10 cut at 60 periods                       a -0.01121 % from the record, -0.01134 % predicted, refused
+8/10 cut at 80 periods                       a -0.00169 %, depth 80.06 dB, taken
+===========================================  ===================================================================
 
-The same file checks the refusals, the length limit (38 samples refused and 39 taken for 6/14), a null just
-inside and just outside each end of the search range, and two minima offered in both orders.
+The same file checks the refusals, the length limit (23 samples refused and 24 taken for 6/14, 73 refused and
+74 taken for 8/10), a null just inside and just outside each end of the search range, and two minima offered in
+both orders.
 
 To run the bench yourself, with ngspice on the PATH:
 
     make proof
 
-It writes ``build/filter_ideal/run.log`` and prints the three figures. Pinned to one core of the developers'
-machine with ``taskset``, the deck took 7.1 s and 6.8 s in two runs, and the post script 0.11 s.
+It writes ``build/filter_ideal/run.log`` and prints the three figures. Where ngspice fails, it prints the log's
+path and the log's first error line. Each deck below was run twice with ``ngspice -b``, pinned to one core of
+the developers' machine with ``taskset``, and the post script on its log the same way:
+
+=====  ======================  ================  ==============
+Ratio  Periods                 Deck              Post script
+=====  ======================  ================  ==============
+6/14   21 + 2 + 40 = 63        7.57 s, 7.38 s    0.12 s, 0.11 s
+8/10   77 + 2 + 146 = 225      26.63 s, 25.72 s  0.14 s, 0.14 s
+=====  ======================  ================  ==============
 
 The deck's parameters set the ratio (``na``, ``nb``), the input (``step_v``, ``impulse``, ``sine_hz``), the
-settled periods (``settle``), the record (``record``) and the top-plate coupling (``ctop``). The record length
-follows from na and nb, and the 8/10 filter needs 145 periods. ``test_eighty_periods_are_too_few_for_8_10``
-shows that a record of 80 periods still gives 8/10 within 0.0017 % of its ratio and 80.1 dB of depth on the
-closed form, with sqrt(a)^80 at 1.3e-4. The post script refuses it all the same.
+settled periods (``settle``), the record (``record``) and the top-plate coupling (``ctop``). The settled periods
+and the record length follow from na and nb. The record's rule, sqrt(a)^N below 1e-7, asks 146 periods of 8/10,
+about twice what the budget of the post script needs.

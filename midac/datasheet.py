@@ -1,6 +1,7 @@
 """Datasheet pages from hand-written sources and signoff's figures."""
 
 import csv
+import hashlib
 import json
 import math
 import re
@@ -9,9 +10,11 @@ from pathlib import Path
 
 from midac import placer
 from midac.analysis import capacitance
-from midac.analysis.figures import finite
+from midac.analysis.figures import finite, text_of
 
 DIRECTIVE = re.compile(r"^\.\. datasheet:: *(\w+)(.*)$")
+# Any line that may have meant a directive, such as ".. datasheets::" or ".. datasheet:"
+MEANT = re.compile(r"^\s*\.\..*data[\s_-]*sheet", re.I)
 PICTURE = re.compile(r"^\.\. (?:figure|image):: *(\S+)")
 RESISTOR_WIDTH = re.compile(r"_(\d+p\d+)$")
 PRINTED = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+from=.*)?$")
@@ -64,6 +67,7 @@ class Specification:
     def __init__(self, config, root):
         self.config = config
         self.corners, self.rows = [], {}
+        self.name = Path(config).stem
         self.read(root / config, root, set())
         if not self.corners:
             raise DatasheetError(f"{config} and its includes name no corners")
@@ -79,6 +83,8 @@ class Specification:
                 data = tomllib.load(file)
             except tomllib.TOMLDecodeError as error:
                 raise DatasheetError(f"{path}: {error}") from None
+        if not seen - {path}:
+            self.name = data.get("name", self.name)
         included = data.get("include", [])
         for name in [included] if isinstance(included, str) else included:
             self.read(root / name, root, seen)
@@ -115,7 +121,10 @@ def margin(value, row):
 
 
 class Run:
-    """A signoff run folder: values.csv, each bench's logs, the report and the extracted netlists."""
+    """A whole signoff run's folder: report.json, values.csv, each bench's logs and the extracted netlists."""
+
+    # Keys of report.json that a page reads, with their types
+    REPORT_KEYS = {"name": str, "version": str, "verdict": str, "inputs": dict, "checks": dict, "figures": dict}
 
     def __init__(self, folder):
         self.folder = Path(folder)
@@ -131,19 +140,22 @@ class Run:
             if not self.values_path.is_file():
                 raise DatasheetError(f"{self.values_path} does not exist")
             values, seen = {}, set()
-            with open(self.values_path, newline="") as file:
-                reader = csv.DictReader(file)
-                if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
-                    raise DatasheetError(f"{self.values_path} lacks the columns row, where, value and netlist")
-                for number, line in enumerate(reader, 2):
-                    where = f"{self.values_path}:{number}"
-                    value = finite(line["value"], where, DatasheetError)
-                    key = (line["row"], line["where"])
-                    # Rows with one value a corner must not repeat
-                    if (key, line["value"]) in seen:
-                        raise DatasheetError(f"{where}: a second value of {line['row']} at {line['where']}")
-                    seen.add((key, line["value"]))
-                    values.setdefault(key, []).append((value, line["netlist"]))
+            lines = list(csv.reader(text_of(self.values_path, DatasheetError).splitlines()))
+            header = lines[0] if lines else []
+            if not {"row", "where", "value", "netlist"} <= set(header):
+                raise DatasheetError(f"{self.values_path} lacks the columns row, where, value and netlist")
+            for number, fields in enumerate(lines[1:], 2):
+                where = f"{self.values_path}:{number}"
+                if len(fields) != len(header):
+                    raise DatasheetError(f"{where}: the line has {len(fields)} fields, not {len(header)}")
+                line = dict(zip(header, fields))
+                value = finite(line["value"], where, DatasheetError)
+                key = (line["row"], line["where"])
+                # Rows with one value a corner must not repeat
+                if (key, line["value"]) in seen:
+                    raise DatasheetError(f"{where}: a second value of {line['row']} at {line['where']}")
+                seen.add((key, line["value"]))
+                values.setdefault(key, []).append((value, line["netlist"]))
             self._values = values
         return self._values
 
@@ -173,7 +185,7 @@ class Run:
             for log in logs:
                 if not log.is_file():
                     continue
-                for line in log.read_text(errors="replace").splitlines():
+                for line in text_of(log, DatasheetError).splitlines():
                     match = PRINTED.match(line.strip())
                     if match:
                         name, word = match.groups()
@@ -184,22 +196,43 @@ class Run:
 
     @property
     def report(self):
+        """report.json, with the keys that name the run and its inputs."""
         if self._report is None:
             path = self.folder / "report.json"
             if not path.is_file():
-                raise DatasheetError(f"{path} does not exist; cell figures come from a whole signoff run")
+                raise DatasheetError(f"{path} does not exist; a page is written from a whole signoff run")
             try:
-                self._report = json.loads(path.read_text())
+                report = json.loads(text_of(path, DatasheetError))
             except json.JSONDecodeError as error:
                 raise DatasheetError(f"{path}: {error}") from None
+            if not isinstance(report, dict):
+                raise DatasheetError(f"{path} holds a {type(report).__name__}, not signoff's report")
+            for key, kind in self.REPORT_KEYS.items():
+                if not isinstance(report.get(key), kind):
+                    raise DatasheetError(f"{path} has no {key} of type {kind.__name__}")
+            self._report = report
         return self._report
 
-    def command(self, config, netlist):
-        """The command that made this run, from the folder's name."""
-        name, _, bench = self.folder.name.partition(".sim.")
-        if bench:
-            return f"signoff sim {config} {bench}" + " --schematic" * (netlist == "schematic")
+    def check(self, specification, root):
+        """Refuse a run of another configuration, or one whose inputs differ from the files in the tree."""
+        report, path = self.report, self.folder / "report.json"
+        if report["name"] != specification.name:
+            raise DatasheetError(f"{path} is a run of {report['name']}, not of {specification.config}")
+        for name, digest in report["inputs"].items():
+            file = Path(root) / name
+            if not file.is_file():
+                raise DatasheetError(f"{path} was made from {name}, which the tree no longer holds; run signoff again")
+            if hashlib.sha256(file.read_bytes()).hexdigest() != digest:
+                raise DatasheetError(f"{name} differs from the file that made the run in {self.folder}; "
+                                     "run signoff again")
+
+    def command(self, config):
         return f"signoff run {config}"
+
+    def named(self, config):
+        """The run's command, signoff version and verdict."""
+        return (f"``{self.command(config)}`` (signoff {self.report['version']}, "
+                f"SIGNOFF {self.report['verdict']})")
 
 
 class Page:
@@ -211,7 +244,16 @@ class Page:
         self.netlists = set()
 
     def write(self, out):
-        lines = self.source.read_text().splitlines()
+        folder = Path(out).parent
+        if not folder.is_dir():
+            raise DatasheetError(f"the folder {folder} of the page does not exist")
+        if not self.source.is_file():
+            raise DatasheetError(f"{self.source} does not exist")
+        lines = text_of(self.source, DatasheetError).splitlines()
+        for number, line in enumerate(lines, 1):
+            if MEANT.match(line) and not DIRECTIVE.match(line):
+                raise DatasheetError(f"{self.source}:{number}: '{line.strip()}' is not a line "
+                                     "'.. datasheet:: KIND ...' starting in the first column")
         parts, index = [], 0
         while index < len(lines):
             match = DIRECTIVE.match(lines[index])
@@ -235,11 +277,16 @@ class Page:
         if self.specification is None:
             raise DatasheetError(f"{self.source} names no configuration (.. datasheet:: config PATH)")
         text = "\n".join(parts).strip("\n") + "\n"
+        if self.SOURCE_MARK not in text:
+            raise DatasheetError(f"{self.source} never names its run (.. datasheet:: source)")
         return self.header() + self.fill_source(text)
 
     def header(self):
-        return (f".. Generated by python3 -m midac datasheet {self.source.as_posix()} from signoff's run in "
-                f"{self.run.folder.as_posix()}.\n   Do not edit; edit the source and run it again.\n\n")
+        report = self.run.report
+        return (f".. Generated by midac datasheet {self.source.as_posix()} from the run of "
+                f"{self.specification.config} in {self.run.folder.as_posix()}\n"
+                f"   (signoff {report['version']}, SIGNOFF {report['verdict']}). Do not edit; edit the source and "
+                "run it again.\n\n")
 
     def check_picture(self, path, out):
         place = Path(out).parent / path
@@ -250,16 +297,14 @@ class Page:
     SOURCE_MARK = "\x00source\x00"
 
     def fill_source(self, text):
-        if self.SOURCE_MARK not in text:
-            return text
-        if len(self.netlists) != 1:
-            kinds = " and ".join(sorted(self.netlists)) or "no"
-            raise DatasheetError(f"{self.run.values_path} mixes {kinds} figures")
-        netlist = next(iter(self.netlists))
-        where = "the schematics" if netlist == "schematic" else "the extracted layout"
-        command = self.run.command(self.specification.config, netlist)
+        if len(self.netlists) > 1:
+            raise DatasheetError(f"{self.run.values_path} mixes {' and '.join(sorted(self.netlists))} figures")
+        named = self.run.named(self.specification.config)
+        if not self.netlists:
+            return text.replace(self.SOURCE_MARK, f"The figures below come from the run of {named}.")
+        where = "the schematics" if self.netlists == {"schematic"} else "the extracted layout"
         count = len(self.specification.corners)
-        sentence = f"The figures below were made by ``{command}``, on {where}, at all {count} corners."
+        sentence = f"The figures below were made by {named}, on {where}, at all {count} corners."
         return text.replace(self.SOURCE_MARK, sentence)
 
     def directive(self, kind, arguments, body):
@@ -280,6 +325,7 @@ class Page:
         if len(arguments) != 1:
             raise DatasheetError(f"{self.source}: config takes one path")
         self.specification = Specification(arguments[0], self.root)
+        self.run.check(self.specification, self.root)
         return ""
 
     def source_sentence(self, arguments, body):
@@ -297,7 +343,7 @@ class Page:
                 raise DatasheetError(f"{cell} has the ports {' '.join(ports)}, not {' '.join(named)}")
         if any(len(words) < 2 for words in functions):
             raise DatasheetError(f"{self.source}: every port of {' '.join(arguments)} needs its function")
-        return table(["Port", "Function"], functions)
+        return f"Ports of {cells_text(arguments)}:\n\n" + table(["Port", "Function"], functions)
 
     # Devices and sizes from the schematics
     def devices(self, arguments, body):
@@ -499,7 +545,7 @@ class Page:
                 value = finite(str(figures[key]), f"report {key}", DatasheetError)
                 line.append(f"{value:.{digits}f} {unit}")
             lines.append(line)
-        sentence = f"DRC, LVS and extraction by ``{self.run.command(self.specification.config, 'layout')}``:"
+        sentence = f"DRC, LVS and extraction by ``{self.run.command(self.specification.config)}``:"
         return sentence + "\n\n" + table(["Cell", "DRC", "LVS", "Wiring capacitance", "Area"], lines)
 
     # Arrangements of a placement file
@@ -540,9 +586,15 @@ class Page:
             except capacitance.CapacitanceError as error:
                 raise DatasheetError(str(error)) from None
             lines.append(line)
-        command = self.run.command(self.specification.config, "layout")
+        command = self.run.command(self.specification.config)
         sentence = f"Capacitance in fF between net pairs of the netlists extracted by ``{command}``:"
         return sentence + "\n\n" + table(["Cell"] + [heading for heading, _ in pairs], lines)
+
+
+def cells_text(cells):
+    """Cell names in running text: a, b and c."""
+    names = [f"``{cell}``" for cell in cells]
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
 def read_schematic(root, cell):
@@ -552,7 +604,7 @@ def read_schematic(root, cell):
     if not path.is_file():
         raise DatasheetError(f"{path} does not exist")
     ports, groups = None, {}
-    for line in path.read_text().splitlines():
+    for line in text_of(path, DatasheetError).splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
             continue

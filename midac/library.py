@@ -79,8 +79,25 @@ def draw(name):
     return library, top[0]
 
 
+def schematic_ports(name):
+    """Ports of the cell's hand-written schematic, in their order."""
+    path = ROOT / f"cells/{name}.spice"
+    if not path.is_file():
+        raise LayoutError(f"no schematic at {path}; the cells are drawn from the repository's cells/")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            return words[2:]
+    raise LayoutError(f"{path} holds no .subckt {name}")
+
+
 def write(name, path):
-    """Draw a library cell and write its GDS; returns its port labels."""
+    """Draw a library cell and write its GDS; returns its ports in the schematic's order."""
     library, top = draw(name)
+    ports = schematic_ports(name)
+    labels = {text.text for text in top.labels}
+    if labels != set(ports):
+        raise LayoutError(f"{name} is labelled {' '.join(sorted(labels))}, but its schematic has the ports "
+                          f"{' '.join(ports)}")
     write_file(path, lambda file: library.write_gds(str(file)))
-    return sorted({text.text for text in top.labels})
+    return ports

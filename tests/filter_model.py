@@ -18,6 +18,11 @@ def record_length(ratio):
     return math.ceil(-14 * math.log(10) / math.log(ratio)) + 1
 
 
+def settle_length(ratio):
+    """Periods settled before the step that bring sqrt(a)^N below 2e-4, as the ideal deck counts them."""
+    return math.ceil(math.log(2e-4) / math.log(math.sqrt(ratio)))
+
+
 def outputs(inputs, ratio, crossed=False, weights=(0.5, 0.5), state=(0.0, 0.0, 0.0, 0.0)):
     """Output w[n] = wy y[n-1] + wu u[n-2] of the lattice y[n] = u[n-2] + a (u[n] - y[n-2]).
 
@@ -36,17 +41,19 @@ def outputs(inputs, ratio, crossed=False, weights=(0.5, 0.5), state=(0.0, 0.0, 0
     return np.array(w)
 
 
-def step_outputs(ratio, periods, settle=20, step_v=STEP_V, **options):
-    """Outputs of every period from the first after reset, with the step at period settle."""
+def step_outputs(ratio, periods, settle=None, step_v=STEP_V, **options):
+    """Outputs that a record holds, the two periods before the step and periods after it, with the step settle
+    periods after reset (the deck's count for the ratio unless given). A state among the options is the banks' at
+    reset."""
+    settle = settle_length(ratio) if settle is None else settle
     inputs = np.where(np.arange(settle + periods) >= settle, step_v, 0.0)
-    return outputs(inputs, ratio, **options)
+    return outputs(inputs, ratio, **options)[settle - 2:]
 
 
-def write(outputs_by_period, settle=20, fs_hz=FS_HZ, step_v=STEP_V, digits=6):
+def write(record_outputs, fs_hz=FS_HZ, step_v=STEP_V, digits=6):
     """Record text: the headers and one sample line a period from two before the step, printed as ngspice does."""
     lines = [f"fs_hz = {fs_hz:g}", f"step_v = {step_v:g}"]
-    for n in range(settle - 2, len(outputs_by_period)):
-        lines.append(f"sample {n - settle} {outputs_by_period[n]:.{digits}g}")
+    lines += [f"sample {k} {value:.{digits}g}" for k, value in enumerate(record_outputs, -2)]
     return "\n".join(lines) + "\n"
 
 

@@ -138,3 +138,15 @@ def test_every_row_line_meets_one_trunk_across_its_width(case, rows, layer_name)
         trunk = meeting[0]
         assert trunk[1] <= line[1] + 1e-9 and trunk[3] >= line[3] - 1e-9, \
             f"{layer_name} trunk {trunk} covers only part of line {line}"
+
+
+# Sites count the ring as row and column 0
+@pytest.mark.parametrize("matrix, straps", [
+    # Ring on the left only
+    (["AAA", ".BB", "AAA"], [((2, 1), (2, 0))]),
+    # Tied spare on the left only, that spare tied through the one above it
+    (["A.AA", "B..B", "AAAA"], [((1, 2), (0, 2)), ((2, 2), (1, 2)), ((2, 3), (2, 2))]),
+])
+def test_spare_is_strapped_to_its_left_neighbour(matrix, straps):
+    print(f"cap_array: straps of the spares in {matrix}")
+    assert cap_array.spare_straps(matrix) == straps

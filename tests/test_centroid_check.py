@@ -267,3 +267,15 @@ def test_via3_past_the_plate_edge_lands_on_the_bottom_plate(via, joined):
     assert len(nets.units) == 1
     assert (nets.net("TOP") == nets.net("BOTTOM")) == joined
     assert centroid.find(nets.parent, nets.units[0][0]) == nets.net("TOP")
+
+
+@pytest.mark.parametrize("left, meet", [(3, False), (2, True), (1, True)])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_collinear_edges_meet_only_where_they_overlap(left, meet, reverse):
+    # Two 2 x 2 squares side by side, bottom edges collinear and top edges collinear: a gap of 1 with the
+    # second at x = 3, a shared side at 2, an overlap at 1
+    print(f"centroid: squares at x = 0 and x = {left}, {'reversed' if reverse else 'in order'}")
+    first = numpy.array([(0, 0), (2, 0), (2, 2), (0, 2)], dtype=numpy.int64)
+    second = first + numpy.array([left, 0], dtype=numpy.int64)
+    pair = (second, first) if reverse else (first, second)
+    assert centroid.edges_meet(*pair) == meet

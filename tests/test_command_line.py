@@ -1,10 +1,13 @@
 """Command-line refusals."""
 
+import re
 from pathlib import Path
 
 import pytest
 
+from midac import library
 from midac.__main__ import main
+from midac.shapes import LayoutError
 
 ROOT = Path(__file__).resolve().parent.parent
 MATRIX = "BBABB,ABBAB,BABBA,BBABB"
@@ -87,7 +90,35 @@ def test_cell_draws_an_array_by_name(tmp_path, capsys, name):
     out = tmp_path / f"{name}.gds"
     assert main(["cell", name, "--out", str(out)]) == 0
     assert out.is_file()
-    assert "ports BOTTOM_A BOTTOM_B TOP_A TOP_B VSS" in capsys.readouterr().out
+    assert "ports TOP_A BOTTOM_A TOP_B BOTTOM_B VSS" in capsys.readouterr().out
+
+    # Print the ports as midac array does
+    drawn = tmp_path / "drawn.gds"
+    assert main(["array", "--placement", str(PLACEMENT), "--arrangement", name.removeprefix("cap_array_6_14_"),
+                 "--name", name, "--out", str(drawn)]) == 0
+    assert "ports TOP_A BOTTOM_A TOP_B BOTTOM_B VSS" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("name, ports", [("inverter", "A Y VDD VSS"), ("nand2", "A B Y VDD VSS"),
+                                         ("diff_pair", "INP INN DP DN TAIL WELL"),
+                                         ("mirror_sinks", "IN OUTP OUTN CASCODE REPLICA VSS")])
+def test_cell_prints_its_ports_in_the_schematic_order(tmp_path, capsys, name, ports):
+    assert main(["cell", name, "--out", str(tmp_path / f"{name}.gds")]) == 0
+    printed = capsys.readouterr().out
+    print(printed, end="")
+    assert f"with ports {ports}\n" in printed
+
+
+def test_cell_whose_labels_differ_from_its_schematic_is_refused(tmp_path, monkeypatch, capsys):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "inverter.spice").write_text(".subckt inverter A Y VDD VSS BULK\n.ends\n")
+    monkeypatch.setattr(library, "ROOT", tmp_path)
+    out = tmp_path / "inverter.gds"
+    message = refused(capsys, ["cell", "inverter", "--out", str(out)])
+    assert message == ("midac: inverter is labelled A VDD VSS Y, but its schematic has the ports "
+                       "A Y VDD VSS BULK")
+    assert not out.exists()
 
 
 @pytest.mark.parametrize("arguments, message", [
@@ -100,3 +131,20 @@ def test_cell_without_a_known_name_or_output_is_refused(tmp_path, monkeypatch, c
     assert main(arguments) == 2
     assert message in capsys.readouterr().err
     assert not (tmp_path / "unused.gds").exists()
+
+
+def test_array_cell_without_its_placement_is_refused(tmp_path, monkeypatch):
+    absent = tmp_path / "absent.placement"
+    monkeypatch.setattr(library, "PLACEMENT", absent)
+    print(f"command line: drawing cap_array_6_14_plain from {absent}")
+    with pytest.raises(LayoutError, match=f"^no placement at {re.escape(str(absent))}; "):
+        library.draw("cap_array_6_14_plain")
+
+
+def test_cell_command_without_the_placement_is_refused(tmp_path, monkeypatch, capsys):
+    absent = tmp_path / "absent.placement"
+    monkeypatch.setattr(library, "PLACEMENT", absent)
+    out = tmp_path / "array.gds"
+    message = refused(capsys, ["cell", "cap_array_6_14_plain", "--out", str(out)])
+    assert message.startswith(f"midac: no placement at {absent}; ")
+    assert not out.exists()

@@ -16,14 +16,16 @@ from midac.analysis import null
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/filter_ideal.sp"
+GUIDE = ROOT / "doc/filter.rst"
 RATIO = 6 / 14
 STEP_V = 0.5
 SINE_AWAY_HZ = 20e3
 SINE_PERIODS = 80
 
-# Deck parameters of each run beside the plain 6/14 step
+# Deck parameters of each run beside the plain 6/14 step; the long 8/10 run starts early
 RUNS = {
     "step": {},
+    "ratio_8_10": {"na": "8", "nb": "10"},
     "impulse": {"impulse": "1"},
     "open_unit": {"na": "5"},
     "coupled": {"ctop": "59f"},
@@ -53,8 +55,15 @@ def simulate(folder):
     return result.returncode, (folder / "run.log").read_text(), time.perf_counter() - started
 
 
+def settle_periods(log):
+    """The settled periods that the deck echoes into its record."""
+    found = re.findall(r"^settle_periods = (\S+)$", log, flags=re.M)
+    assert len(found) == 1, f"the record holds {len(found)} settle_periods lines, not one"
+    return int(found[0])
+
+
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
+def logs(tmp_path_factory):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     base = tmp_path_factory.mktemp("filter_ideal")
     workers = max(1, min(4, len(os.sched_getaffinity(0))))
@@ -74,12 +83,25 @@ def runs(tmp_path_factory):
     for name, (code, log, seconds) in done.items():
         print(f"filter proof: {name} took {seconds:.1f} s")
         assert code == 0, f"{name}: ngspice failed\n{log[-2000:]}"
-    return {name: null.parse(log) for name, (code, log, seconds) in done.items()}
+    return {name: log for name, (code, log, seconds) in done.items()}
+
+
+@pytest.fixture(scope="module")
+def runs(logs):
+    return {name: null.parse(log) for name, log in logs.items()}
 
 
 def closed_form(inputs, ratio=RATIO):
     """Output of each period from the step on, from empty banks."""
     return model.outputs(inputs, ratio)
+
+
+def quoted(*figures):
+    """Check that the filter guide gives each printed figure as printed."""
+    text = " ".join(GUIDE.read_text().split())
+    for figure in figures:
+        print(f"filter proof: the guide gives {figure}")
+        assert figure in text, f"{GUIDE.name} does not give '{figure}', which this run prints"
 
 
 def amplitude(record, frequency_hz, first):
@@ -101,6 +123,7 @@ def test_step_record_follows_h(runs):
     error = np.max(np.abs(found - expected))
     print(f"filter proof: step record against H(z), worst {error:.2e} of the step")
     assert error < 1e-4
+    quoted(f"worst {error:.2e} of the step")
 
 
 def test_impulse_gives_one_less_a_squared(runs):
@@ -112,14 +135,30 @@ def test_impulse_gives_one_less_a_squared(runs):
     # Output K = 3 is y[2]/2, the adder's other input being u[1] = 0
     print(f"filter proof: impulse y[2] = {2 * found[3]:.6f}, 1 - a^2 = {1 - RATIO ** 2:.6f}")
     assert 2 * found[3] == pytest.approx(1 - RATIO ** 2, abs=1e-4)
+    quoted(f"y[2] = {2 * found[3]:.6f}")
 
 
-def test_six_fourteen_null_and_ratio(runs):
+def test_six_fourteen_null_and_ratio(runs, logs):
     found = null.measure(runs["step"])
     print(f"filter proof: 6/14 null {found.frequency_hz / 1e3:.6f} kHz, a = {found.ratio:.7f}, "
-          f"depth {found.depth_db:.1f} dB")
+          f"depth {found.depth_db:.1f} dB, {settle_periods(logs['step'])} settled periods")
     assert found.frequency_hz == pytest.approx(36614.0, rel=1e-4)
     assert found.ratio == pytest.approx(0.428571, rel=1e-4)
+    assert settle_periods(logs["step"]) == model.settle_length(RATIO) == 21
+    quoted(f"{found.frequency_hz / 1e3:.6f} kHz, a = {found.ratio:.7f}", f"depth {found.depth_db:.1f} dB")
+
+
+def test_eight_ten_null_and_ratio(runs, logs):
+    ratio = 8 / 10
+    record = runs["ratio_8_10"]
+    assert len(record.samples) - 2 == model.record_length(ratio) == 146
+    found = null.measure(record)
+    print(f"filter proof: 8/10 null {found.frequency_hz / 1e3:.6f} kHz, a = {found.ratio:.7f}, "
+          f"depth {found.depth_db:.1f} dB, {settle_periods(logs['ratio_8_10'])} settled periods")
+    assert settle_periods(logs["ratio_8_10"]) == model.settle_length(ratio) == 77
+    assert found.ratio == pytest.approx(ratio, rel=1e-4)
+    assert found.frequency_hz == pytest.approx(model.null_hz(ratio), rel=1e-4)
+    quoted(f"{found.frequency_hz / 1e3:.6f} kHz, a = {found.ratio:.7f}", f"depth {found.depth_db:.1f} dB")
 
 
 def test_open_unit_moves_the_null(runs):
@@ -127,12 +166,14 @@ def test_open_unit_moves_the_null(runs):
     print(f"filter proof: 5/14 null {found.frequency_hz / 1e3:.6f} kHz")
     assert found.frequency_hz == pytest.approx(42820, abs=5)
     assert found.frequency_hz == pytest.approx(model.null_hz(5 / 14), rel=1e-4)
+    quoted(f"{found.frequency_hz / 1e3:.6f} kHz")
 
 
 def test_top_plate_coupling_moves_no_charge(runs):
     change = np.max(np.abs(runs["coupled"].step_response() - runs["step"].step_response()))
     print(f"filter proof: 59 fF from TOP_A to TOP_B changes the record by {change:.2e} of the step")
     assert change < 1e-4
+    quoted(f"record changes by {change:.2e}")
 
 
 def test_sine_away_from_the_null(runs):
@@ -141,6 +182,7 @@ def test_sine_away_from_the_null(runs):
     measured = amplitude(runs["sine_away"], SINE_AWAY_HZ, SINE_PERIODS // 2)
     print(f"filter proof: |H| at {SINE_AWAY_HZ / 1e3:g} kHz {measured:.6f} from the sine, {expected:.6f} from the step")
     assert measured == pytest.approx(expected, rel=0.005)
+    quoted(f"= {measured:.6f}, and {expected:.6f}")
 
 
 def test_sine_at_the_null(runs):
@@ -148,15 +190,21 @@ def test_sine_at_the_null(runs):
     measured = amplitude(runs["sine_null"], frequency, SINE_PERIODS // 2)
     print(f"filter proof: sine at the null {20 * np.log10(measured):.1f} dB")
     assert measured < 1e-3
+    quoted(f"{20 * np.log10(measured):.1f} dB")
 
 
-def test_settled_periods_do_not_matter(runs):
-    twenty, thirty = null.measure(runs["step"]), null.measure(runs["settle_30"])
-    print(f"filter proof: 20 settled periods {twenty.frequency_hz:.3f} Hz, 30 settled periods "
-          f"{thirty.frequency_hz:.3f} Hz")
-    assert thirty.frequency_hz == pytest.approx(twenty.frequency_hz, rel=1e-6)
-    assert thirty.ratio == pytest.approx(twenty.ratio, rel=1e-6)
-    assert np.max(np.abs(runs["settle_30"].step_response() - runs["step"].step_response())) < 1e-5
+def test_settled_periods_do_not_matter(runs, logs):
+    # The deck's 21 periods put the step in an odd period, and 30 in an even one
+    settled = {name: settle_periods(logs[name]) for name in ("step", "settle_30")}
+    assert settled == {"step": 21, "settle_30": 30}
+    deck, longer = null.measure(runs["step"]), null.measure(runs["settle_30"])
+    change = np.max(np.abs(runs["settle_30"].step_response() - runs["step"].step_response()))
+    print(f"filter proof: {settled['step']} settled periods {deck.frequency_hz:.3f} Hz, {settled['settle_30']} "
+          f"settled periods {longer.frequency_hz:.3f} Hz, records {change:.2e} of the step apart")
+    assert longer.frequency_hz == pytest.approx(deck.frequency_hz, rel=1e-6)
+    assert longer.ratio == pytest.approx(deck.ratio, rel=1e-6)
+    assert change < 1e-5
+    quoted(f"{deck.frequency_hz:.3f} Hz both")
 
 
 def test_stopped_run_prints_no_record(tmp_path):

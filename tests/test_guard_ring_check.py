@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import gdstk
+import numpy
 import pytest
 
 from midac import cap_array
@@ -382,3 +383,21 @@ def test_arrays_and_rings_in_one_run(tmp_path, cases, capsys, case, code, verdic
     assert lines[2].startswith(f"midac: check-layout {verdict}: 1 of 1 arrays on centroid; worst array_on, ")
     ring_part = "1 of 1 rings closed and contacted" if verdict == "PASS" else "1 of 1 rings fail"
     assert f"um apart; {ring_part}; worst {case} nfet in p+" in lines[2]
+
+
+def test_distances_to_edges_and_corners_by_hand():
+    print("guard ring: distances to a 4 x 1 um bar and a 1 um square")
+    bar = gdstk.rectangle((0, 0), (4, 1))
+    square = gdstk.rectangle((10, 0), (11, 1))
+    known = [
+        ((2, -0.5), 0.5),   # beside the bar's bottom edge
+        ((2, 3), 2.0),      # beside its top edge
+        ((-3, -4), 5.0),    # past corner (0, 0)
+        ((7, 5), 5.0),      # past corner (4, 1)
+        ((1, 0), 0.0),      # on the bottom edge
+        ((4, 0.25), 0.0),   # on the right edge
+        ((8, 0.5), 2.0),    # nearer the square than the bar
+    ]
+    points = numpy.array([point for point, _ in known], dtype=float)
+    found = guard_ring.distances(points, [bar, square])
+    assert found.tolist() == pytest.approx([distance for _, distance in known], abs=1e-9)

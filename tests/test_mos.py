@@ -246,7 +246,7 @@ def test_cell_command_writes_gds(tmp_path, capsys):
     assert main(["cell", "inverter", "--out", str(path)]) == 0
     library_read = gdstk.read_gds(str(path))
     assert [cell.name for cell in library_read.top_level()] == ["inverter"]
-    assert "ports A VDD VSS Y" in capsys.readouterr().out
+    assert "ports A Y VDD VSS" in capsys.readouterr().out
 
 
 def test_unknown_cell_is_refused():

@@ -14,6 +14,7 @@ from midac.analysis import null
 ROOT = Path(__file__).resolve().parent.parent
 RATIO = 6 / 14
 PERIODS = model.record_length(RATIO)
+SETTLE = model.settle_length(RATIO)
 
 
 def figures(text):
@@ -27,8 +28,10 @@ def errors_pct(found, ratio=RATIO):
 
 
 def refused(text, message):
-    with pytest.raises(null.RecordError, match=message):
+    """The refusal's message, after checking it."""
+    with pytest.raises(null.RecordError, match=message) as refusal:
         null.measure(null.parse(text))
+    return str(refusal.value)
 
 
 @pytest.mark.parametrize("count_a, count_b", [(6, 14), (8, 16), (6, 10), (8, 10)])
@@ -55,17 +58,50 @@ def test_output_offset_is_removed():
 @pytest.mark.parametrize("settle, parity", [(20, "even"), (21, "odd")])
 def test_alternating_bank_offset_is_removed(settle, parity):
     outputs = model.step_outputs(RATIO, PERIODS, settle=settle)
-    offset = 0.25e-3 * (-1.0) ** np.arange(len(outputs))
+
+    # The record starts two periods before the step, settle - 2 after reset
+    offset = 0.25e-3 * (-1.0) ** (settle - 2 + np.arange(len(outputs)))
     print(f"null: +-0.25 mV by bank, step in an {parity} period")
-    found = figures(model.write(outputs + offset, settle=settle))
+    found = figures(model.write(outputs + offset))
     assert max(map(abs, errors_pct(found))) < 0.01
 
 
 def test_power_up_offset_has_decayed():
     outputs = model.step_outputs(RATIO, PERIODS)
-    decaying = 3e-3 * math.sqrt(RATIO) ** np.arange(len(outputs))
+    decaying = 3e-3 * math.sqrt(RATIO) ** (SETTLE - 2 + np.arange(len(outputs)))
+    print(f"null: 3 mV from power-up, decaying by sqrt(a) a period, step after {SETTLE} settled periods")
     found = figures(model.write(outputs + decaying))
-    assert abs(errors_pct(found)[0]) < 0.02
+    null_error, ratio_error = errors_pct(found)
+    print(f"null: null {null_error:+.5f} %, a {ratio_error:+.5f} %")
+    assert abs(null_error) < 0.02 and abs(ratio_error) < 0.01
+
+
+def test_settle_lengths_of_the_deck():
+    for count_a, count_b, settle in ((6, 14, 21), (8, 10, 77)):
+        ratio = count_a / count_b
+        print(f"null: {count_a}/{count_b} settles {model.settle_length(ratio)} periods, sqrt(a)^{settle - 1} = "
+              f"{math.sqrt(ratio) ** (settle - 1):.3g}, sqrt(a)^{settle} = {math.sqrt(ratio) ** settle:.3g}")
+        assert model.settle_length(ratio) == settle
+        assert math.sqrt(ratio) ** (settle - 1) > 2e-4 > math.sqrt(ratio) ** settle
+
+
+# The worst 3 mV state of one bank, S_y and S_u 3 mV off in opposite directions: (y[-2], y[-1], u[-2], u[-1])
+BANK_STATES = {"even": (-3e-3, 0.0, 3e-3, 0.0), "odd": (0.0, -3e-3, 0.0, 3e-3)}
+
+
+@pytest.mark.parametrize("bank", ["even", "odd"])
+def test_power_up_state_of_8_10_has_decayed(bank):
+    ratio = 8 / 10
+    settle, periods = model.settle_length(ratio), model.record_length(ratio)
+    errors = {}
+    for periods_settled in (20, settle):
+        print(f"null: 8/10, 3 mV state in the {bank} bank, {periods_settled} settled periods")
+        outputs = model.step_outputs(ratio, periods, settle=periods_settled, state=BANK_STATES[bank])
+        errors[periods_settled] = errors_pct(figures(model.write(outputs)), ratio)[1]
+    print(f"null: 8/10, {bank} bank, a {errors[20]:+.4f} % after 20 settled periods, {errors[settle]:+.5f} % after "
+          f"the deck's {settle}")
+    assert abs(errors[settle]) < 0.01
+    assert abs(errors[20]) > 0.05
 
 
 def test_random_banks_after_reset():
@@ -114,13 +150,55 @@ def test_impulse_of_the_lattice():
     assert model.outputs(impulse, RATIO, crossed=True, weights=(1, 0))[3] == pytest.approx(1 + RATIO ** 2)
 
 
-@pytest.mark.parametrize("periods, accepted", [(38, False), (39, True)])
-def test_record_length_limit(periods, accepted):
-    text = model.write(model.step_outputs(RATIO, periods))
-    if accepted:
-        figures(text)
-    else:
-        refused(text, "needs 39 for sqrt")
+@pytest.mark.parametrize("count_a, count_b, short, long", [(6, 14, 23, 24), (8, 10, 73, 74)])
+def test_record_length_limit(count_a, count_b, short, long):
+    ratio = count_a / count_b
+    for periods in (short, long):
+        print(f"null: {count_a}/{count_b} cut at {periods} periods moves a by "
+              f"{null.truncation_shift(ratio, periods) * 100:+.5f} % on the ideal H(z)")
+
+    # The shift rings at fs/4, so shorter records can fall inside the budget again, but no longer one leaves it
+    worst = max(abs(null.truncation_shift(ratio, periods)) for periods in range(long, model.record_length(ratio) + 1))
+    print(f"null: {count_a}/{count_b} cut at {long} to {model.record_length(ratio)} periods, a moves by "
+          f"{worst * 100:.5f} % at most")
+    assert worst <= null.BUDGET
+    print("null: " + refused(model.write(model.step_outputs(ratio, short)),
+                             f"holds {short} samples .* past the budget of 0.01 % on the ratio; {long} samples would "
+                             "be within it"))
+    found = figures(model.write(model.step_outputs(ratio, long)))
+    assert abs(errors_pct(found, ratio)[1]) < 0.01
+
+
+def test_ratio_half_a_percent_high_from_the_deck_length():
+    ratio = 0.8 * 1.005
+    periods = model.record_length(0.8)
+    print(f"null: 8/10 0.5 % high, {periods} periods as the deck records 8/10")
+    found = figures(model.write(model.step_outputs(ratio, periods)))
+    print(f"null: a {errors_pct(found, ratio)[1]:+.5f} % of its own")
+    assert abs(errors_pct(found, ratio)[1]) < 0.01
+
+
+def test_predicted_shift_against_a_cut_record():
+    ratio = 8 / 10
+    text = model.write(model.step_outputs(ratio, 60))
+    found = null.ratio_at(null.find_null(null.parse(text).impulse_response())) / ratio - 1
+    predicted = null.truncation_shift(ratio, 60)
+    print(f"null: 8/10 cut at 60 periods, a {found * 100:+.5f} % from the record, {predicted * 100:+.5f} % predicted")
+    assert predicted == pytest.approx(found, rel=0.05)
+    print("null: " + refused(text, r"holds 60 samples .* moves the ratio by -0\.011\d %"))
+
+
+def test_search_for_a_longer_record_stops():
+    # A null just above fs/4 gives a = 0.975, whose response rings for hundreds of periods
+    print("null: " + refused(model.fir_record([(1, 0.252)], 60),
+                             f"no record up to {60 + null.LONGER} samples, where the search stops"))
+
+
+def test_other_lines_are_passed_over():
+    text = model.write(model.step_outputs(RATIO, PERIODS))
+    echoed = with_line(text, "step_v", f"step_v = {model.STEP_V:g}\nsettle_periods = {SETTLE}\nngspice note")
+    assert f"settle_periods = {SETTLE}" in echoed
+    assert figures(echoed) == figures(text)
 
 
 @pytest.mark.parametrize("missing, parity", [(-2, "even"), (-1, "odd")])
@@ -226,16 +304,22 @@ def test_command_line_refusals(tmp_path, monkeypatch, capsys):
     assert "does not exist" in capsys.readouterr().err
     (tmp_path / "empty.log").write_text("")
     assert null.main([str(tmp_path / "empty.log")]) == 1
+
+    # Refuse a log with a byte that is not UTF-8, in one line
+    capsys.readouterr()
+    record = model.write(model.step_outputs(RATIO, PERIODS)).encode()
+    (tmp_path / "latin.log").write_bytes(b"ngspice \xb5 banner\n" + record)
+    assert null.main([str(tmp_path / "latin.log")]) == 1
+    message = capsys.readouterr().err
+    print(message, end="")
+    assert message.count("\n") == 1 and "byte 0xb5 at offset 8 is not UTF-8" in message
     assert null.main(["--verbose"]) == 2
 
 
-def test_eighty_periods_are_too_few_for_8_10():
+def test_eighty_periods_are_enough_for_8_10():
     ratio = 8 / 10
-    record = null.parse(model.write(model.step_outputs(ratio, 80)))
-    impulse = record.impulse_response()
-    frequency = null.find_null(impulse)
-    found = 1 / (1 - 2 * math.cos(2 * math.pi * frequency))
-    depth = 20 * math.log10(abs(impulse.sum()) / abs(null.response(impulse, frequency)[0]))
-    print(f"null: 8/10 from 80 periods, a {(found / ratio - 1) * 100:+.4f} %, depth {depth:.1f} dB")
-    assert abs(found / ratio - 1) < 1e-4 and depth > 70
-    refused(model.write(model.step_outputs(ratio, 80)), "needs 145 for sqrt")
+    found = figures(model.write(model.step_outputs(ratio, 80)))
+    error, predicted = errors_pct(found, ratio)[1], null.truncation_shift(ratio, 80) * 100
+    print(f"null: 8/10 from 80 periods, a {error:+.5f} %, {predicted:+.5f} % predicted from the cut alone")
+    assert abs(error) < 0.01 and found.depth_db > 70
+    assert error == pytest.approx(predicted, abs=0.0002)

@@ -4,9 +4,9 @@ Unit-capacitor arrays
 =====================
 
 A 6/14 array holds the two capacitors of the filter's ratio, C_A of 6 units and C_B of 14, on a 4 by 5 grid of
-cap_mim_m3_1 units (W = L = 6.92 um, about 100 fF each) inside a ring of 22 dummy units. The four cells differ
-only in which sites are A and which are B. Every unit is drawn alike, on an 8.75 um pitch, with its bottom plate
-on met3 and its top plate taken up to met4 through via3.
+cap_mim_m3_1 units (W = L = 6.92 um, about 100 fF each by the kit's formula) inside a ring of 22 dummy units. The
+four cells differ only in which sites are A and which are B. Every unit is drawn alike, on an 8.75 um pitch, with
+its bottom plate on met3 and its top plate taken up to met4 through via3.
 
 Each active unit feeds its top plate through one via4 to a met5 row line and its bottom plate through one via2
 to a met2 row line. Both lines of both capacitors pass over or under every active unit, and only the position of
@@ -22,16 +22,17 @@ OTA1, a virtual ground, in P3 and P4, where the charge is counted. The bottom pl
 are driven from low-impedance nodes, and their larger capacitance to the substrate is charged from those nodes
 and never reaches the virtual ground.
 
-The met5 lines of TOP_A and TOP_B run side by side over every unit, and they couple the two top plates by 54 to
-59 fF, more than half a unit. That coupling moves no charge only while both top plates sit at one potential.
-A volt between them puts about 55 fC on the coupling, which is counted into one capacitor and out of the other,
-so both top plates must be at the same voltage whenever charge is counted, as they are at OTA1's input. In P1
-and P2 the top plate of the capacitor that does not sample floats, and the charge that the coupling takes then
-stays on the two top plates and cancels when both join OTA1's input (the filter guide, section Phase table).
-Do not connect one top plate to a virtual ground and the other to a driven node.
+The met5 lines of TOP_A and TOP_B run side by side over every unit, and they couple the two top plates by 54 to 59
+fF (TOP_A-TOP_B in the table below), more than half a unit. That coupling moves no charge only while both top
+plates sit at one potential. A volt between them puts about 55 fC on the coupling, which is counted into one
+capacitor and out of the other, so both top plates must be at the same voltage whenever charge is counted, as they
+are at OTA1's input. In P1 and P2 the top plate of the capacitor that does not sample floats, and the charge that
+the coupling takes then stays on the two top plates and cancels when both join OTA1's input (the filter guide,
+section Phase table). Do not connect one top plate to a virtual ground and the other to a driven node.
 
-The couplings from a bottom plate to the other capacitor's top plate are below 0.5 fF, 0.1 % of C_A at most.
-The array bench counts them as the filter would, each bottom plate stepping alone into both held top plates.
+The couplings from a bottom plate to the other capacitor's top plate are below 0.5 fF (the table below), 0.1 % of
+C_A at most. The array bench counts them as the filter would, each bottom plate stepping alone into both held top
+plates.
 
 .. datasheet:: coupling cap_array_6_14_plain cap_array_6_14_symmetric cap_array_6_14_correlated cap_array_6_14_centroid_correlated
 
@@ -43,8 +44,8 @@ The array bench counts them as the filter would, each bottom plate stepping alon
    TOP_A-VSS     = TOP_A VSS
    TOP_B-VSS     = TOP_B VSS
 
-C_A and C_B include the MIM units, by the kit's formula at the typical corner, and the wiring that Magic
-extracts between the two plates, about 4.6 fF a unit.
+C_A and C_B include the MIM units, by the kit's formula at the typical corner, and the wiring that Magic extracts
+between the two plates, about 4.6 fF a unit (C_A of the table above less six units).
 
 Ports
 -----

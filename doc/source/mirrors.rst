@@ -213,7 +213,8 @@ The two sinks, and the two loads, agree to 0.001 % or better, so each column giv
 Things to know
 --------------
 
-- The tail's IN sits at 0.25 V at ss_1v62_m40c. Whatever draws IREF out of it must work down to that voltage.
+- The tail's IN sits at 0.25 V at ss_1v62_m40c (``tail_in_v`` of the mirror bench in the run above).
+  Whatever draws IREF out of it must work down to that voltage.
 - With IREF from an ideal source, the DC solver can settle on a state with a reference node far below ground,
   which no real current source reaches. The bench sets a ``.nodeset`` on each reference node.
 - ``mirror_sinks`` holds its ratio only if CASCODE is the folding cascodes' own gate and each folding cascode

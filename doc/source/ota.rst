@@ -23,7 +23,8 @@ loads' cascode gate         5 uA          its own branch, below
 
 IREF is drawn out of its pin by the bias generator, so it flows from VDD through the tail's reference and
 counts in the supply current. Two 5 uA pfet fingers off the tail's gate feed the other references, and nfet
-fingers of 2.5 uA off the sinks' gate pull the loads' reference. All of it is about 110 uA from VDD.
+fingers of 2.5 uA off the sinks' gate pull the loads' reference. All of it is about 110 uA from VDD (IDD in the
+operating-point table below).
 
 Design
 ------
@@ -32,8 +33,8 @@ Each folding node takes half of its current from the sink mirror and half from e
 gate is CMC. They are a copy of a sink group, so the OTA balances when CMC equals the sinks' gate, which the
 cell brings out as CMREF. The CMFB charges its switched units to VCMO - CMREF and puts them across the sense
 units between the outputs and CMC, so in steady state the output common mode differs from VCMO by exactly CMC
-- CMREF. The ``ota`` bench prints that difference as ``cmc_minus_cmref_mv``; it is 2 to 6 mV over the five
-corners.
+- CMREF. The ``ota`` bench prints that difference as ``cmc_minus_cmref_mv`` (CMC - CMREF in the
+operating-point table below).
 
 The sinks' 5 uA reference flows through RN, a 2 kOhm/sq poly resistor, into the sinks' gate. The top of RN is
 the folding cascodes' gate, so RN's drop sets how far the folding nodes sit above the sinks' saturation: 0.25
@@ -96,12 +97,12 @@ Results
 
 .. datasheet:: source
 
-The ``ota`` bench holds both inputs about VCMI = 0.45 V, draws IREF from an ideal 10 uA sink, loads each
-output with 2 pF (the filter's heaviest phase) and closes the common-mode loop with an ideal amplifier from
-the output common mode to CMC. A DC servo through a 1 GOhm, 1 F low-pass sets the differential input, so the
-differential output sits at 0 V for the gain and at +-0.64 V for the gain at the swing: with a 0.5 V step the
-allpass peaks at 1.245 times the step, each output 0.32 V from VCMO. Each gain is the AC gain at 1 Hz at that
-operating point.
+The ``ota`` bench holds both inputs about VCMI = 0.45 V, draws IREF from an ideal 10 uA sink, loads each output
+with 2 pF (the filter's heaviest phase) and closes the common-mode loop with an ideal amplifier from the output
+common mode to CMC. A DC servo through a 1 GOhm, 1 F low-pass sets the differential input, so the differential
+output sits at 0 V for the gain and at +-0.64 V for the gain at the swing: with a 0.5 V step the allpass peaks at
+1.245 times the step (1 + a - a^2 for a = 6/14), each output 0.32 V from VCMO. Each gain is the AC gain at 1 Hz at
+that operating point.
 
 Four budgets gate as the project's own rows: the supply current, the settling time, the tail headroom and the
 CMFB's common mode. Each is a stretch row with a ``[[goal]]`` on its schematic figure, because a
@@ -160,12 +161,13 @@ highest and the lowest output common mode of the last period, against VCMO:
 Gain at the swing
 -----------------
 
-At 1.62 V and 125 C the upper output, at VCMO + 0.32 V = 1.13 V, sits 0.49 V below VDD. The loads' bottom
-devices take 0.45 V of it there (Loads' drop, above), which leaves their cascodes 0.04 V: they leave
-saturation. The lower output, at 0.49 V, is 0.15 V above the folding node. The gain at the swing falls to
-47 dB at ss_1v62_125c, against 64 dB at VCMO. A smaller drop costs gain at VCMO at the hot corners, where the
-bottom devices, the drawn ``mirror_loads`` units of 4/2 um at 5 uA a finger, need it. The target needs wider
-bottom units in the loads, which the OTA layout can take up; the 60 dB row at VCMO holds with 4.2 dB to spare.
+At 1.62 V and 125 C the upper output, at VCMO + 0.32 V = 1.13 V, sits 0.49 V below VDD. The loads' bottom devices
+take 0.45 V of it there (Loads' drop, above), which leaves their cascodes 0.04 V: they leave saturation. The lower
+output, at 0.49 V, is 0.15 V above the folding node (Fold, above). The gain at the swing falls to 47 dB at
+ss_1v62_125c, against 64 dB at VCMO (the gain table above). A smaller drop costs gain at VCMO at the hot corners,
+where the bottom devices, the drawn ``mirror_loads`` units of 4/2 um at 5 uA a finger, need it. The target needs
+wider bottom units in the loads, which the OTA layout can take up; the 60 dB row at VCMO holds with 4.2 dB to spare
+(the margin at ss_1v62_125c in the gain table).
 
 Checks against hand calculations
 --------------------------------
@@ -191,8 +193,8 @@ Mismatch
 The rows hold the OTA without mismatch. ``signoff sim signoff/sc_filter_6_14.toml ota --corner tt --schematic
 --samples 30`` gave, over 30 seeds on the schematic: input offset sigma 1.31 mV (-2.70 to 2.45 mV), gain 66.71
 to 67.94 dB, supply current 107.1 to 114.4 uA (sigma 1.63 uA), and CMC - CMREF sigma 2.44 mV (-3.44 to 6.32
-mV). CMC - CMREF moves the CMFB's settled common mode one for one, so at 3 sigma it adds about 7 mV to the
-figures above.
+mV). CMC - CMREF moves the CMFB's settled common mode one for one, so at 3 sigma (3 x 2.44 mV) it adds about
+7 mV to the figures above.
 
 Crossings
 ---------

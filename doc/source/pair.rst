@@ -75,7 +75,7 @@ both drains carry the same current. The row takes its sigma over 30 fixed seeds 
 .. datasheet:: verdict pair_offset_sigma
 
 The sigma of the extracted pair, 0.908 mV in the run above, lies 17 % below the Pelgrom estimate of 1.09 mV.
-A sigma from thirty seeds is itself uncertain by about 13 %. On the schematic, ``signoff sim signoff/primitives.toml pair --corner tt
+A sigma from thirty seeds is itself uncertain by about 13 % (1/sqrt(2 x 29)). On the schematic, ``signoff sim signoff/primitives.toml pair --corner tt
 --schematic`` gave 0.839 mV.
 
 The mirror bench feeds the drawn pair from each tail mirror, with both gates at VCMI and the drains at 0.3 V.

@@ -12,10 +12,10 @@ phase, so it takes back the half of the channel charge that flows to its side wh
 The nfet switch (``switch_nfet``) is the nfet row alone. You use it for nodes that sit near the OTA input
 common mode (VCMI, about 0.45 V), where the pfet would barely conduct.
 
-Each row sits in its own guard ring, a p+ ring in the substrate for the nfets and an n+ ring in the n-well
-for the pfets. The clock buses run next to the rows and the signal buses between them, so that every wire
-of B crosses or runs beside CLK and CLKB alike. A held node moves by about 18 mV for each fF of coupling
-that it has to one clock more than to the other.
+Each row sits in its own guard ring, a p+ ring in the substrate for the nfets and an n+ ring in the n-well for the
+pfets. The clock buses run next to the rows and the signal buses between them, so that every wire of B crosses or
+runs beside CLK and CLKB alike. A held node moves by about 18 mV (1.8 V over 100 fF) for each fF of coupling that
+it has to one clock more than to the other.
 
 Driving the switch
 ------------------

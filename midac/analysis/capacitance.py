@@ -4,6 +4,7 @@ import re
 from collections import defaultdict
 from pathlib import Path
 
+from midac.analysis.figures import text_of
 from midac.mimcap import model_capacitance_ff
 
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
@@ -59,7 +60,7 @@ def read(path, cell=None, corner="nom"):
     if not path.is_file():
         raise CapacitanceError(f"the netlist {path} does not exist")
     lines = []
-    for line_number, line in enumerate(path.read_text().splitlines(), 1):
+    for line_number, line in enumerate(text_of(path, CapacitanceError).splitlines(), 1):
         line = re.split(r"\s\$\s|;", line)[0].strip()
         if line.startswith("+") and lines:
             lines[-1] = (lines[-1][0], f"{lines[-1][1]} {line[1:].strip()}")

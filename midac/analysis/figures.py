@@ -12,3 +12,12 @@ def finite(word, where, error):
     if not math.isfinite(value):
         raise error(f"{where}: '{word}' is not a finite number")
     return value
+
+
+def text_of(path, error):
+    """A file's text as UTF-8, or error naming the file and the first byte that is not."""
+    data = path.read_bytes()
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as problem:
+        raise error(f"{path}: byte 0x{data[problem.start]:02x} at offset {problem.start} is not UTF-8") from None

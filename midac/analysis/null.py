@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from midac.analysis.figures import finite
+from midac.analysis.figures import finite, text_of
 
 # Search range; H(z) has a second zero at fs/2
 LOW = 1 / 20
@@ -17,8 +17,11 @@ HIGH = 0.45
 GRID = 4000
 TOLERANCE = 1e-9
 
-# Record length: sqrt(a)^N below this
-RESIDUE = 1e-7
+# Bench budget of the ratio: the most that cutting the response short may move it
+BUDGET = 1e-4
+
+# Longer records tried for the length that a refused one needs
+LONGER = 100
 
 HEADER = re.compile(r"(fs_hz|step_v)\s*=\s*(\S+)")
 
@@ -97,7 +100,7 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"the record {path} does not exist")
-    return parse(path.read_text(), str(path))
+    return parse(text_of(path, RecordError), str(path))
 
 
 def response(impulse, frequency):
@@ -150,20 +153,68 @@ def find_null(impulse):
     return min(found)[1]
 
 
+def ratio_at(null):
+    """Allpass coefficient a whose H(z) has its null at the relative frequency null."""
+    return 1 / (1 - 2 * math.cos(2 * math.pi * null))
+
+
+def ideal_impulse(ratio, length):
+    """First length samples of the impulse response of H(z) = 1/2 (F(z^2) + z^-1), one period late as a step
+    record gives it: the lattice y[n] = u[n-2] + a (u[n] - y[n-2]) and the adder w[n] = 1/2 y[n-1] + 1/2 u[n-2].
+    """
+    # Arrays start two periods before the impulse
+    u = np.zeros(length + 2)
+    y = np.zeros(length + 2)
+    u[2] = 1.0
+    w = np.zeros(length)
+    for n in range(length):
+        y[n + 2] = u[n] + ratio * (u[n + 2] - y[n])
+        w[n] = 0.5 * y[n + 1] + 0.5 * u[n]
+    return w
+
+
+def truncation_shift(ratio, length):
+    """Relative change of the ratio found from the ideal response of a cut to length samples; infinite where
+    the cut response has no null in the search range."""
+    try:
+        return ratio_at(find_null(ideal_impulse(ratio, length))) / ratio - 1
+    except RecordError:
+        return math.inf
+
+
+def length_within_budget(ratio, length):
+    """Least record longer than length whose truncation moves the ratio by no more than the budget, or None
+    where none is within LONGER samples of it."""
+    impulse = ideal_impulse(ratio, length + LONGER)
+    for longer in range(length + 1, length + LONGER + 1):
+        # A zero sample leaves the null of the shorter record
+        if impulse[longer - 1] == 0:
+            continue
+        if abs(truncation_shift(ratio, longer)) <= BUDGET:
+            return longer
+    return None
+
+
 def measure(record):
     """Null frequency, recovered ratio and depth of a record."""
     impulse = record.impulse_response()
     null = find_null(impulse)
-    ratio = 1 / (1 - 2 * math.cos(2 * math.pi * null))
+    ratio = ratio_at(null)
 
-    # Refuse a record whose tail the response has not decayed through
-    if not 0 < abs(ratio) < 1:
+    # Refuse an allpass that does not decay, then a record cut short enough to move the ratio past the budget
+    if not 0 < ratio < 1:
         raise RecordError(f"the null at {null * record.fs_hz / 1e3:.4f} kHz gives a = {ratio:.6f}, whose allpass "
                           "does not decay, so no record is long enough")
-    needed = math.floor(2 * math.log(RESIDUE) / math.log(abs(ratio))) + 1
-    if len(impulse) < needed:
-        raise RecordError(f"the record holds {len(impulse)} samples after the step, and a = {ratio:.6f} needs "
-                          f"{needed} for sqrt(a)^N to fall below {RESIDUE:g}")
+    shift = truncation_shift(ratio, len(impulse))
+    if abs(shift) > BUDGET:
+        longer = length_within_budget(ratio, len(impulse))
+        remedy = (f"{longer} samples would be within it" if longer is not None
+                  else f"no record up to {len(impulse) + LONGER} samples, where the search stops, is within it")
+        effect = (f"moves the ratio by {shift * 100:+.4f} %" if math.isfinite(shift)
+                  else "leaves no null between fs/20 and 0.45 fs")
+        raise RecordError(f"the record holds {len(impulse)} samples after the step, and cutting the response of "
+                          f"a = {ratio:.6f} there {effect}, past the budget of {BUDGET * 100:g} % on the ratio; "
+                          f"{remedy}")
 
     # Bound the depth by the record's float resolution
     dc_gain = abs(np.sum(impulse))

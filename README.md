@@ -5,6 +5,29 @@ them off with the kit's DRC, LVS and parasitic extraction. Its first customer is
 switched-capacitor elliptic filter whose transmission null measures the ratio C_A/C_B of one unit-capacitor
 array.
 
+## Set-up
+
+You need the `signoff` command of this machine, the sky130A kit under `$PDK_ROOT`, ngspice on the PATH, a
+`python3` with its `venv` module, and for the layout pictures a Python with KLayout's `klayout` module, named by
+`$PYTHON_EXE`. `.ci/run` installs make, git, ngspice and the venv module where they are missing. Two commands do
+all the set-up on a fresh machine, from the repository's root:
+
+    make
+    make test
+
+`make` builds the project's own Python environment in `build/venv` with the first `python3` on the PATH (or
+`make PYTHON=...`), installs midac there from this clone, editable, with gdstk, NumPy and pytest from PyPI, writes
+the placement and the placement report, and draws every layout into `build/gds/`. `make test` does the same,
+then runs pytest, the layout check, `signoff run` on every configuration in `signoff/`, and the page check (see
+Datasheets). The environment does not see the system's packages, so a system whose Python is externally managed
+or has no gdstk serves as well, and two clones on one machine each import their own midac.
+
+Every command of this guide names the environment's programs, `build/venv/bin/midac` and
+`build/venv/bin/python`, so it runs as written from the repository's root whatever the system's `python3` holds.
+If you prefer, activate the environment with `. build/venv/bin/activate` and leave out `build/venv/bin/`.
+`tests/test_guide.py` runs the guide's commands with a `python3` that sees no site-packages. Every command of the
+Makefile, and every post script and fault command that signoff starts, runs with `build/venv/bin/python`.
+
 ## Cells
 
 | Cell | Contents | Ports | Datasheet |
@@ -26,12 +49,12 @@ array.
 
 You draw any of them by name, and `--list` names them all:
 
-    python3 -m midac cell cap_array_6_14_centroid_correlated --out build/gds/cap_array_6_14_centroid_correlated.gds
-    python3 -m midac cell --list
+    build/venv/bin/midac cell cap_array_6_14_centroid_correlated --out build/gds/cap_array_6_14_centroid_correlated.gds
+    build/venv/bin/midac cell --list
 
 Each array holds 20 units of cap_mim_m3_1 (W = L = 6.92 um, about 100 fF each) on a 4 by 5 grid inside a ring
 of 22 dummy units, with the same wiring over every unit. The four matrices are the placer's, for 6 and 14 units,
-committed in `cells/cap_array_6_14.placement`. That file is written by `python3 -m midac place 6 14 --rows 4
+committed in `cells/cap_array_6_14.placement`. That file is written by `build/venv/bin/midac place 6 14 --rows 4
 --cols 5 --out FILE`, the command that its first line names, and `make` writes it again into
 `build/placements/`, where signoff's rebuilt check compares the two. `midac cell` draws an array from that file
 in the repository, and refuses to draw it where the file is missing. The schematics in `cells/` are written by
@@ -46,7 +69,8 @@ the four arrangements, the capacitance between their nets, and why both top plat
 The placer writes the four arrangements of the study (Accurate On-Chip Capacitance Ratio Measurement Technique
 Using a Switched-Capacitor Filter, section Experimental Results) for N_A and N_B units:
 
-    python3 -m midac place 6 14 [--rows 4 --cols 5] [--json] [--out FILE]
+    build/venv/bin/midac place 6 14
+    build/venv/bin/midac place 6 14 --rows 4 --cols 5 --out build/placements/my_6_14.placement
 
 | Arrangement | Rule |
 | --- | --- |
@@ -86,15 +110,28 @@ coefficients are reproduced to four decimals from its matrices.
 ## Datasheets
 
 A datasheet page is written from a hand-written source in `doc/source/`, which holds the prose, and from a
-signoff run, which gives the figures. The writer fills in each table that the source asks for with a
-`.. datasheet::` line, and refuses to write the page when a figure, a log, a schematic or a picture is missing
-or cannot be read:
+whole signoff run, which gives the figures. The writer fills in each table that the source asks for with a
+`.. datasheet::` line:
 
-    python3 -m midac datasheet doc/source/arrays.rst --run build/signoff/primitives --out doc/arrays.rst
-    make datasheets                              # every page, after make test has run signoff
+    build/venv/bin/midac datasheet doc/source/arrays.rst --run build/signoff/primitives --out doc/arrays.rst
+    make datasheets
 
 `make datasheets` takes each page's figures from the run of the configuration that its `config` line names
-(`build/signoff/primitives` or `build/signoff/sc_filter_6_14`).
+(`build/signoff/primitives` or `build/signoff/sc_filter_6_14`). Run it after `make test`, or after `make` and
+`signoff run` on that configuration. Every page names its run, with the configuration, the signoff version and
+the verdict, in its first comment and in the sentence of its `source` line.
+
+The writer refuses to write a page, with one line on standard error and exit code 1, when a figure, a log, a
+schematic or a picture is missing or cannot be read, when the run is of another configuration, or when a file
+that the run's `report.json` holds a hash of differs from the file now in the tree (it names the first one).
+Because a built GDS carries the time at which it was drawn, a `make` that draws the layouts again also calls for
+a new signoff run. A line that starts with `..` and names a datasheet in any other form than
+`.. datasheet:: KIND`, starting in the first column, is refused with its line number.
+
+`make test` ends with `make pages`, which writes every page and every picture again from the runs that
+`make test` has just made, into `build/pages/`, and fails where one differs from the committed page or picture
+in `doc/`. A landed page therefore holds the landed commit's figures. The pictures are compared byte for byte
+as well, because KLayout's pictures of GDS drawn again equalled the committed ones on this machine.
 
 | Line | Table |
 | --- | --- |
@@ -144,7 +181,7 @@ far side of each row.
 `midac/switch.py` and `midac/logic.py` draw the switches, the inverter and the NAND2, and `midac/library.py`
 lists them by name:
 
-    python3 -m midac cell switch_complementary --out build/gds/switch_complementary.gds
+    build/venv/bin/midac cell switch_complementary --out build/gds/switch_complementary.gds
 
 A complementary switch with less than 3 um of main width is refused (finding L1 of the design review). The
 switch's buses are ordered so that the held node B couples to CLK and CLKB alike. Magic extracts 0.335 fF from B
@@ -221,8 +258,8 @@ bare switch's step at 0.3 V with the channel charge of the nfet.
 replica-biased mirrors of equal two-finger units in a common-centroid order, with a ratio given as the number
 of units of each output:
 
-    python3 -m midac cell diff_pair --out build/gds/diff_pair.gds
-    python3 -m midac cell mirror_tail --out build/gds/mirror_tail.gds
+    build/venv/bin/midac cell diff_pair --out build/gds/diff_pair.gds
+    build/venv/bin/midac cell mirror_tail --out build/gds/mirror_tail.gds
 
 In Python, `mirror.mirror(name, kind, width, length, {"OUT": 4})` gives a simple 1:4 mirror, and
 `style="cascode"` with `cascode=(kind, width, length)` or `style="replica"` with `replica=(kind, width,
@@ -289,7 +326,8 @@ tt, and +0.0164169 %, which is the bench's figure to the six digits that ngspice
 The project's own common-centroid and guard-ring checks read the GDS of each cell that
 `midac/checks/obligations.toml` lists. That list is written by hand, and no generator writes it:
 
-    python3 -m midac check-layout [--obligations midac/checks/obligations.toml] [--layout 'build/gds/{cell}.gds']
+    build/venv/bin/midac check-layout
+    build/venv/bin/midac check-layout --obligations midac/checks/obligations.toml --layout 'build/gds/{cell}.gds'
 
 An `[[array]]` table names a cell and the nets `a` and `b` of its two top plates. A `[[ring]]` table names a
 cell, its `devices` (`nfet` or `pfet`) and the `ring` that they need (`p+` or `n+`), and `rings`, the number of
@@ -325,7 +363,7 @@ The command prints a line for each array and each ring, such as
 with 0 when every obligation passes, 1 when one fails, and 2 when the list or a GDS cannot be read. The list
 names the symmetric and the centroid-correlated 6/14 arrays, and the rings of the complementary switch and its
 bare twin, the nfet switch, the inverter, the NAND2, the pair and the four mirrors. `make test` runs the check. The GDS cases of
-`tests/test_guard_ring_check.py` are drawn by `python3 scripts/guard_ring_cases.py --out FOLDER` into a folder
+`tests/test_guard_ring_check.py` are drawn by `build/venv/bin/python scripts/guard_ring_cases.py --out FOLDER` into a folder
 of the test run; the project commits no GDS.
 
 The fault `array_off_centroid` (`tests/faults/array_off_centroid.patch`) swaps one A unit of the
@@ -341,33 +379,24 @@ bench that never enters a signed-off cell. Its step record gives the null, the r
 through the null post script, which a bench of the transistor-level filter, or a record from the test chip,
 will use the same way:
 
-    make proof                                   # run the deck into build/filter_ideal/ and print the figures
-    python3 -m midac.analysis.null [LOG]         # null_khz, ratio and depth_db of a step record
+    make proof
+    build/venv/bin/python -m midac.analysis.null build/filter_ideal/run.log
 
-The ideal 6/14 filter gives 36.613818 kHz and a = 0.4285741 (36.614 kHz and 0.428571 by hand) in
-`tests/test_filter_ideal.py`, which also runs the impulse, the open C_A unit, the top-plate coupling, two sine
-inputs and a longer wait before the step. `doc/filter.rst` describes the filter, its phase table and the
+`make proof` runs the deck in `build/filter_ideal/` and prints the three figures. Where ngspice fails, it prints
+the log's path and the log's first error line.
+
+The deck waits before the step for the least number of periods that brings sqrt(a) to that power under 2e-4
+(21 for 6/14, 77 for 8/10), and the post script refuses a record only where its length alone would move the
+ratio by more than the bench budget of 0.01 %. The ideal 6/14 filter gives 36.613818 kHz and a = 0.4285741
+(36.614 kHz and 0.428571 by hand) and the 8/10 filter a = 0.7999983 in `tests/test_filter_ideal.py`, which also
+runs the impulse, the open C_A unit, the top-plate coupling, two sine inputs and a longer wait before the step. `doc/filter.rst` describes the filter, its phase table and the
 record, and gives every figure of the proof with the test that prints it.
 
-## Use
-
-Two commands do all the set-up on a fresh machine, from the repository's root:
-
-    make          # build the environment, write the placement and the report, and draw every layout into build/
-    make test     # the same, then pytest, the layout check and signoff run on every configuration in signoff/
-
-`make` builds the project's own Python environment in `build/venv` with the first `python3` on the PATH (or
-`make PYTHON=...`), and installs midac there from this clone, editable, with gdstk, NumPy and pytest from PyPI.
-The environment does not see the system's packages, so a system whose Python is externally managed serves as
-well, and two clones on one machine each import their own midac. Every command of the Makefile, and every post
-script and fault command that signoff starts, runs with `build/venv/bin/python`. Activate it to run the commands
-of this guide from the repository's root:
-
-    . build/venv/bin/activate
+## Arrays of your own
 
 You can draw an array of your own from a matrix of A, B and spare (.) labels, top row first:
 
-    python3 -m midac array --matrix BBABB,ABBAB,BABBA,BBABB --name my_array --out build/gds/my_array.gds
+    build/venv/bin/midac array --matrix BBABB,ABBAB,BABBA,BBABB --name my_array --out build/gds/my_array.gds
 
 `--side` sets the capm side of the units (6.92 um by default, 5 um at least for the array's wiring). With
 `--schematic`, the unit counts of the matrix must match the schematic's, spare sites counting as dummies. A
@@ -383,13 +412,10 @@ and exit code 2.
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine, the sky130A kit under `$PDK_ROOT`, and ngspice on the
-PATH for the filter proof and the bench tests (`.ci/run` installs it where it is missing). The layout pictures
-and their tests need a Python with KLayout's `klayout` module, named by `$PYTHON_EXE`. `make test`
-runs `signoff run` on each configuration in `signoff/` (`signoff/primitives.toml` and
-`signoff/sc_filter_6_14.toml`). Only a last line of
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which
-CI prints. The configurations include the locked limits in `signoff/*.limits.toml`, which are copies of the
+The project's sign-off is the `signoff` command of this machine (see Set-up). `make test` runs `signoff run` on
+each configuration in `signoff/` (`signoff/primitives.toml` and `signoff/sc_filter_6_14.toml`). Only a last line
+of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`,
+which CI prints. The configurations include the locked limits in `signoff/*.limits.toml`, which are copies of the
 specification and are never edited here.
 
 ## Layout of the repository
