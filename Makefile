@@ -81,8 +81,7 @@ pages: $(GDS)
 			echo "make: doc/$$name differs from the page written from this run:"; \
 			diff -u doc/$$name $(BUILD)/pages/$$name | head -n 20; status=1; }; \
 	done; \
-	for picture in doc/pictures/*.png $(BUILD)/pages/pictures/*.png; do \
-		name=$$(basename $$picture); \
+	for name in $$( (ls doc/pictures; ls $(BUILD)/pages/pictures) | sort -u); do \
 		cmp -s doc/pictures/$$name $(BUILD)/pages/pictures/$$name || { \
 			echo "make: doc/pictures/$$name differs from the picture drawn now"; status=1; }; \
 	done; \

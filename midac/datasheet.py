@@ -83,7 +83,8 @@ class Specification:
                 data = tomllib.load(file)
             except tomllib.TOMLDecodeError as error:
                 raise DatasheetError(f"{path}: {error}") from None
-        if not seen - {path}:
+        # The first file read is the configuration itself
+        if len(seen) == 1:
             self.name = data.get("name", self.name)
         included = data.get("include", [])
         for name in [included] if isinstance(included, str) else included:

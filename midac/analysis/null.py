@@ -173,13 +173,18 @@ def ideal_impulse(ratio, length):
     return w
 
 
-def truncation_shift(ratio, length):
-    """Relative change of the ratio found from the ideal response of a cut to length samples; infinite where
-    the cut response has no null in the search range."""
+def cut_shift(impulse, ratio):
+    """Relative change of the ratio found from a cut ideal response; infinite where it has no null in the search
+    range."""
     try:
-        return ratio_at(find_null(ideal_impulse(ratio, length))) / ratio - 1
+        return ratio_at(find_null(impulse)) / ratio - 1
     except RecordError:
         return math.inf
+
+
+def truncation_shift(ratio, length):
+    """Relative change of the ratio found from the ideal response of a cut to length samples."""
+    return cut_shift(ideal_impulse(ratio, length), ratio)
 
 
 def length_within_budget(ratio, length):
@@ -190,7 +195,7 @@ def length_within_budget(ratio, length):
         # A zero sample leaves the null of the shorter record
         if impulse[longer - 1] == 0:
             continue
-        if abs(truncation_shift(ratio, longer)) <= BUDGET:
+        if abs(cut_shift(impulse[:longer], ratio)) <= BUDGET:
             return longer
     return None
 
