@@ -1,12 +1,13 @@
-"""Unit-capacitor array with a dummy ring."""
+"""Unit-capacitor array in a dummy ring and a tap ring."""
 
 import re
 from pathlib import Path
 
 import gdstk
 
+from midac import guard_ring, tech
 from midac.mimcap import Unit
-from midac.shapes import Box, LayoutError, check_name, cut, label, rect, write_file
+from midac.shapes import Box, LayoutError, check_name, cut, label, rect, snap, write_file
 
 PORTS = ("TOP_A", "BOTTOM_A", "TOP_B", "BOTTOM_B", "VSS")
 SPARE = "."
@@ -17,6 +18,9 @@ BOTTOM_LINE_WIDTH = 0.4
 BOTTOM_TRUNK_WIDTH = 1.0
 RING_STRAP_WIDTH = 2.0
 PORT_LENGTH = 1.6
+
+# Met1 to met3 pads of the substrate tie's via stack
+TIE_PAD = 0.6
 
 # Both met5 lines and their via4 must fit over one unit
 LEAST_SIDE = 5.0
@@ -191,6 +195,9 @@ def draw(rows, name, schematic=None, unit=None):
         rect(top, "met4", Box(min(x, other_x) - half_strap, min(y, other_y) - half_strap,
                               max(x, other_x) + half_strap, max(y, other_y) + half_strap))
 
+    # Ring the array with p+ tap on VSS
+    tie_substrate(top, unit, centre(0, 0))
+
     # Label the ports at the top end of each trunk and on the ring's corner
     ports = {}
     for port, (layer_name, box) in trunks.items():
@@ -201,6 +208,32 @@ def draw(rows, name, schematic=None, unit=None):
     label(top, "met4", "VSS", corner)
     ports["VSS"] = ("met4", corner)
     return library, top, {port: ports[port] for port in PORTS}
+
+
+def tie_substrate(top, unit, corner):
+    """A p+ tap ring around everything drawn so far, tied to the top plate of the dummy unit centred at corner.
+
+    The tie stacks via, via2 and via3 on the ring's left rail, whose mcons reach the tap, level with the corner
+    unit. Its met3 pad must keep the kit's distance from capm to other met3, which sets the rail's place; the
+    ring keeps the same margin from the array on every side. The ring's rail carries no label, so that VSS keeps
+    its one label on met4.
+    """
+    (left, bottom), (right, top_edge) = top.bounding_box()
+    outline = Box(left, bottom, right, top_edge)
+    x, y = snap(corner[0] + unit.capm.left - tech.CAPM_TO_OTHER_MET3 - TIE_PAD / 2), corner[1]
+    margin = snap(outline.left - x - guard_ring.WIDTH / 2)
+    guard_ring.draw(top, outline.grown(margin), "p+", "VSS", labelled=False)
+
+    # Stack the vias on the rail
+    pad = Box.centred(x, y, TIE_PAD, TIE_PAD)
+    for layer_name in ("met1", "met2", "met3"):
+        rect(top, layer_name, pad)
+    for via in ("via", "via2", "via3"):
+        cut(top, via, x, y)
+
+    # Run met4 from the stack to the corner unit
+    half_strap = RING_STRAP_WIDTH / 2
+    rect(top, "met4", Box(pad.left, y - half_strap, corner[0], y + half_strap))
 
 
 def write(rows, name, path, schematic=None, unit=None):

@@ -36,10 +36,11 @@ class Ring:
         return cut_array(cell, "mcon", Box.centred(x, y, size, size))
 
 
-def draw(cell, inner, kind, net, sides=SIDES):
+def draw(cell, inner, kind, net, sides=SIDES, labelled=True):
     """A tap ring of kind p+ or n+ around inner, contacted on every drawn side and labelled net on a
     met1 rail. With fewer sides it is a bulk tie, open where no side is drawn. An n+ ring or tie
-    brings its own n-well, and a caller with devices inside widens it as needed."""
+    brings its own n-well, and a caller with devices inside widens it as needed. A caller that labels
+    the net elsewhere draws the ring unlabelled, so that the net keeps one label."""
     if kind not in KINDS:
         raise LayoutError(f"unknown ring kind {kind!r}; use p+ or n+")
     unknown = set(sides) - set(SIDES)
@@ -97,5 +98,6 @@ def draw(cell, inner, kind, net, sides=SIDES):
         cut_array(cell, "mcon", Box(line.left + tech.MET1_ENCLOSES_MCON, line.bottom,
                                     rail.right - tech.MET1_ENCLOSES_MCON, line.top))
     rect(cell, "met1", rail)
-    label(cell, "met1", net, rail)
+    if labelled:
+        label(cell, "met1", net, rail)
     return Ring(kind, net, outer, lines, rail)

@@ -8,6 +8,7 @@ import gdstk
 
 DIFF, TAP, NWELL, POLY = (65, 20), (65, 44), (64, 20), (66, 20)
 LICON, LI1, NSDM, PSDM = (66, 44), (67, 20), (93, 44), (94, 20)
+MET3, CAPM = (70, 20), (89, 44)
 
 # Ring and cut sizes, um
 TAP_WIDTH = 0.41
@@ -25,6 +26,12 @@ PFET_HOLE = (9.0, 0.0, 13.0, 4.0)
 
 # Gap of the p+ ring's tap, um
 OPENING = 0.5
+
+# Hole of the MIM rings and the lower left corners of the four capm squares in it, um
+MIM_HOLE = (0.0, 0.0, 8.0, 8.0)
+CAPM_SIDE = 2.0
+CAPM_CORNERS = ((1.0, 1.0), (5.0, 1.0), (1.0, 5.0), (5.0, 5.0))
+MET3_ENCLOSURE = 0.14
 
 
 def box(cell, layer, left, bottom, right, top):
@@ -121,6 +128,14 @@ def well(cell, hole, outset):
     box(cell, NWELL, left - outset, bottom - outset, right + outset, top + outset)
 
 
+def capms(cell):
+    """Four capm squares, each over its met3 bottom plate."""
+    for left, bottom in CAPM_CORNERS:
+        right, top = left + CAPM_SIDE, bottom + CAPM_SIDE
+        box(cell, MET3, left - MET3_ENCLOSURE, bottom - MET3_ENCLOSURE, right + MET3_ENCLOSURE, top + MET3_ENCLOSURE)
+        box(cell, CAPM, left, bottom, right, top)
+
+
 def devices(cell, pfets=True):
     nfets(cell, 1.45, 1.5)
     if pfets:
@@ -193,6 +208,27 @@ def two_rings(cell):
     ring(cell, (6.0, 0.0, 10.0, 4.0), PSDM)
 
 
+def mim_present(cell):
+    capms(cell)
+    ring(cell, MIM_HOLE, PSDM)
+
+
+def mim_absent(cell):
+    capms(cell)
+
+
+def mim_open(cell):
+    capms(cell)
+    ring(cell, MIM_HOLE, PSDM, opening=OPENING)
+
+
+def mim_wrong_type(cell):
+    """An n+ ring in an nwell band around the capm squares."""
+    capms(cell)
+    ring(cell, MIM_HOLE, NSDM)
+    band(cell, NWELL, MIM_HOLE, TAP_WIDTH + 2 * WELL_ENCLOSURE, -WELL_ENCLOSURE)
+
+
 CASES = {
     "present": present,
     "absent": absent,
@@ -204,6 +240,10 @@ CASES = {
     "reach_past": reach_past,
     "nfet_only": nfet_only,
     "two_rings": two_rings,
+    "mim_present": mim_present,
+    "mim_absent": mim_absent,
+    "mim_open": mim_open,
+    "mim_wrong_type": mim_wrong_type,
 }
 
 

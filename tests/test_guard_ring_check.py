@@ -90,6 +90,8 @@ def test_committed_obligations_list_the_rings():
     expected += [(cell, *pair) for cell in ("inverter", "nand2") for pair in pairs]
     expected += [("diff_pair", "pfet", "n+"), ("mirror_tail", "pfet", "n+"), ("mirror_tail_simple", "pfet", "n+"),
                  ("mirror_sinks", "nfet", "p+"), ("mirror_loads", "pfet", "n+")]
+    expected += [(f"cap_array_6_14_{arrangement}", "mim", "p+")
+                 for arrangement in ("plain", "symmetric", "correlated", "centroid_correlated")]
     assert [(entry["cell"], entry["devices"], entry["ring"]) for entry in listed.rings] == expected
     assert {entry["cell"]: entry["rings"] for entry in listed.rings if "rings" in entry} == \
         {"mirror_tail": 2, "mirror_sinks": 2, "mirror_loads": 2}
@@ -232,6 +234,52 @@ def test_worst_ring_is_named_in_either_order(tmp_path, cases, capsys, names, ver
     assert lines[-1].startswith(f"midac: check-layout {verdict}: {worst}")
 
 
+def test_capm_group_in_a_closed_p_ring_passes(tmp_path, cases, capsys):
+    code, lines = run_rings(capsys, tmp_path, ("guard_ring_mim_present", "mim", "p+"), pattern=layouts(cases))
+    assert code == 0
+    assert lines[0].startswith("midac: guard ring guard_ring_mim_present mim in p+ PASS: 4 capm shapes in one closed "
+                               "p+ ring, hole 8.000 x 8.000 um, 66 contacts")
+    assert lines[-1].startswith("midac: check-layout PASS: 1 of 1 rings closed and contacted; "
+                                "worst guard_ring_mim_present mim in p+, ")
+    result = guard_ring.check_ring({"cell": "guard_ring_mim_present", "devices": "mim", "ring": "p+"}, layouts(cases))
+    assert result.state == "pass" and result.gates == 4
+    assert result.hole == pytest.approx((8.0, 8.0))
+    assert result.distance < 0.25
+
+
+@pytest.mark.parametrize("case, message", [
+    ("guard_ring_mim_absent", "4 capm shapes and no p+ tap outside nwell in the cell"),
+    ("guard_ring_mim_open", "4 of 4 capm shapes lie in free space that reaches the cell's border, so the p+ ring "
+                            "around the group is open or absent"),
+    ("guard_ring_mim_wrong_type", "4 capm shapes and no p+ tap outside nwell in the cell; an n+ ring closes around "
+                                  "the group instead"),
+])
+def test_capm_group_without_a_closed_p_ring_fails(tmp_path, cases, capsys, case, message):
+    code, lines = run_rings(capsys, tmp_path, (case, "mim", "p+"), pattern=layouts(cases))
+    assert code == 1
+    assert lines[0] == f"midac: guard ring {case} mim in p+ FAIL: {message}"
+    assert lines[-1].startswith(f"midac: check-layout FAIL: 1 of 1 rings fail; worst {case} mim in p+: ")
+
+
+def test_capm_outside_the_ring_fails(tmp_path, cases, capsys):
+    print("guard ring: a fifth capm square outside the p+ ring")
+
+    def add_capm(library, cell):
+        cell.add(gdstk.rectangle((-4.0, 3.0), (-2.0, 5.0), layer=89, datatype=44))
+
+    rewrite(cases / "guard_ring_mim_present.gds", "outside", tmp_path, add_capm)
+    code, lines = run_rings(capsys, tmp_path, ("outside", "mim", "p+"), pattern=str(tmp_path / "{cell}.gds"))
+    assert code == 1
+    assert lines[0] == ("midac: guard ring outside mim in p+ FAIL: 1 of 5 capm shapes lies in free space that reaches "
+                        "the cell's border, so the p+ ring around the group is open or absent")
+
+
+def test_cell_without_capm_fails(tmp_path, cases, capsys):
+    code, lines = run_rings(capsys, tmp_path, ("guard_ring_present", "mim", "p+"), pattern=layouts(cases))
+    assert code == 1
+    assert lines[0] == "midac: guard ring guard_ring_present mim in p+ FAIL: no capm in cell guard_ring_present"
+
+
 def test_garbage_gds_fails(tmp_path, capsys):
     print("guard ring: checking a GDS of garbage bytes")
     (tmp_path / "garbage.gds").write_bytes(bytes(range(256)) * 8)
@@ -332,7 +380,11 @@ RING = '[[ring]]\ncell = "guard_ring_present"\ndevices = "nfet"\nring = "p+"\n'
     ('[[ring]]\ncell = 3\ndevices = "nfet"\nring = "p+"\n', "ring 1 needs a name for cell, not 3"),
     ('[[ring]]\ncell = "guard_ring_present"\ndevices = ["nfet"]\nring = "p+"\n', "ring 1 needs a name for devices"),
     ('[[ring]]\ncell = "guard_ring_present"\ndevices = "nmos"\nring = "p+"\n',
-     "ring 1 lists devices 'nmos'; devices must be nfet or pfet"),
+     "ring 1 lists devices 'nmos'; devices must be nfet, pfet or mim"),
+    ('[[ring]]\ncell = "guard_ring_present"\ndevices = "nokit_mim"\nring = "p+"\n',
+     "ring 1 lists devices 'nokit_mim'; devices must be nfet, pfet or mim"),
+    ('[[ring]]\ncell = "guard_ring_present"\ndevices = "MIM"\nring = "p+"\n',
+     "ring 1 lists devices 'MIM'; devices must be nfet, pfet or mim"),
     ('[[ring]]\ncell = "guard_ring_present"\ndevices = "nfet"\nring = "p"\n',
      "ring 1 lists ring 'p'; ring must be p+ or n+"),
     (RING + "\n" + RING, "ring 2 repeats ring 1, guard_ring_present nfet in p+"),
@@ -353,6 +405,15 @@ def test_garbled_obligations_fail(tmp_path, capsys, text, message):
     assert code == 2
     assert len(lines) == 1 and lines[0].startswith("midac: check-layout FAIL: ")
     assert message in lines[0]
+
+
+@pytest.mark.parametrize("devices", ["nfet", "pfet", "mim"])
+def test_obligations_accept_every_device_kind(tmp_path, devices):
+    print(f"guard ring: reading a ring table of {devices}")
+    path = write(tmp_path, ring_tables(("nokit_cell", devices, "p+")))
+    listed = obligations.read(path)
+    assert [(entry["cell"], entry["devices"], entry["ring"]) for entry in listed.rings] == \
+        [("nokit_cell", devices, "p+")]
 
 
 def draw_array(directory):

@@ -162,6 +162,20 @@ def test_ring_is_closed_and_contacted_on_every_side():
     assert shapes(cell, "psdm") and not shapes(cell, "nsdm") and not shapes(cell, "nwell")
 
 
+def test_unlabelled_ring_keeps_its_rail_and_contacts():
+    print("guard_ring: a p+ ring drawn without its label")
+    labelled, unlabelled = gdstk.Cell("labelled"), gdstk.Cell("unlabelled")
+    guard_ring.draw(labelled, Box(0, 0, 4, 3), "p+", "VSS")
+    ring = guard_ring.draw(unlabelled, Box(0, 0, 4, 3), "p+", "VSS", labelled=False)
+    assert not unlabelled.labels
+    pin = tech.layer("met1", tech.PIN)
+    pins = [polygon for polygon in unlabelled.polygons if (polygon.layer, polygon.datatype) == pin]
+    assert not pins
+    for name in ("tap", "psdm", "licon", "li1", "mcon", "met1"):
+        assert len(shapes(unlabelled, name)) == len(shapes(labelled, name)), f"{name} differs"
+    assert any(inside(ring.rail, polygon) for polygon in shapes(unlabelled, "met1"))
+
+
 def test_n_ring_sits_in_its_well():
     cell = gdstk.Cell("ring")
     ring = guard_ring.draw(cell, Box(0, 0, 4, 3), "n+", "VDD")

@@ -14,6 +14,16 @@ the two vias tells an A unit from a B unit, so every unit sees the same wiring. 
 left dummy column and B lines a trunk over the right one. Dummy units have both plates tied to VSS, and the ring
 is joined on met4.
 
+A p+ tap ring in the substrate surrounds the dummy ring, about 1 um from its plates on every side, and is
+contacted all round with licon under li1 like the guard rings of the switches. A via stack of mcon, via, via2
+and via3 ties it to the top plate of the top-left dummy unit, so the substrate under the array is VSS and the
+array keeps its one VSS port. The stack's met3 lies 1.34 um from the nearest capm, the kit's least space from
+capm to other met3. Without the tie Magic extracts a floating substrate under the array, coupled to TOP_A by
+4.83 to 4.84 fF and to TOP_B by 6.09 to 6.10 fF, so that the two top plates, which are OTA inputs, would take
+unequal parts of any substrate noise. With the tie these couplings go to VSS and are part of TOP_A-VSS and TOP_B-VSS in the
+table below. ``midac check-layout`` holds every array to this ring, as a group of device kind mim in
+``midac/checks/obligations.toml``.
+
 Connecting the top plates
 -------------------------
 
@@ -56,7 +66,7 @@ Ports
    BOTTOM_A  Bottom plate of C_A, labelled on met2; the switched side
    TOP_B     Top plate of C_B, labelled on met5; goes to the same virtual-ground voltage as TOP_A
    BOTTOM_B  Bottom plate of C_B, labelled on met2; the switched side
-   VSS       Dummy ring and both plates of every dummy unit, labelled on met4
+   VSS       Dummy ring, both plates of every dummy unit and the substrate's tap ring, labelled on met4
 
 The four arrays have these ports in this order.
 

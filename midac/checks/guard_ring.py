@@ -1,4 +1,4 @@
-"""Guard-ring check of MOSFET groups."""
+"""Guard-ring check of MOSFET and MIM groups."""
 
 import math
 from dataclasses import dataclass
@@ -19,6 +19,7 @@ LAYERS = {
     "li1": (67, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
+    "capm": (89, 44),
 }
 
 # Contact reach along the ring's inner edge, um: cuts at 0.5 um pitch give about 0.2 um, 2 um of bare tap fails
@@ -32,6 +33,13 @@ MARGIN = 1.0
 
 # Distance within which a sample point counts as lying on the ring, um
 GRAIN = 0.001
+
+# Members of each device group: one, several, and the name that a missing group's message gives
+MEMBERS = {
+    "nfet": ("nfet gate", "nfet gates", "nfet"),
+    "pfet": ("pfet gate", "pfet gates", "pfet"),
+    "mim": ("capm shape", "capm shapes", "capm"),
+}
 
 OTHER = {"p+": "n+", "n+": "p+"}
 ARTICLE = {"p+": "a", "n+": "an"}
@@ -69,8 +77,8 @@ class Layout:
             if name is not None:
                 self.shapes[name].append(polygon)
 
-        # Sort gates by the well around them
-        self.gates = {"nfet": [], "pfet": []}
+        # Sort gates by the well around them; a MIM group is every capm shape
+        self.gates = {"nfet": [], "pfet": [], "mim": list(self.shapes["capm"])}
         for gate in gdstk.boolean(self.shapes["poly"], self.shapes["diff"], "and"):
             inside_well = not gdstk.boolean(gate, self.shapes["nwell"], "not")
             self.gates["pfet" if inside_well else "nfet"].append(gate)
@@ -173,10 +181,11 @@ def measure(entry, path):
     polygons, _, _ = read_cell(path, cell)
     layout = Layout(polygons)
     gates = layout.gates[devices]
+    one, several, absent = MEMBERS[devices]
     if not gates:
-        raise Failure(f"no {devices} in cell {cell}")
+        raise Failure(f"no {absent} in cell {cell}")
     count = len(gates)
-    noun = f"{devices} gate" if count == 1 else f"{devices} gates"
+    noun = one if count == 1 else several
 
     # Find the free space around each gate
     found = layout.holes(gates, ring)

@@ -15,7 +15,7 @@ KEYS = {
 
 # Keys that hold a count rather than a name
 COUNTS = {"rings"}
-DEVICES = ("nfet", "pfet")
+DEVICES = ("nfet", "pfet", "mim")
 RINGS = ("p+", "n+")
 
 
@@ -88,7 +88,7 @@ def check_rings(path, rings):
     for number, entry in enumerate(rings, 1):
         if entry["devices"] not in DEVICES:
             raise ObligationError(f"{path}: ring {number} lists devices {entry['devices']!r}; "
-                                  f"devices must be {' or '.join(DEVICES)}")
+                                  f"devices must be {', '.join(DEVICES[:-1])} or {DEVICES[-1]}")
         if entry["ring"] not in RINGS:
             raise ObligationError(f"{path}: ring {number} lists ring {entry['ring']!r}; "
                                   f"ring must be {' or '.join(RINGS)}")
