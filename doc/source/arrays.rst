@@ -15,14 +15,14 @@ left dummy column and B lines a trunk over the right one. Dummy units have both 
 is joined on met4.
 
 A p+ tap ring in the substrate surrounds the dummy ring, about 1 um from its plates on every side, and is
-contacted all round with licon under li1 like the guard rings of the switches. A via stack of mcon, via, via2
-and via3 ties it to the top plate of the top-left dummy unit, so the substrate under the array is VSS and the
-array keeps its one VSS port. The stack's met3 lies 1.34 um from the nearest capm, the kit's least space from
-capm to other met3. Without the tie Magic extracts a floating substrate under the array, coupled to TOP_A by
-4.83 to 4.84 fF and to TOP_B by 6.09 to 6.10 fF, so that the two top plates, which are OTA inputs, would take
-unequal parts of any substrate noise. With the tie these couplings go to VSS and are part of TOP_A-VSS and TOP_B-VSS in the
-table below. ``midac check-layout`` holds every array to this ring, as a group of device kind mim in
-``midac/checks/obligations.toml``.
+contacted all round with licon under li1 like the guard rings of the switches. A via stack of mcon, via, via2 and
+via3 ties it to the top plate of the top-left dummy unit, so the substrate under the array is VSS and the array
+keeps its one VSS port. The stack's met3 lies 1.34 um from the nearest capm, the kit's least space from capm to
+other met3. Without the tie Magic extracts the substrate under the array as a net of its own, untied_substrate,
+coupled to TOP_A by 4.83 to 4.84 fF and to TOP_B by 6.09 to 6.10 fF, so that the two top plates, which are OTA
+inputs, would take unequal parts of any substrate noise. With the tie these couplings go to VSS and are part of
+TOP_A-VSS and TOP_B-VSS in the table below. ``midac check-layout`` holds every array to this ring, as a group of
+device kind mim in ``midac/checks/obligations.toml``.
 
 Connecting the top plates
 -------------------------
