@@ -7,7 +7,7 @@ RUN := $(VENV)/bin/python
 PLACEMENT := cells/cap_array_6_14.placement
 ARRANGEMENTS := plain symmetric correlated centroid_correlated
 CELLS := $(ARRANGEMENTS:%=cap_array_6_14_%)
-LIBRARY := switch_complementary switch_complementary_bare switch_nfet inverter nand2 \
+LIBRARY := switch_complementary switch_complementary_bare switch_nfet inverter nand2 phase_driver \
 	diff_pair mirror_tail mirror_tail_simple mirror_sinks mirror_loads
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds) $(LIBRARY:%=$(BUILD)/gds/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -6,7 +6,8 @@ from pathlib import Path
 
 from midac.analysis.figures import finite
 
-FIGURES = ("ron_kohm", "pedestal_mv", "bare_pedestal_mv", "nfet_ron_kohm")
+FIGURES = ("ron_kohm", "pedestal_a_mv", "pedestal_b_mv", "bare_pedestal_mv", "reference_pedestal_mv",
+           "nfet_pedestal_a_mv", "nfet_pedestal_b_mv", "nfet_ron_kohm", "skew_ps")
 TOLERANCE_V = 1e-3
 
 
@@ -86,19 +87,34 @@ def worst_magnitude(level_values):
 
 
 def figures(rows):
-    """The figures that the post script prints, in order."""
+    """The figures that the post script prints, in order. A hold step's worst is taken over both held
+    sides and every level; the skew's is the greatest magnitude over the levels."""
     ron_level, ron = worst_greatest(pairs(rows, "ron_kohm"))
-    pedestal_level, pedestal = worst_magnitude(pairs(rows, "pedestal_mv"))
+    held_a = worst_magnitude(pairs(rows, "pedestal_a_mv"))
+    held_b = worst_magnitude(pairs(rows, "pedestal_b_mv"))
+    pedestal_level, pedestal = worst_magnitude([held_a, held_b])
     bare_level, bare = worst_magnitude(pairs(rows, "bare_pedestal_mv"))
-    _, nfet = worst_greatest(pairs(rows, "nfet_ron_kohm"))
+    _, reference = worst_magnitude(pairs(rows, "reference_pedestal_mv"))
+    nfet_a = worst_magnitude(pairs(rows, "nfet_pedestal_a_mv"))[1]
+    nfet_b = worst_magnitude(pairs(rows, "nfet_pedestal_b_mv"))[1]
+    _, nfet_pedestal = worst_magnitude([(0, nfet_a), (0, nfet_b)])
+    _, nfet_ron = worst_greatest(pairs(rows, "nfet_ron_kohm"))
+    _, skew = worst_magnitude(pairs(rows, "skew_ps"))
     return {
         "ron_kohm": ron,
         "ron_level_v": ron_level,
         "pedestal_mv": pedestal,
         "pedestal_level_v": pedestal_level,
+        "pedestal_a_mv": held_a[1],
+        "pedestal_b_mv": held_b[1],
         "bare_pedestal_mv": bare,
         "bare_level_v": bare_level,
-        "nfet_ron_kohm": nfet,
+        "reference_pedestal_mv": reference,
+        "nfet_pedestal_mv": nfet_pedestal,
+        "nfet_pedestal_a_mv": nfet_a,
+        "nfet_pedestal_b_mv": nfet_b,
+        "nfet_ron_kohm": nfet_ron,
+        "skew_ps": skew,
     }
 
 

@@ -82,9 +82,11 @@ Findings of the first review
      - switch bench at ss_1v62_m40c with points at VCMO +-0.15 V, pedestal at ff_1v98 at 0.3 V and 1.68 V, sf and
        fs crossing runs (switches and logic cells). In ``signoff run signoff/primitives.toml`` the LVT switch of 2
        x 1.5 um gives at most 6.74 kOhm at ss_1v62_m40c (0.94 V), with 1.08 kOhm at VCMO - 0.15 V and 6.09 kOhm at
-       VCMO + 0.15 V. The hold step at ff_1v98 is +0.95 mV (-40 C) and -0.69 mV (125 C) at 0.3 V, and -0.22 mV and
-       -1.00 mV at 1.68 V. The crossings of ``signoff/crossings/switch_crossings.toml``, run by hand with
-       ``signoff sim``, give 2.98 kOhm and -0.50 mV at sf and 2.59 kOhm and -0.83 mV at fs.
+       VCMO + 0.15 V. Driven from a NAND2 through the phase driver (later review R3), the hold step at ff_1v98, the
+       worse of A and B held, is +1.389 mV (-40 C) and +0.327 mV (125 C) at 0.3 V, and +1.262 mV and +0.638 mV at
+       1.68 V. The crossings of ``signoff/crossings/switch_crossings.toml``, run by hand with ``signoff sim`` on
+       the same drive, give 2.977 kOhm and +0.856 mV at sf and 2.591 kOhm and +2.247 mV at fs; the fs step misses
+       the row and is listed as a miss (README, Switch bench).
      - closed
    * - L2
      - The step method depends on the state before the step. Empty banks at power-up turn OTA1's pair off,
@@ -189,6 +191,74 @@ Cases of the second review
        script gives 36.6140 kHz and 0.428571 with own-parity baselines.
      - post-script test with an alternating offset of +-0.25 mV (filter proof). ``tests/test_null.py`` leaves the
        null and the ratio unchanged with the step in an even and in an odd period.
+     - closed
+
+Cases of the review of the switch and arrays
+--------------------------------------------
+
+These cases were run on the extracted netlists of the signed-off switch and arrays with ``signoff sim``, or read
+from the extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 20 5
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (part)
+     - Status
+   * - R2
+     - The complementary switch coupled A to CLKB by 2.00 fF and to CLK by 1.03 fF (B: 0.31 and 0.33 fF). Held on A
+       instead of B it stepped 12.8 to 17.7 mV over the five corners, against the 2 mV row that it met held on B.
+       The nfet switch at 0.45 V stepped 2.3 to 4.1 mV held on A.
+     - blocks the hold-step row as the filter uses the switch
+     - The two halves of each switch are drawn as each other's image with CLK and CLKB exchanged: the nfet row
+       at the pfet row's finger pitch, each row's main-gate bar towards the channel, mirrored bus orders, signal
+       buses next to the rows and the clock jumpers past the left end. The nfet switch is two rows of half the
+       finger width, the upper one with its dummies' bar towards the channel. The bench holds each side in turn
+       and prints the worst.
+     - switch bench, both sides held, five corners (switches and logic cells). ``tests/test_switch_coupling.py``
+       holds each terminal's difference under 0.03 fF on Magic's extraction: A 0.5555 and 0.5567 fF, B 0.3899
+       and 0.3924 fF to CLK and CLKB in the complementary switch, A 0.4164 and 0.4168 fF, B 0.2878 and 0.2874 fF
+       in the nfet switch. In ``signoff run signoff/primitives.toml`` the worse side of the complementary switch
+       steps -1.385 to +1.449 mV over the five corners.
+     - closed
+   * - R3
+     - The bench drove CLK and CLKB from two inverters with ideal 50 ps edges. From one decoder output (NAND2,
+       then one and two inverters) they arrived 43 to 104 ps apart with a 379 ps NAND2 edge, and the step reached
+       8.73 mV at ff_1v98_m40c.
+     - blocks the hold-step row under the filter's drive
+     - A phase driver cell (``phase_driver``): two small inverters sharpen the NAND2's edge, an input inverter
+       makes X, the CLK path inverts X twice and the CLKB path passes it through a pass gate and inverts it once.
+       The bench drives every switch from its own NAND2 and phase driver and prints the skew; the two-inverter
+       drive stays as a reference that no row judges.
+     - switch bench from the NAND2 and phase driver, five corners and crossings (switches and logic cells). In
+       ``signoff run signoff/primitives.toml`` CLKB rises 16.3 to 40.4 ps after CLK falls, greatest over the
+       levels, and ``switch_pedestal`` is met at every corner. Of the six crossings, run by hand (README, Switch
+       bench), fs_1v8_27c misses the row with +2.247 mV at 1.5 V and is listed as
+       ``miss:switch_pedestal_fs_1v8_27c``.
+     - closed
+   * - R4
+     - With bottom-plate sampling only the nfet top-plate switch at VCMI moves counted charge, and it had no
+       hold-step row: -0.13 to -1.36 mV held on B, 2.3 to 4.1 mV held on A, 0.65 to 5.40 mV on the decoder
+       drive, up to 0.54 fC into C_A.
+     - degrades the bank offsets that the baselines must remove
+     - The project's own row ``nfet_pedestal``, -2 to 2 mV, both sides held, from the phase driver.
+     - switch bench, nfet switch, five corners (switches and logic cells). In ``signoff run
+       signoff/primitives.toml`` it steps -0.549 to +0.467 mV, the worse of its two sides.
+     - closed
+   * - R5
+     - The array cells had no substrate tie: Magic named ``untied_substrate``, with TOP_A 4.84 fF and TOP_B 6.09 fF
+       to it. The top plates are OTA inputs and would see substrate noise 26 % apart.
+     - degrades; rejected at a layout review
+     - A p+ tap ring about 1 um outside every array's dummy ring, contacted all round and tied to VSS by a via
+       stack at the top-left dummy unit. The obligations list a ring of kind ``mim`` around each array's capm
+       shapes.
+     - extraction of every array names no untied substrate (placer and arrays). The guard-ring check passes the
+       four arrays' rings, and its GDS cases hold a capm group in a closed ring, in none, in an open one and in
+       an n+ one. The extracted plain array now has 17.08 fF from TOP_A and 19.94 fF from TOP_B to VSS.
      - closed
 
 Cases of the review of the filter proof

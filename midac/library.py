@@ -45,10 +45,12 @@ CELLS = {
                              single(lambda: switch.complementary())),
     "switch_complementary_bare": ("the same main fingers without dummies, for comparison",
                                   single(lambda: switch.complementary("switch_complementary_bare", dummies=False))),
-    "switch_nfet": ("the nfet row of the complementary switch, for virtual-ground nodes",
+    "switch_nfet": ("the complementary switch's nfet fingers as two rows of half their width, for virtual-ground nodes",
                     single(lambda: switch.nfet_switch())),
     "inverter": ("nfet 2 x 2 um and pfet 2 x 4 um, the switch driver", single(lambda: logic.inverter())),
     "nand2": ("series nfets and parallel pfets of 1 um, for phase decoding", single(lambda: logic.nand2())),
+    "phase_driver": ("CLK and CLKB from one logic input: an inverter path against a pass gate, 10/16 um outputs",
+                     single(lambda: logic.phase_driver())),
     "diff_pair": ("the OTA's input pair: LVT pfets of 8 x 25/1 um a side in ABBA units, in an n-well ring",
                   single(lambda: diff_pair.pair())),
     "mirror_tail": ("the OTA's tail, 10 uA to 40 uA: pfet units of 2 x 4/2 um, the reference's drain held by a "

@@ -96,11 +96,14 @@ class Row:
 
     terminals holds a net for each diffusion region, gates a net for each gate between them. Nets in
     internal are contacted but get no metal stub. Gates of one net are joined by a poly bar on one side,
-    the net upper's (by default the first gate net's) above the diffusion, the other's below. A gate of
-    a net in tied, such as an end dummy's, has a pad of its own on a side where no bar passes it.
+    the net upper's (by default the first gate net's) above the diffusion, the other's below. With
+    full_bars, each bar runs the whole length of the row, so that every terminal's strap meets the
+    same poly whichever net the bar carries. A gate of a net in tied, such as an end dummy's, has a
+    pad of its own on a side where no bar passes it.
     """
 
-    def __init__(self, kind, width, length, terminals, gates, internal=(), upper=None, tied=()):
+    def __init__(self, kind, width, length, terminals, gates, internal=(), upper=None, tied=(), full_bars=False,
+                 drawn_length=None, pad_offset=PAD_OFFSET):
         if kind not in KINDS:
             raise LayoutError(f"unknown device {kind!r}; the generator draws {', '.join(KINDS)}")
         self.kind, self.polarity, self.lvt = kind, KINDS[kind]["polarity"], KINDS[kind]["lvt"]
@@ -111,6 +114,7 @@ class Row:
             raise LayoutError(f"a row needs one terminal more than its {len(gates)} gates, not {len(terminals)}")
         self.terminals, self.gates, self.internal = list(terminals), list(gates), set(internal)
         self.tied = set(tied)
+        self.full_bars, self.pad_offset = full_bars, pad_offset
         nets = list(dict.fromkeys(gate for gate in gates if gate not in self.tied))
         if len(nets) > 2:
             raise LayoutError(f"a row joins at most two gate nets, one on each side, not {', '.join(nets)}")
@@ -120,8 +124,14 @@ class Row:
             nets.remove(upper)
             nets.insert(0, upper)
         self.sides = {net: side for net, side in zip(nets, ("up", "down"))}
-        self.pitch = snap(self.length + BETWEEN)
-        self.right = snap(2 * END + len(gates) * self.length + (len(gates) - 1) * BETWEEN)
+        # Pad the diffusion around each gate to the pitch of a longer gate, so that rows of two lengths line up
+        drawn = self.length if drawn_length is None else drawn_length
+        if drawn < self.length - 1e-9:
+            raise LayoutError(f"a row is drawn at the pitch of {drawn:g} um gates, which is under its length of "
+                              f"{self.length:g} um")
+        self.end, self.between = snap(END + (drawn - self.length) / 2), snap(BETWEEN + drawn - self.length)
+        self.pitch = snap(self.length + self.between)
+        self.right = snap(2 * self.end + len(gates) * self.length + (len(gates) - 1) * self.between)
         self.tied_sides = {index: self.free_side(index) for index, gate in enumerate(gates) if gate in self.tied}
         if self.tied_sides and self.length < TIED_LEAST_LENGTH - 1e-9:
             raise LayoutError(f"a tied gate holds its own contact, so it needs L of {TIED_LEAST_LENGTH} um or more, "
@@ -138,14 +148,14 @@ class Row:
         raise LayoutError(f"the tied gate {index} of the row has a bar passing it on both sides")
 
     def gate_left(self, index):
-        return snap(END + index * self.pitch)
+        return snap(self.end + index * self.pitch)
 
     def terminal_centre(self, index):
         if index == 0:
             return snap(tech.DIFF_ENCLOSES_CONTACT + tech.CUTS["licon"]["size"] / 2)
         if index == len(self.gates):
             return snap(self.right - tech.DIFF_ENCLOSES_CONTACT - tech.CUTS["licon"]["size"] / 2)
-        return snap(self.gate_left(index - 1) + self.length + BETWEEN / 2)
+        return snap(self.gate_left(index - 1) + self.length + self.between / 2)
 
     def bar_box(self, side):
         if side == "up":
@@ -155,7 +165,7 @@ class Row:
     def pad_centre(self, side):
         """Gate pads: the upper bar's beyond the left end, the lower bar's beyond the right end."""
         bar = self.bar_box(side)
-        x = -PAD_OFFSET if side == "up" else self.right + PAD_OFFSET
+        x = -self.pad_offset if side == "up" else self.right + self.pad_offset
         return snap(x), snap(bar.centre[1])
 
     def extent(self):
@@ -164,8 +174,8 @@ class Row:
         top = self.bar_box("up").top if "up" in sides else self.width + tech.POLY_ENDCAP
         bottom = self.bar_box("down").bottom if "down" in sides else -tech.POLY_ENDCAP
         half_pad = max(PAD_METAL, PAD_LI) / 2
-        left = -PAD_OFFSET - half_pad if "up" in sides else 0
-        right = self.right + PAD_OFFSET + half_pad if "down" in sides else self.right
+        left = -self.pad_offset - half_pad if "up" in sides else 0
+        right = self.right + self.pad_offset + half_pad if "down" in sides else self.right
         return Box(left, bottom, right, top)
 
     def draw(self, cell):
@@ -203,9 +213,9 @@ class Row:
             x, y = self.pad_centre(side)
             pad_half = contact / 2 + tech.LI_ENCLOSES_CONTACT
             if side == "up":
-                left, right = x - pad_half, self.gate_left(indexes[-1]) + length
+                left, right = x - pad_half, (self.right if self.full_bars else self.gate_left(indexes[-1]) + length)
             else:
-                left, right = self.gate_left(indexes[0]), x + pad_half
+                left, right = (0 if self.full_bars else self.gate_left(indexes[0])), x + pad_half
             rect(cell, "poly", Box(left, bar.bottom, right, bar.top))
             for index in indexes:
                 gate_x = self.gate_left(index)

@@ -15,6 +15,9 @@ BUS = 0.26
 BUS_PITCH = snap(BUS + tech.MET2_SPACE)
 BUS_MARGIN = 0.3
 
+# Space between the extents of rows that share a ring
+ROW_SPACE = 0.3
+
 # Extra space between the two halves' buses, so that their drops clear each other
 HALF_GAP = 0.2
 
@@ -41,43 +44,55 @@ class Drop:
 
 
 class Block:
-    """A row inside its guard ring, or beside a bulk tie when the ring is off; drawn with the channel up.
-    With bulk_to_channel, the bulk net's terminals reach the channel as well as the ring, for a bulk
-    that is also a signal of the cell."""
+    """Rows side by side inside one guard ring, or beside a bulk tie when the ring is off; drawn with the
+    channel up. row is one Row or a list of rows of one polarity, placed left to right ROW_SPACE apart,
+    with their diffusions' bottom edges in line. With bulk_to_channel, the bulk net's terminals reach the
+    channel as well as the ring, for a bulk that is also a signal of the cell."""
 
     def __init__(self, row, bulk, guard_ring=True, bulk_to_channel=False):
-        self.row, self.bulk, self.guard_ring = row, bulk, guard_ring
+        self.rows = list(row) if isinstance(row, (list, tuple)) else [row]
+        if not self.rows or len({each.polarity for each in self.rows}) != 1:
+            raise LayoutError("a block holds one or more rows of one polarity")
+        self.row, self.bulk, self.guard_ring = self.rows[0], bulk, guard_ring
         self.bulk_to_channel = bulk_to_channel
-        self.kind = "p+" if row.polarity == "n" else "n+"
+        self.kind = "p+" if self.row.polarity == "n" else "n+"
 
     def draw(self, cell):
-        """Draw at the origin of the row; returns the outer box and the drops at the channel edge."""
-        row, bulk = self.row, self.bulk
-        stubs = row.draw(cell)
-        extent = row.extent()
+        """Draw at the origin of the first row; returns the outer box and the drops at the channel edge."""
+        bulk = self.bulk
+        stubs, extents, x = [], [], 0
+        for row in self.rows:
+            extent = row.extent()
+            dx = snap(x - extent.left) if extents else 0
+            scratch = gdstk.Cell("row")
+            stubs += [(stub.net, moved(stub.box, dx, 0), row.width) for stub in row.draw(scratch)]
+            place(cell, scratch, dx, 0)
+            extents.append(moved(extent, dx, 0))
+            x = extents[-1].right + ROW_SPACE
+        extent = Box(min(box.left for box in extents), min(box.bottom for box in extents),
+                     max(box.right for box in extents), max(box.top for box in extents))
         inner = extent.grown(CLEARANCE)
         sides = guard_ring.SIDES if self.guard_ring else ("bottom",)
         ring = guard_ring.draw(cell, inner, self.kind, bulk, sides)
         top = ring.outer.top if self.guard_ring else inner.top
-        if row.polarity == "p":
+        if self.row.polarity == "p":
             rect(cell, "nwell", Box(ring.outer.left, ring.outer.bottom, ring.outer.right, top).grown(tech.NWELL_ENCLOSES_DIFF))
 
         # Take each stub up to the channel edge, or onto the tap for the bulk net: a pad above the
         # diffusion onto the ring's top side where there is one, all else onto the bottom side
         drops = []
-        for stub in stubs:
-            box = stub.box
-            if stub.net == bulk:
-                if box.bottom > row.width and "top" in ring.lines:
+        for net, box, width in stubs:
+            if net == bulk:
+                if box.bottom > width and "top" in ring.lines:
                     mcon = ring.land(cell, "top", box.centre[0])
                     rect(cell, "met1", Box(box.left, box.top, box.right, mcon.top + tech.MET1_ENCLOSES_MCON))
                 else:
                     mcon = ring.land(cell, "bottom", box.centre[0])
                     rect(cell, "met1", Box(box.left, mcon.bottom - tech.MET1_ENCLOSES_MCON, box.right, box.bottom))
-                if not (self.bulk_to_channel and 0 <= box.bottom and box.top <= row.width):
+                if not (self.bulk_to_channel and 0 <= box.bottom and box.top <= width):
                     continue
             rect(cell, "met1", Box(box.left, box.top, box.right, top))
-            drops.append(Drop(stub.net, box.left, box.right, top))
+            drops.append(Drop(net, box.left, box.right, top))
         outer = Box(ring.outer.left, ring.outer.bottom, ring.outer.right, top)
         return outer, drops, ring
 
@@ -102,11 +117,12 @@ def moved(box, dx, dy, flip=False):
     return Box(box.left + dx, box.bottom + dy, box.right + dx, box.top + dy)
 
 
-def assemble(name, lower, upper=None, ports=(), order=()):
+def assemble(name, lower, upper=None, ports=(), order=(), upper_order=None, left=()):
     """A cell of one or two blocks: the lower with its channel above, the upper mirrored over it.
     Every net that reaches the channel gets a met2 bus in its block's half; a net in both halves
     gets a met1 jumper past the right end. Buses are stacked from each block towards the middle in
-    the given order of nets, the others after them. ports are labelled on their buses."""
+    the given order of nets, the others after them; upper_order, where given, orders the upper half.
+    The nets in left are jumped past the left end instead. ports are labelled on their buses."""
     cell = gdstk.Cell(name)
 
     # Draw each block apart
@@ -115,9 +131,10 @@ def assemble(name, lower, upper=None, ports=(), order=()):
         if block is not None:
             scratch = gdstk.Cell(f"{name}_{len(drawn)}")
             drawn.append((scratch, *block.draw(scratch)))
-    ranks = {net: index for index, net in enumerate(order)}
-    nets = [sorted(dict.fromkeys(drop.net for drop in drops), key=lambda net: ranks.get(net, len(ranks)))
-            for _, _, drops, _ in drawn]
+    nets = []
+    for (_, _, drops, _), half_order in zip(drawn, (order, order if upper_order is None else upper_order)):
+        ranks = {net: index for index, net in enumerate(half_order)}
+        nets.append(sorted(dict.fromkeys(drop.net for drop in drops), key=lambda net: ranks.get(net, len(ranks))))
     lower_nets = nets[0]
     upper_nets = nets[1] if upper is not None else []
 
@@ -153,10 +170,15 @@ def assemble(name, lower, upper=None, ports=(), order=()):
         for index, net in enumerate(upper_nets):
             bus_y[("upper", net)] = snap(channel_top - BUS_MARGIN - index * BUS_PITCH)
 
-    # Jumpers past every drop and ring
+    # Jumpers past every drop and ring, on the right or for the nets in left on the left
+    every_drop = placed["lower"] + placed["upper"]
     shared = [net for net in lower_nets if net in upper_nets]
-    start = max([drop.right for drop in placed["lower"] + placed["upper"]] + [box.right for box in rings])
-    jumper_x = {net: snap(start + tech.MET1_SPACE + JUMPER / 2 + index * JUMPER_PITCH) for index, net in enumerate(shared)}
+    start = max([drop.right for drop in every_drop] + [box.right for box in rings])
+    jumper_x = {net: snap(start + tech.MET1_SPACE + JUMPER / 2 + index * JUMPER_PITCH)
+                for index, net in enumerate(net for net in shared if net not in left)}
+    edge = min([drop.left for drop in every_drop] + [box.left for box in rings])
+    for index, net in enumerate(net for net in left if net in shared):
+        jumper_x[net] = snap(edge - tech.MET1_SPACE - JUMPER / 2 - index * JUMPER_PITCH)
 
     # Drops, vias and buses of each half
     via = tech.CUTS["via"]["size"]

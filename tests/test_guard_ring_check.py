@@ -87,14 +87,14 @@ def test_committed_obligations_list_the_rings():
     pairs = [("nfet", "p+"), ("pfet", "n+")]
     expected = [(cell, *pair) for cell in ("switch_complementary", "switch_complementary_bare") for pair in pairs]
     expected += [("switch_nfet", "nfet", "p+")]
-    expected += [(cell, *pair) for cell in ("inverter", "nand2") for pair in pairs]
+    expected += [(cell, *pair) for cell in ("inverter", "nand2", "phase_driver") for pair in pairs]
     expected += [("diff_pair", "pfet", "n+"), ("mirror_tail", "pfet", "n+"), ("mirror_tail_simple", "pfet", "n+"),
                  ("mirror_sinks", "nfet", "p+"), ("mirror_loads", "pfet", "n+")]
     expected += [(f"cap_array_6_14_{arrangement}", "mim", "p+")
                  for arrangement in ("plain", "symmetric", "correlated", "centroid_correlated")]
     assert [(entry["cell"], entry["devices"], entry["ring"]) for entry in listed.rings] == expected
     assert {entry["cell"]: entry["rings"] for entry in listed.rings if "rings" in entry} == \
-        {"mirror_tail": 2, "mirror_sinks": 2, "mirror_loads": 2}
+        {"switch_nfet": 2, "mirror_tail": 2, "mirror_sinks": 2, "mirror_loads": 2}
     assert all("layout" not in entry for entry in listed.rings)
     assert len(listed.arrays) == 2
 

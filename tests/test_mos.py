@@ -230,9 +230,10 @@ def test_switch_below_the_least_width_is_refused():
 @pytest.mark.parametrize("name, count, ports", [
     ("switch_complementary", 8, {"A", "B", "CLK", "CLKB", "VDD", "VSS"}),
     ("switch_complementary_bare", 4, {"A", "B", "CLK", "CLKB", "VDD", "VSS"}),
-    ("switch_nfet", 4, {"A", "B", "CLK", "CLKB", "VSS"}),
+    ("switch_nfet", 8, {"A", "B", "CLK", "CLKB", "VSS"}),
     ("inverter", 4, {"A", "Y", "VDD", "VSS"}),
     ("nand2", 4, {"A", "B", "Y", "VDD", "VSS"}),
+    ("phase_driver", 36, {"A", "CLK", "CLKB", "VDD", "VSS"}),
 ])
 def test_cells_match_their_schematics_in_count_and_ports(name, count, ports):
     cell = library.draw(name)[1]
@@ -266,3 +267,106 @@ def test_cell_command_writes_gds(tmp_path, capsys):
 def test_unknown_cell_is_refused():
     with pytest.raises(LayoutError, match="no cell 'nokit_cell'"):
         library.write("nokit_cell", "unused.gds")
+
+
+def test_nfet_switch_below_the_least_width_is_refused():
+    with pytest.raises(LayoutError, match="3.0 um of main width or more, not 2.8 um"):
+        switch.nfet_switch(width=0.7)
+
+
+# Rows drawn for the switches
+
+def bars(cell):
+    """Poly outside the diffusion's band, merged: the bars and their pads."""
+    band = gdstk.rectangle((-10, 0), (10, 1.5))
+    return gdstk.boolean(shapes(cell, "poly"), band, "not")
+
+
+@pytest.mark.parametrize("full_bars, spans", [(False, (-0.3, 2.43)), (True, (-0.3, 2.82))])
+def test_full_bars_run_the_whole_row(full_bars, spans):
+    print(f"mos: upper bar with full_bars={full_bars}")
+    row = mos.Row("nfet_01v8_lvt", 1.5, 0.15, ["A", "A", "B", "B", "A"], ["CLKB", "CLK", "CLKB", "CLK"],
+                  upper="CLK", full_bars=full_bars, drawn_length=0.35)
+    cell = gdstk.Cell("row")
+    row.draw(cell)
+    upper = [polygon for polygon in bars(cell) if polygon.bounding_box()[0][1] > 1.5 - 1e-6]
+    (left, _), (right, _) = upper[0].bounding_box()
+    assert left < spans[0] and right == pytest.approx(spans[1], abs=0.01)
+
+
+def test_rows_of_two_lengths_line_up_finger_for_finger():
+    print("mos: an nfet row drawn at the pitch of 0.35 um gates")
+    terminals, gates_ = ["A", "A", "B", "B", "A"], ["G", "H", "G", "H"]
+    nfet = mos.Row("nfet_01v8_lvt", 1.5, 0.15, terminals, gates_, drawn_length=0.35)
+    pfet = mos.Row("pfet_01v8_lvt", 1.5, 0.35, terminals, gates_)
+    assert nfet.right == pfet.right
+    for index in range(len(terminals)):
+        assert nfet.terminal_centre(index) == pfet.terminal_centre(index)
+    for index in range(len(gates_)):
+        assert nfet.gate_left(index) + 0.075 == pytest.approx(pfet.gate_left(index) + 0.175)
+
+
+def test_drawn_length_under_the_gate_is_refused():
+    with pytest.raises(LayoutError, match="pitch of 0.15 um gates, which is under its length of 0.35 um"):
+        mos.Row("pfet_01v8_lvt", 1.5, 0.35, ["A", "B"], ["G"], drawn_length=0.15)
+
+
+def test_pad_offset_moves_the_pads():
+    near = mos.Row("nfet_01v8", 1.0, 0.15, ["S", "D", "S"], ["G", "H"])
+    far = mos.Row("nfet_01v8", 1.0, 0.15, ["S", "D", "S"], ["G", "H"], pad_offset=1.0)
+    assert far.pad_centre("up")[0] == near.pad_centre("up")[0] - 0.7
+    assert far.pad_centre("down")[0] == near.pad_centre("down")[0] + 0.7
+    assert far.extent().width == pytest.approx(near.extent().width + 1.4)
+
+
+def test_block_of_rows_shares_one_ring():
+    print("rows: three nfet rows in one p+ ring")
+    parts = [mos.Row("nfet_01v8", width, 0.15, ["VSS", "Y", "VSS"], [gate, gate])
+             for width, gate in ((1.0, "A"), (2.0, "B"), (0.5, "C"))]
+    cell = rows.assemble("block", rows.Block(parts, "VSS"), ports=("A", "B", "C", "Y", "VSS"))
+    assert len(gates(cell)) == 6
+    assert len(gdstk.boolean(shapes(cell, "tap"), [], "or")) == 1
+    diffusions = sorted(polygon.bounding_box() for polygon in shapes(cell, "diff"))
+    assert len(diffusions) == 3
+    assert len({round(box[0][1], 3) for box in diffusions}) == 1, "diffusions share their bottom edge"
+    for first, second in zip(diffusions, diffusions[1:]):
+        assert second[0][0] - first[1][0] >= rows.ROW_SPACE
+
+
+def test_block_of_two_polarities_is_refused():
+    nfet = mos.Row("nfet_01v8", 1.0, 0.15, ["S", "D"], ["G"])
+    pfet = mos.Row("pfet_01v8", 1.0, 0.15, ["S", "D"], ["G"])
+    with pytest.raises(LayoutError, match="one polarity"):
+        rows.Block([nfet, pfet], "VSS")
+    with pytest.raises(LayoutError, match="one polarity"):
+        rows.Block([], "VSS")
+
+
+def test_switch_halves_mirror_their_bus_order():
+    print("rows: bus order of the complementary switch, each half from its row towards the middle")
+    cell = switch.complementary()
+    met2 = sorted((polygon.bounding_box() for polygon in shapes(cell, "met2")), key=lambda box: box[0][1])
+    labels = {text.text: text.origin for text in cell.labels if text.layer == tech.LAYERS["met2"]}
+    assert set(labels) == {"A", "B", "CLK", "CLKB"}
+    heights = sorted(round((box[0][1] + box[1][1]) / 2, 3) for box in met2)
+    assert len(heights) == 8
+    assert [labels[net][1] for net in ("A", "B", "CLK", "CLKB")] == pytest.approx(heights[:4])
+
+
+def test_clock_jumpers_pass_the_left_end():
+    for cell in (switch.complementary(), switch.nfet_switch()):
+        left = min(polygon.bounding_box()[0][0] for polygon in shapes(cell, "tap"))
+        vias = [polygon.bounding_box() for polygon in shapes(cell, "via")]
+        outside = [box for box in vias if box[1][0] < left]
+        print(f"rows: {cell.name} has {len(outside)} jumper vias left of its rings")
+        assert len(outside) == 4, "CLK and CLKB, each joined at its two buses"
+
+
+def test_phase_driver_holds_every_stage_in_two_rings():
+    cell = logic.phase_driver()
+    taps = gdstk.boolean(shapes(cell, "tap"), [], "or")
+    assert len(taps) == 2
+    widths = sorted(round(polygon.bounding_box()[1][1] - polygon.bounding_box()[0][1], 3)
+                    for polygon in gates(cell))
+    print(f"logic: phase driver gate widths {sorted(set(widths))}")
+    assert set(widths) == {0.5, 0.7, 1.0, 1.4, 1.5, 2.0, 3.0, 4.0}

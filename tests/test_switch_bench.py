@@ -55,11 +55,14 @@ def row_at(rows, level):
 
 @pytest.fixture(scope="module")
 def bench_rows():
-    printed = printed_at_tt("switch", "--schematic", timeout=300)
+    printed_at_tt("switch", "--schematic", timeout=300)
     _, rows = switch_levels.read(RUN, str(VDD))
 
-    # Printed worst against the levels in the log
-    for name, value in switch_levels.figures(rows).items():
+    # Printed worst against the levels in the log; signoff's own line shortens a long list of figures
+    printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", (RUN / "post.log").read_text()))
+    figures = switch_levels.figures(rows)
+    assert set(printed) == set(figures)
+    for name, value in figures.items():
         assert float(printed[name]) == pytest.approx(value), name
     return rows
 
@@ -165,10 +168,11 @@ def test_on_resistance_against_operating_point(bench_rows, operating_point):
 # Hold step
 
 def test_bare_switch_steps_more_than_the_dummied_one(bench_rows):
+    # Both are held on B
     for row in bench_rows:
-        print(f"switch bench: {row['level_v']:g} V, step {row['pedestal_mv']:.4g} mV, "
+        print(f"switch bench: {row['level_v']:g} V, step {row['pedestal_b_mv']:.4g} mV, "
               f"bare {row['bare_pedestal_mv']:.4g} mV")
-        assert abs(row["bare_pedestal_mv"]) > abs(row["pedestal_mv"])
+        assert abs(row["bare_pedestal_mv"]) > abs(row["pedestal_b_mv"])
 
 
 def test_bare_step_sign_and_size_against_channel_charge(bench_rows, operating_point):

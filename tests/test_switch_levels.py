@@ -29,8 +29,10 @@ def write_log(directory, text):
     return directory
 
 
-def level_line(level):
-    return f"switch level {level:.6g} ron_kohm 1 pedestal_mv 0.1 bare_pedestal_mv -5 nfet_ron_kohm 0.4"
+def level_line(level, held_a=0.1, held_b=0.1, nfet_a=-0.2, nfet_b=-0.2):
+    return (f"switch level {level:.6g} ron_kohm 1 pedestal_a_mv {held_a:g} pedestal_b_mv {held_b:g} bare_pedestal_mv -5 "
+            f"reference_pedestal_mv 0.2 nfet_pedestal_a_mv {nfet_a:g} nfet_pedestal_b_mv {nfet_b:g} nfet_ron_kohm 0.4 "
+            f"skew_ps 20")
 
 
 def run_script(directory, vdd="1.8"):
@@ -75,15 +77,22 @@ def test_empty_pick_fails():
 
 # Parsing and level checks
 
-# Worst figures of the written tt case
+# Worst figures of the written tt case: A's worst step is -1.43 mV at 0.75 V, B's +1.52 mV at 1.05 V
 CASE_FIGURES = {
     "ron_kohm": 2.575,
     "ron_level_v": 1.2,
-    "pedestal_mv": -0.3805,
-    "pedestal_level_v": 0.6,
+    "pedestal_mv": 1.52,
+    "pedestal_level_v": 1.05,
+    "pedestal_a_mv": -1.43,
+    "pedestal_b_mv": 1.52,
     "bare_pedestal_mv": 28.492,
     "bare_level_v": 1.5,
+    "reference_pedestal_mv": 0.61,
+    "nfet_pedestal_mv": -0.55,
+    "nfet_pedestal_a_mv": -0.55,
+    "nfet_pedestal_b_mv": -0.47,
     "nfet_ron_kohm": 0.3577,
+    "skew_ps": 26.5,
 }
 
 
@@ -93,6 +102,27 @@ def test_case_gives_the_worst_figures():
     switch_levels.check_levels(rows, 1.8)
     assert len(rows) == 11
     assert switch_levels.figures(rows) == CASE_FIGURES
+
+
+@pytest.mark.parametrize("held_a, held_b, worst", [(-1.9, 1.2, -1.9), (1.2, -1.9, -1.9), (2.1, -2.05, 2.1),
+                                                   (-2.05, 2.1, 2.1)])
+def test_hold_step_is_the_worst_of_both_held_sides(held_a, held_b, worst):
+    print(f"switch levels: A held {held_a} mV, B held {held_b} mV at 0.9 V")
+    levels = switch_levels.expected_levels(1.8)
+    rows = switch_levels.parse("\n".join(level_line(level, *((held_a, held_b) if abs(level - 0.9) < 1e-9 else (0.1, 0.1)))
+                                         for level in levels))
+    result = switch_levels.figures(rows)
+    assert result["pedestal_mv"] == worst
+    assert result["pedestal_level_v"] == pytest.approx(0.9)
+    assert (result["pedestal_a_mv"], result["pedestal_b_mv"]) == (held_a, held_b)
+
+
+@pytest.mark.parametrize("nfet_a, nfet_b, worst", [(-2.01, 1.99, -2.01), (1.99, -2.01, -2.01), (0.3, -0.2, 0.3)])
+def test_nfet_step_is_the_worst_of_both_held_sides(nfet_a, nfet_b, worst):
+    print(f"switch levels: nfet switch, A held {nfet_a} mV, B held {nfet_b} mV")
+    rows = switch_levels.parse("\n".join(level_line(level, nfet_a=nfet_a, nfet_b=nfet_b)
+                                         for level in switch_levels.expected_levels(1.8)))
+    assert switch_levels.figures(rows)["nfet_pedestal_mv"] == worst
 
 
 def test_levels_at_low_supply_are_accepted_and_differ_from_those_at_1v8():
@@ -112,13 +142,17 @@ def test_level_within_one_millivolt_is_accepted():
 
 @pytest.mark.parametrize("old, new, message", [
     ("switch level 0.3 ron_kohm 0.3058", "switch level 0.3 ron_kohm 0.3O58", "'0.3O58' is not a number"),
-    ("pedestal_mv -0.3805", "pedestal_mv nan", "'nan' is not a finite number"),
+    ("pedestal_a_mv -1.08", "pedestal_a_mv nan", "'nan' is not a finite number"),
+    ("pedestal_b_mv 1.52", "pedestal_b_mv 1,52", "'1,52' is not a number"),
+    ("skew_ps 26.5", "skew_ps -inf", "'-inf' is not a finite number"),
     ("bare_pedestal_mv 28.492", "bare_pedestal_mv inf", "'inf' is not a finite number"),
     ("bare_pedestal_mv -24.7417", "bare_pedestal_mv -1e999", "'-1e999' is not a finite number"),
     ("switch level 0.45", "switch level 0.45V", "'0.45V' is not a number"),
-    (" nfet_ron_kohm 0.3577\nReset", "\nReset", "cannot read 'switch level 0.3 "),
-    ("pedestal_mv -0.0923", "pedestal -0.0923", "cannot read 'switch level 0.45 "),
-    ("-22.9122 nfet_ron_kohm 0.3577", "-22.9122 nfet_ron_kohm 0.3577 extra 1", "cannot read 'switch level 0.45 "),
+    (" skew_ps 23.1\nReset", "\nReset", "cannot read 'switch level 0.3 "),
+    ("pedestal_a_mv -0.21", "pedestal_mv -0.21", "cannot read 'switch level 0.45 "),
+    ("skew_ps 23.4", "skew_ps 23.4 extra 1", "cannot read 'switch level 0.45 "),
+    ("pedestal_a_mv -0.21 pedestal_b_mv -0.19", "pedestal_b_mv -0.19 pedestal_a_mv -0.21",
+     "cannot read 'switch level 0.45 "),
 ])
 def test_garbled_line_fails(old, new, message):
     print(f"switch levels: refusing '{new}'")

@@ -1,13 +1,60 @@
 .. datasheet:: config signoff/primitives.toml
 
-Inverter and NAND2
-==================
+Inverter, NAND2 and phase driver
+================================
 
-The inverter (``inverter``) drives the gates of the switches, one inverter for CLK and one for CLKB. Its nfet
-has two fingers of 2 um and its pfet two fingers of 4 um, all regular-threshold devices of 0.15 um. The NAND2
-(``nand2``) decodes the clock phases, with two series nfets and two parallel pfets of 1 um. Each cell has its
-nfets in a p+ guard ring and its pfets in an n+ ring with their n-well, joined over a channel of met2 buses in
-the same way as the switches.
+The NAND2 (``nand2``) decodes the clock phases, with two series nfets and two parallel pfets of 1 um. Its
+output drives a phase driver (``phase_driver``), which makes the complementary gate signals CLK and CLKB of
+one switch from that single input, with CLK the complement of A. The inverter (``inverter``), with two nfet
+fingers of 2 um and two pfet fingers of 4 um, is the general-purpose driver, and the switch bench's reference
+drive is two of them. All are regular-threshold devices of 0.15 um. Each cell has its nfets in a p+ guard ring
+and its pfets in an n+ ring with their n-well, joined over a channel of met2 buses in the same way as the
+switches.
+
+Phase driver
+------------
+
+A switch opens cleanly only when CLK falls and CLKB rises together, because each dummy must turn on just as its
+main finger turns off. CLK and CLKB taken from one and two inverters after a decoder arrive 43 to 104 ps apart,
+which moves a held node by several mV (later review R3). The phase driver matches the two paths instead:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Devices (nfet, pfet)
+     - From
+     - To
+   * - first and second inverter
+     - 2 x 0.5 and 2 x 1 um, 2 x 1 and 2 x 2 um
+     - A
+     - W1, W2
+   * - input inverter
+     - 4 x 2 um, 4 x 4 um
+     - W2
+     - X
+   * - CLK path: inverter
+     - 4 x 1.5 um, 4 x 3 um
+     - X
+     - Y
+   * - CLK path: output inverter
+     - 2 x 4 um, 2 x 4 um
+     - Y
+     - CLK
+   * - CLKB path: pass gate, always on
+     - 2 x 0.7 um (gate VDD), 2 x 1.4 um (gate VSS)
+     - X
+     - Z
+   * - CLKB path: output inverter
+     - 2 x 2 um, 2 x 4 um
+     - Z
+     - CLKB
+
+The first two inverters sharpen the slow edge of the NAND2, so that the pass gate, which has no gain, passes a
+sharp edge to the CLKB output stage. Only the opening edge moves charge onto a held node, so the output stages
+are sized for that edge: CLK falls through 8 um of nfet and CLKB rises through 8 um of pfet. The pass gate's
+width sets the skew between the paths and was chosen with the switch bench. The switch page gives the skew and
+the hold steps that this drive gives at every corner.
 
 Layout
 ------
@@ -22,7 +69,13 @@ Layout
 
    ``nand2``: the series nfets below, the parallel pfets above.
 
-.. datasheet:: cells inverter nand2
+.. figure:: pictures/phase_driver.png
+   :alt: Layout of phase_driver
+
+   ``phase_driver``: from the left, the two small inverters, the CLK output stage, the CLK path's inverter,
+   the input inverter, the pass gate and the CLKB output stage, nfets below and pfets above.
+
+.. datasheet:: cells inverter nand2 phase_driver
 
 Ports
 -----
@@ -42,6 +95,14 @@ Ports
    VDD  Supply and n-well (pfet body), 1.62 V to 1.98 V
    VSS  Ground and p-substrate (nfet body)
 
+.. datasheet:: ports phase_driver
+
+   A     Input, low while the switch is closed; a NAND2 decoder's output
+   CLK   Output, the complement of A, to the switch's nfet gates
+   CLKB  Output, in phase with A, to the switch's pfet gates
+   VDD   Supply and n-well (pfet body), 1.62 V to 1.98 V
+   VSS   Ground and p-substrate (nfet body)
+
 Devices
 -------
 
@@ -49,8 +110,9 @@ Each row lists like fingers of one cell, with W and L in um.
 
 .. datasheet:: devices
 
-   inverter  driver
-   nand2     logic
+   inverter      driver
+   nand2         logic
+   phase_driver  driver
 
 Results
 -------

@@ -149,3 +149,23 @@ def array_ratio(netlist, units_a, units_b):
     capacitance_a = netlist.capacitance_ff("TOP_A", "BOTTOM_A")
     capacitance_b = netlist.capacitance_ff("TOP_B", "BOTTOM_B")
     return capacitance_a, capacitance_b, 100 * ((capacitance_a / capacitance_b) / (units_a / units_b) - 1)
+
+
+# Greatest difference of a held terminal's coupling to CLK and to CLKB, fF
+CLOCK_BALANCE_FF = 0.03
+
+
+def clock_coupling(netlist, terminal, clocks=("CLK", "CLKB")):
+    """A terminal's capacitance to each of two clocks and their difference, in fF."""
+    first, second = (netlist.capacitance_ff(terminal, clock) for clock in clocks)
+    return first, second, first - second
+
+
+def unbalanced(netlist, terminals=("A", "B"), limit=CLOCK_BALANCE_FF):
+    """The terminals whose couplings to the two clocks differ by more than limit, each with its difference."""
+    found = []
+    for terminal in terminals:
+        difference = clock_coupling(netlist, terminal)[2]
+        if abs(difference) > limit:
+            found.append((terminal, difference))
+    return found

@@ -38,9 +38,10 @@ Makefile, and every post script and fault command that signoff starts, runs with
 | `cap_array_6_14_centroid_correlated` | the same units, highest correlation on a common centroid | as above | `doc/arrays.rst` |
 | `switch_complementary` | LVT nfet and pfet of 2 x 1.5 um, half-size dummies on both sides | `A B CLK CLKB VDD VSS` | `doc/switch.rst` |
 | `switch_complementary_bare` | the same main fingers without dummies, for comparison | as above | `doc/switch.rst` |
-| `switch_nfet` | the nfet row of the complementary switch, for virtual-ground nodes | `A B CLK CLKB VSS` | `doc/switch.rst` |
+| `switch_nfet` | the complementary switch's nfet fingers as two rows of half their width, for virtual-ground nodes | `A B CLK CLKB VSS` | `doc/switch.rst` |
 | `inverter` | nfet 2 x 2 um and pfet 2 x 4 um, the switch driver | `A Y VDD VSS` | `doc/logic.rst` |
 | `nand2` | series nfets and parallel pfets of 1 um, for phase decoding | `A B Y VDD VSS` | `doc/logic.rst` |
+| `phase_driver` | CLK and CLKB from one logic input, an inverter path against a pass gate | `A CLK CLKB VDD VSS` | `doc/logic.rst` |
 | `diff_pair` | the OTA's input pair: LVT pfets of 8 x 25/1 um a side in ABBA units, in an n-well ring | `INP INN DP DN TAIL WELL` | `doc/pair.rst` |
 | `mirror_tail` | the OTA's tail, 1:4, the reference's drain held by a replica of the pair | `IN OUT VCMI REPLICA VDD` | `doc/mirrors.rst` |
 | `mirror_tail_simple` | the same units without the replica, for comparison | `IN OUT VDD` | `doc/mirrors.rst` |
@@ -53,7 +54,9 @@ You draw any of them by name, and `--list` names them all:
     build/venv/bin/midac cell --list
 
 Each array holds 20 units of cap_mim_m3_1 (W = L = 6.92 um, about 100 fF each) on a 4 by 5 grid inside a ring
-of 22 dummy units, with the same wiring over every unit. The four matrices are the placer's, for 6 and 14 units,
+of 22 dummy units, with the same wiring over every unit. A p+ tap ring about 1 um outside the dummy ring,
+contacted all round, ties the substrate to VSS through a via stack at the top-left dummy unit, so that Magic's
+extraction names no untied substrate; VSS keeps its one label on met4. The four matrices are the placer's, for 6 and 14 units,
 committed in `cells/cap_array_6_14.placement`. That file is written by `build/venv/bin/midac place 6 14 --rows 4
 --cols 5 --out FILE`, the command that its first line names, and `make` writes it again into
 `build/placements/`, where signoff's rebuilt check compares the two. `midac cell` draws an array from that file
@@ -172,20 +175,40 @@ length of pfet_01v8_lvt is 0.35 um, and the least width of nfet_01v8_lvt is 0.42
 `midac/guard_ring.py` draws a p+ tap ring in the substrate or an n+ tap ring in an n-well around any box,
 contacted on every side and labelled on a met1 rail along its left side. With one side only it is a bulk tie.
 `midac/rows.py` puts each row in its ring (nfets in p+, pfets in n+) and joins the rows over a channel between
-the two rings. Each net that reaches the channel gets a met2 bus in its row's half, and a net of both rows gets a
-met1 jumper past the right end. Straps of the bulk net land on the ring instead, and reach the channel as
-well where the block is made with `bulk_to_channel=True`. Two rings on one net have their rails joined on
+the two rings. A block may hold several rows of one polarity side by side in one ring. Each net that reaches the
+channel gets a met2 bus in its row's half, and a net of both rows gets a met1 jumper past the right end. Straps
+of the bulk net land on the ring instead, and reach the channel as well where the block is made with
+`bulk_to_channel=True`. You can give each half its own bus order (`upper_order`) and jump some nets past the
+left end instead (`left`). A row may run its poly bars the whole length (`full_bars`), stand at the
+finger pitch of a longer gate (`drawn_length`), and keep its gate pads further out (`pad_offset`). Two rings on one net have their rails joined on
 met1, and two n-wells keep 1.27 um between them. A cell drawn with `guard_ring=False` keeps only the tie on the
 far side of each row.
 
-`midac/switch.py` and `midac/logic.py` draw the switches, the inverter and the NAND2, and `midac/library.py`
-lists them by name:
+`midac/switch.py` and `midac/logic.py` draw the switches, the inverter, the NAND2 and the phase driver, and
+`midac/library.py` lists them by name:
 
     build/venv/bin/midac cell switch_complementary --out build/gds/switch_complementary.gds
 
-A complementary switch with less than 3 um of main width is refused (finding L1 of the design review). The
-switch's buses are ordered so that the held node B couples to CLK and CLKB alike. Magic extracts 0.335 fF from B
-to CLK and 0.314 fF to CLKB, and each fF of difference moves the held node by about 18 mV.
+A complementary switch with less than 3 um of main width is refused (finding L1 of the design review). The two
+halves of each switch are drawn as each other's image with CLK and CLKB exchanged, so that A and B each couple
+to CLK and CLKB alike, whichever side the filter holds (later review R2). The nfet rows of the complementary
+switch stand at the finger pitch of its pfet rows, and the nfet switch is two rows of half the finger width,
+the upper one with its dummies' bar towards the channel. The signal buses lie next to the rows and the clock
+jumpers pass the left end. Each fF of difference moves a held node by about 18 mV, and
+`tests/test_switch_coupling.py` holds the difference under 0.03 fF on Magic's extraction:
+
+| Cell | A to CLK | A to CLKB | B to CLK | B to CLKB |
+| --- | --- | --- | --- | --- |
+| `switch_complementary` | 0.5555 fF | 0.5567 fF | 0.3899 fF | 0.3924 fF |
+| `switch_nfet` | 0.4164 fF | 0.4168 fF | 0.2878 fF | 0.2874 fF |
+
+The phase driver (`phase_driver`) makes CLK and CLKB from one logic input A, with CLK the complement of A, so
+that a NAND2 decoder drives it directly. A passes two small inverters and an input inverter to X. The CLK path
+inverts X twice more; the CLKB path passes X through a pass gate that is always on and inverts it once. Only the
+opening edge moves charge onto a held node, so the output stages are sized for it: CLK falls through 8 um of
+nfet and CLKB rises through 8 um of pfet. The pass gate's width sets the skew. Its finger width was chosen from runs of the switch bench's deck on the
+extracted cells at the five corners, outside CI; in those runs a finger 0.05 um narrower (0.7 um against 0.75 um)
+moved the skew at tt from 23.5 to 26.5 ps.
 
 `doc/switch.rst` and `doc/logic.rst` give their DRC, LVS, wiring capacitance and area.
 
@@ -220,37 +243,49 @@ schematic in `cells/` and add it to a configuration, so that signoff checks its 
 
 The bench `switch` (`benches/switch.sp`) runs the complementary switch at eleven input levels, nine evenly from
 0.3 V to VDD - 0.3 V and VCMO -+ 0.15 V. The on-resistance is the voltage across the closed switch for 1 uA.
-The hold step is the change of the voltage on 100 fF when the switch opens, with CLK and CLKB driven by two of
-the library's inverters from complementary 50 ps edges. The bare switch and the nfet switch (at 0.45 V) run
-beside it. The post script `benches/switch_levels.py` checks that every level was printed and prints the worst
-of each figure, `ron_kohm` (the greatest) and `pedestal_mv` (the greatest magnitude, with its sign). It fails
-on a missing, garbled or incomplete log.
+The hold step is the change of the voltage on 100 fF from 0.1 ns before the switch opens to 4 ns after. Every
+switch of the bench is driven as in the filter, from its own NAND2 through its own phase driver, with the
+NAND2's own edges, and each is run twice, once with B held and A driven and once with A held and B driven. The
+nfet switch runs the same way at 0.45 V. The bench prints the skew of each drive, CLKB's rising edge less CLK's
+falling edge at VDD/2, and, as a reference that no row judges, the step of the complementary switch driven by
+two of the library's inverters from complementary 50 ps edges, the drive of the earlier bench. The post script
+`benches/switch_levels.py` checks that every level was printed and prints the worst of each figure: `ron_kohm`
+(the greatest), `pedestal_mv` (the greatest magnitude over both held sides and every level, with its sign),
+`nfet_pedestal_mv` (the same for the nfet switch), `skew_ps` and the reference step. It fails on a missing,
+garbled or incomplete log.
 
 | Row | Limit | Worst of the five corners |
 | --- | --- | --- |
-| `switch_on_resistance` | at most 10 kohm | 6.74 kohm at ss_1v62_m40c, 0.94 V |
-| `switch_pedestal` | -2 mV to 2 mV | -1.54 mV at ff_1v98_125c, 0.65 V |
+| `switch_on_resistance` | at most 10 kohm | 6.7417 kohm at ss_1v62_m40c, 0.9375 V |
+| `switch_pedestal` | -2 mV to 2 mV | +1.449 mV at ss_1v62_125c, -1.385 mV at ff_1v98_125c |
+| `nfet_pedestal` (the project's own) | -2 mV to 2 mV | -0.5492 mV at ss_1v62_m40c |
 
-Both rows are met on the extracted layout at every corner. Without dummies the step reaches 44.4 mV.
+These are the figures of `signoff run signoff/primitives.toml` on the extracted layout, which meets every row at
+every corner. CLKB rises 16.3 ps (ff_1v98_125c) to 40.4 ps (ss_1v62_125c) after CLK falls, and the reference
+drive steps -1.202 to +1.341 mV. Without dummies the step reaches +44.2 mV (ff_1v98_125c, 1.68 V).
 
 The crossings are run by hand, outside CI, from `signoff/crossings/switch_crossings.toml` (which `make test`
 does not read), with `signoff sim signoff/crossings/switch_crossings.toml switch --corner NAME` on the
-extracted layout:
+extracted layout and the same drive:
 
-| Crossing | Ron, worst | Hold step, worst |
-| --- | --- | --- |
-| `sf_1v8_27c` | 2.98 kohm | -0.50 mV |
-| `fs_1v8_27c` | 2.59 kohm | -0.83 mV |
-| `ff_1v62_125c` | 2.59 kohm | -1.19 mV |
-| `ss_1v98_m40c` | 2.74 kohm | -0.74 mV |
-| `ss_1v62_m40c_low_rc` (ss with low R and C) | 6.74 kohm | -1.04 mV |
-| `ff_1v98_125c_high_rc` (ff with high R and C) | 1.81 kohm | -1.54 mV |
+| Crossing | Ron, worst | Hold step, worst | nfet hold step, worst | Skew |
+| --- | --- | --- | --- | --- |
+| `sf_1v8_27c` | 2.977 kohm | +0.856 mV | +0.119 mV | 24.1 ps |
+| `fs_1v8_27c` | 2.591 kohm | +2.247 mV, missed | -0.381 mV | 27.5 ps |
+| `ff_1v62_125c` | 2.589 kohm | -1.080 mV | -0.469 mV | 22.8 ps |
+| `ss_1v98_m40c` | 2.737 kohm | +1.540 mV | +0.127 mV | 25.5 ps |
+| `ss_1v62_m40c_low_rc` (ss with low R and C) | 6.742 kohm | +0.855 mV | -0.549 mV | 33.9 ps |
+| `ff_1v98_125c_high_rc` (ff with high R and C) | 1.810 kohm | -1.385 mV | +0.149 mV | 16.3 ps |
 
-The hold capacitor of the bench is ideal, so the passive corners move only the wiring capacitance.
-`doc/switch.rst`, written by the datasheet writer from the run's figures, gives every corner, the margins and
-the drive conditions. `tests/test_switch_bench.py` compares the on-resistance at tt with a hand
-calculation from the operating point (each finger's gds with the kit's diffusion resistance in series), and the
-bare switch's step at 0.3 V with the channel charge of the nfet.
+At fs, with fast pfets, the step at 1.5 V misses the 2 mV limit. There the pfet carries most of the charge,
+and with CLKB late by 27.5 ps its dummy turns on before the main finger is off. A smaller skew would bring the
+mid-range levels at ff_1v98_125c past -2 mV instead, so the case stays listed in `signoff/pending` as
+`miss:switch_pedestal_fs_1v8_27c`. The hold capacitor of the bench is ideal and the switches hold no resistor
+or MIM, so the passive corners move nothing: the two last rows equal the figures of ss_1v62_m40c and
+ff_1v98_125c. `doc/switch.rst`, written by the datasheet writer from the run's figures, gives every corner and
+the margins. `tests/test_switch_bench.py` compares the on-resistance at tt with a hand calculation from the
+operating point (each finger's gds with the kit's diffusion resistance in series), and the bare switch's step
+at 0.3 V with the channel charge of the nfet.
 
 ## Pair and mirrors
 
@@ -330,7 +365,7 @@ The project's own common-centroid and guard-ring checks read the GDS of each cel
     build/venv/bin/midac check-layout --obligations midac/checks/obligations.toml --layout 'build/gds/{cell}.gds'
 
 An `[[array]]` table names a cell and the nets `a` and `b` of its two top plates. A `[[ring]]` table names a
-cell, its `devices` (`nfet` or `pfet`) and the `ring` that they need (`p+` or `n+`), and `rings`, the number of
+cell, its `devices` (`nfet`, `pfet` or `mim`) and the `ring` that they need (`p+` or `n+`), and `rings`, the number of
 separate rings that the group sits in, where that is more than one. Either table may give its own `layout`. A list with unknown keys, a value of the wrong type, an unknown device or ring type, or no table at all
 is refused. The paths are taken from the folder where you start the command, so start it in the repository's
 root. A list that does not exist is a usage error, not a failed check: the command names the path where it
@@ -353,7 +388,8 @@ A group passes when every gate of the listed kind lies in one hole of the listed
 not reach the free space outside the cell. Material of the other type does not count, but the message notes it
 when it closes around the group. A cell without a gate of the listed kind fails, and so do gates that sit in two
 separate rings, because a listed group is matched and must share one ring, unless the table lists `rings`; then
-the gates must sit in exactly that many rings, and each is measured. The ring must also be contacted all
+the gates must sit in exactly that many rings, and each is measured. For `mim` the group is every capm shape
+(GDS 89/44) of the cell, judged on the same terms as a group of gates. The ring must also be contacted all
 round: every point of the hole's edge, sampled every 0.25 um, must lie within 1 um of a licon cut that is on the
 ring and covered by li1. A row of cuts at a 0.5 um pitch keeps that distance near 0.2 um, and a stretch of about
 2 um without cuts fails.
@@ -361,8 +397,9 @@ ring and covered by li1. A row of cuts at a 0.5 um pitch keeps that distance nea
 The command prints a line for each array and each ring, such as
 `midac: guard ring switch_nfet nfet in p+ FAIL: ...`, and one summary that names the worst of each. It exits
 with 0 when every obligation passes, 1 when one fails, and 2 when the list or a GDS cannot be read. The list
-names the symmetric and the centroid-correlated 6/14 arrays, and the rings of the complementary switch and its
-bare twin, the nfet switch, the inverter, the NAND2, the pair and the four mirrors. `make test` runs the check. The GDS cases of
+names the symmetric and the centroid-correlated 6/14 arrays, the p+ rings of all four arrays (`mim`), and the
+rings of the complementary switch and its bare twin, the nfet switch (two rings), the inverter, the NAND2, the
+phase driver, the pair and the four mirrors. `make test` runs the check. The GDS cases of
 `tests/test_guard_ring_check.py` are drawn by `build/venv/bin/python scripts/guard_ring_cases.py --out FOLDER` into a folder
 of the test run; the project commits no GDS.
 
