@@ -338,18 +338,18 @@ Measured CI time by configuration. Each figure names the run that made it.
      - Minutes
      - Run
    * - primitives
-     - the project's environment built in ``build/venv`` from PyPI, pytest (567 tests in 298 s, among them the
+     - the project's environment built in ``build/venv`` from PyPI, pytest (616 tests in 628 s, among them the
        placer's heuristic against every small optimum, the switch, logic, pair, mirror and OTA bench tests, the
        layout pictures, the guide's commands and the filter proof's eight ngspice runs, 8/10 among them), the
-       centroid and guard-ring checks, then drc, lvs, pex of fourteen cells, the array bench of four 6/14
-       arrays, the switch, logic and mirror benches at five corners and the pair bench over 30 seeds at tt (the
-       spec check took 71 s), the rebuilt placement and report, and the faults array_off_centroid and
-       guard_ring_removed; SIGNOFF PASS
-     - 8.3 with the next line
-     - ``.ci/run`` on a clean clone of 7cfbcfa, the commit that repaired the review's findings, with an empty HOME,
-       pinned to two cores of the developers' machine (500 s in all, both configurations and the page check)
+       centroid and guard-ring checks, then drc, lvs, pex of fifteen cells, the array bench of four 6/14
+       arrays, the switch bench (every switch from a NAND2 and its own phase driver, both sides held), the logic
+       and mirror benches at five corners and the pair bench over 30 seeds at tt (the spec check took 184 s),
+       the rebuilt placement and report, and the faults array_off_centroid and guard_ring_removed; SIGNOFF PASS
+     - 17.3 with the next line
+     - ``.ci/run`` on a clean clone of e0938a2, the commit of the switch repairs, with an empty HOME, pinned to
+       two cores of the developers' machine (1037 s in all, both configurations and the page check)
    * - sc_filter_6_14
-     - the ``ota`` and ``cmfb`` benches at five corners on the OTA's schematic (the spec check took 101 s), the
+     - the ``ota`` and ``cmfb`` benches at five corners on the OTA's schematic (the spec check took 152 s), the
        goals, and the four faults, open until their patches are written; SIGNOFF OPEN. Then every page and
        picture written again from both runs and compared with the committed ones
      - in the line above
