@@ -95,9 +95,9 @@ def figures(rows):
     pedestal_level, pedestal = worst_magnitude([held_a, held_b])
     bare_level, bare = worst_magnitude(pairs(rows, "bare_pedestal_mv"))
     _, reference = worst_magnitude(pairs(rows, "reference_pedestal_mv"))
-    nfet_a = worst_magnitude(pairs(rows, "nfet_pedestal_a_mv"))[1]
-    nfet_b = worst_magnitude(pairs(rows, "nfet_pedestal_b_mv"))[1]
-    _, nfet_pedestal = worst_magnitude([(0, nfet_a), (0, nfet_b)])
+    nfet_a = worst_magnitude(pairs(rows, "nfet_pedestal_a_mv"))
+    nfet_b = worst_magnitude(pairs(rows, "nfet_pedestal_b_mv"))
+    _, nfet_pedestal = worst_magnitude([nfet_a, nfet_b])
     _, nfet_ron = worst_greatest(pairs(rows, "nfet_ron_kohm"))
     _, skew = worst_magnitude(pairs(rows, "skew_ps"))
     return {
@@ -111,8 +111,8 @@ def figures(rows):
         "bare_level_v": bare_level,
         "reference_pedestal_mv": reference,
         "nfet_pedestal_mv": nfet_pedestal,
-        "nfet_pedestal_a_mv": nfet_a,
-        "nfet_pedestal_b_mv": nfet_b,
+        "nfet_pedestal_a_mv": nfet_a[1],
+        "nfet_pedestal_b_mv": nfet_b[1],
         "nfet_ron_kohm": nfet_ron,
         "skew_ps": skew,
     }

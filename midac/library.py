@@ -49,7 +49,7 @@ CELLS = {
                     single(lambda: switch.nfet_switch())),
     "inverter": ("nfet 2 x 2 um and pfet 2 x 4 um, the switch driver", single(lambda: logic.inverter())),
     "nand2": ("series nfets and parallel pfets of 1 um, for phase decoding", single(lambda: logic.nand2())),
-    "phase_driver": ("CLK and CLKB from one logic input: an inverter path against a pass gate, 10/16 um outputs",
+    "phase_driver": ("CLK and CLKB from one logic input: an inverter path against a pass gate, 8 um output fingers",
                      single(lambda: logic.phase_driver())),
     "diff_pair": ("the OTA's input pair: LVT pfets of 8 x 25/1 um a side in ABBA units, in an n-well ring",
                   single(lambda: diff_pair.pair())),

@@ -44,6 +44,13 @@ def stage(kind, width, fingers, gate, output, supply):
     return Row(kind, width, LENGTH, terminals, [gate] * fingers)
 
 
+def inverter_rows(sizes, gate, output):
+    """The nfet and pfet rows of one inverter stage."""
+    nfet_width, pfet_width, fingers = sizes
+    return (stage(NFET, nfet_width, fingers, gate, output, "VSS"),
+            stage(PFET, pfet_width, fingers, gate, output, "VDD"))
+
+
 def phase_driver(name="phase_driver", guard_ring=True):
     """CLK and CLKB from one logic input, CLK the complement of A: ports A CLK CLKB VDD VSS.
 
@@ -51,17 +58,14 @@ def phase_driver(name="phase_driver", guard_ring=True):
     inverts X twice more; the CLKB path passes X through a pass gate that is always on and inverts it
     once. Only the opening edge, CLK falling and CLKB rising, moves charge onto a held node, so the
     output stages are sized for it."""
-    nfets, pfets = [], []
-    for sizes, gate, output in ((DRIVER_FIRST, "A", "W1"), (DRIVER_SECOND, "W1", "W2"), (DRIVER_CLK, "Y", "CLK"),
-                                (DRIVER_MIDDLE, "X", "Y"), (DRIVER_INPUT, "W2", "X"), (None, None, None),
-                                (DRIVER_CLKB, "Z", "CLKB")):
-        if sizes is None:
-            nfets.append(Row(NFET, PASS_WIDTHS[0], LENGTH, ["X", "Z", "X"], ["VDD", "VDD"]))
-            pfets.append(Row(PFET, PASS_WIDTHS[1], LENGTH, ["X", "Z", "X"], ["VSS", "VSS"]))
-            continue
-        nfet_width, pfet_width, fingers = sizes
-        nfets.append(stage(NFET, nfet_width, fingers, gate, output, "VSS"))
-        pfets.append(stage(PFET, pfet_width, fingers, gate, output, "VDD"))
+    pass_gate = (Row(NFET, PASS_WIDTHS[0], LENGTH, ["X", "Z", "X"], ["VDD", "VDD"]),
+                 Row(PFET, PASS_WIDTHS[1], LENGTH, ["X", "Z", "X"], ["VSS", "VSS"]))
+
+    # Stages left to right, each an nfet row below and a pfet row above
+    columns = [inverter_rows(DRIVER_FIRST, "A", "W1"), inverter_rows(DRIVER_SECOND, "W1", "W2"),
+               inverter_rows(DRIVER_CLK, "Y", "CLK"), inverter_rows(DRIVER_MIDDLE, "X", "Y"),
+               inverter_rows(DRIVER_INPUT, "W2", "X"), pass_gate, inverter_rows(DRIVER_CLKB, "Z", "CLKB")]
+    nfets, pfets = zip(*columns)
     return assemble(name, Block(nfets, "VSS", guard_ring, bulk_to_channel=True),
                     Block(pfets, "VDD", guard_ring, bulk_to_channel=True),
                     ports=("A", "CLK", "CLKB", "VDD", "VSS"), order=("A", "W1", "W2", "X", "Y", "Z", "CLK", "CLKB"))

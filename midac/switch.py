@@ -32,15 +32,20 @@ CLOCKS = ("CLK", "CLKB")
 PAD_OFFSET = 1.0
 
 
+def phase_gates(phases, on, off):
+    """The gate net of each finger: on for a main finger, off for a dummy."""
+    return [on if phase == "ON" else off for phase in phases]
+
+
 def rows(width, dummies):
     """NMOS and PMOS rows; the nfet conducts on CLK and the pfet on CLKB, and each dummy takes the other phase."""
     if 2 * width < LEAST_WIDTH - 1e-9:
         raise LayoutError(f"a switch needs {LEAST_WIDTH} um of main width or more, not {2 * width:g} um")
     terminals, phases = WITH_DUMMIES if dummies else BARE
-    nfet = Row(NFET, width, NFET_LENGTH, terminals, [{"ON": "CLK", "OFF": "CLKB"}[phase] for phase in phases],
-               upper="CLK", full_bars=True, drawn_length=PFET_LENGTH, pad_offset=PAD_OFFSET)
-    pfet = Row(PFET, width, PFET_LENGTH, terminals, [{"ON": "CLKB", "OFF": "CLK"}[phase] for phase in phases],
-               upper="CLKB", full_bars=True, pad_offset=PAD_OFFSET)
+    nfet = Row(NFET, width, NFET_LENGTH, terminals, phase_gates(phases, "CLK", "CLKB"), upper="CLK", full_bars=True,
+               drawn_length=PFET_LENGTH, pad_offset=PAD_OFFSET)
+    pfet = Row(PFET, width, PFET_LENGTH, terminals, phase_gates(phases, "CLKB", "CLK"), upper="CLKB", full_bars=True,
+               pad_offset=PAD_OFFSET)
     return nfet, pfet
 
 
@@ -58,7 +63,7 @@ def nfet_switch(name="switch_nfet", width=0.75, guard_ring=True):
     Two rows of half the complementary switch's finger width, the upper one with its dummies' bar
     towards the channel, so that it is the image of the lower one with CLK and CLKB exchanged."""
     terminals, phases = WITH_DUMMIES
-    gates = [{"ON": "CLK", "OFF": "CLKB"}[phase] for phase in phases]
+    gates = phase_gates(phases, "CLK", "CLKB")
     if 4 * width < LEAST_WIDTH - 1e-9:
         raise LayoutError(f"an nfet switch needs {LEAST_WIDTH} um of main width or more, not {4 * width:g} um")
     lower = Row(NFET, width, NFET_LENGTH, terminals, gates, upper="CLK", full_bars=True, pad_offset=PAD_OFFSET)
