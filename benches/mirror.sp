@@ -5,16 +5,17 @@
 * fold: the folding nodes, where the pair's drains meet the sinks. The tail's output is the pair's
 *   common source, so each tail mirror feeds a drawn pair with both gates at vcmi and its drains at
 *   fold; the tail voltage that the pair takes is printed.
-* The sinks' outputs are the folding nodes, each under a folding cascode of 4 x 4/0.5 um that carries
-*   20 uA to the output at VDD/2, with the pair's 20 uA fed in beside it. fold_cascode, the cascodes'
-*   gate, puts the folding nodes near 0.3 V at tt; the node is printed at each corner.
+* The sinks run as in the OTA: 5 uA into the folding cascodes' gate flows through the OTA's RN into IN,
+*   and each output is a folding node under the OTA's folding cascode of 4 x 4/1 um, its drain at VDD/2.
+*   In the OTA the pair's 20 uA into each folding node and the common-mode control's 20 uA out of it
+*   cancel, so the cascode carries the sink's own 20 uA. The folding node is printed at each corner.
 * The loads' outputs are the OTA outputs at VDD/2.
-* cascode_drop: VDD less the loads' cascode gate. The OTA's cascode bias network is not designed yet;
-*   1.25 V keeps the bottom devices and the cascodes saturated at every corner.
+* cascode_drop: VDD less the loads' cascode gate, from a source, so that the loads are judged apart from
+*   the OTA's cascode bias; 1.25 V keeps the bottom devices and the cascodes saturated at every corner.
 .param vcmi = 0.45
 .param fold = 0.3
 .param iref = 10u
-.param fold_cascode = 1.0
+.param sinks_reference = 5u
 .param cascode_drop = 1.25
 
 Vdd vdd 0 {vdd}
@@ -36,23 +37,21 @@ Xsimple_pair vcmi vcmi simple_dp simple_dn simple simple diff_pair
 Vsimple_dp simple_dp 0 {fold}
 Vsimple_dn simple_dn 0 {fold}
 
-* Folding sinks: IREF into IN, each output under a folding cascode with the pair's current fed in
-Isinks_reference vdd sinks_in {iref}
+* Folding sinks: the OTA's sinks' reference through RN into IN, each output under a folding cascode
+Isinks_reference vdd sinks_cascode {sinks_reference}
+XRN sinks_cascode sinks_in 0 sky130_fd_pr__res_xhigh_po_0p35 L=9
 Xsinks sinks_in sinks_p sinks_n sinks_cascode sinks_replica 0 mirror_sinks
-Vsinks_cascode sinks_cascode 0 {fold_cascode}
 Vsinks_p_meter fold_p sinks_p 0
 Vsinks_n_meter fold_n sinks_n 0
-Ipair_p vdd fold_p 20u
-Ipair_n vdd fold_n 20u
 Voutput output 0 {vdd/2}
-XCP1 output sinks_cascode fold_p 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
-XCP2 output sinks_cascode fold_p 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
-XCP3 output sinks_cascode fold_p 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
-XCP4 output sinks_cascode fold_p 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
-XCN1 output sinks_cascode fold_n 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
-XCN2 output sinks_cascode fold_n 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
-XCN3 output sinks_cascode fold_n 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
-XCN4 output sinks_cascode fold_n 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
+XCP1 output sinks_cascode fold_p 0 sky130_fd_pr__nfet_01v8 W=4 L=1
+XCP2 output sinks_cascode fold_p 0 sky130_fd_pr__nfet_01v8 W=4 L=1
+XCP3 output sinks_cascode fold_p 0 sky130_fd_pr__nfet_01v8 W=4 L=1
+XCP4 output sinks_cascode fold_p 0 sky130_fd_pr__nfet_01v8 W=4 L=1
+XCN1 output sinks_cascode fold_n 0 sky130_fd_pr__nfet_01v8 W=4 L=1
+XCN2 output sinks_cascode fold_n 0 sky130_fd_pr__nfet_01v8 W=4 L=1
+XCN3 output sinks_cascode fold_n 0 sky130_fd_pr__nfet_01v8 W=4 L=1
+XCN4 output sinks_cascode fold_n 0 sky130_fd_pr__nfet_01v8 W=4 L=1
 
 * Cascode loads: IREF drawn out of IN, outputs held at VDD/2
 Iloads_reference loads_in 0 {iref}
@@ -63,7 +62,7 @@ Vloads_cascode loads_cascode 0 {vdd-cascode_drop}
 
 * Start the reference nodes inside their range: with IREF ideal, the solver can otherwise settle with
 * a reference node driven far below ground
-.nodeset v(tail_in)={vdd-1} v(simple_in)={vdd-1} v(loads_in)={vdd-1} v(sinks_in)=0.7
+.nodeset v(tail_in)={vdd-1} v(simple_in)={vdd-1} v(loads_in)={vdd-1} v(sinks_in)=0.7 v(sinks_cascode)=1
 
 .control
 set noaskquit
@@ -72,6 +71,7 @@ op
 
 * Take each output current in the sense that it flows
 let reference = 10e-6
+let sinks_reference = 5e-6
 let tail_current = i(Vtail_meter)
 let simple_current = i(Vsimple_meter)
 let sinks_p_current = i(Vsinks_p_meter)
@@ -82,8 +82,8 @@ let loads_n_current = i(Vloads_n)
 * Errors against the drawn ratios: tail 1:4, sinks 1:4:4, loads 1:2:2
 let tail_error_pct = (tail_current/(4*reference) - 1)*100
 let simple_error_pct = (simple_current/(4*reference) - 1)*100
-let sinks_p_error_pct = (sinks_p_current/(4*reference) - 1)*100
-let sinks_n_error_pct = (sinks_n_current/(4*reference) - 1)*100
+let sinks_p_error_pct = (sinks_p_current/(4*sinks_reference) - 1)*100
+let sinks_n_error_pct = (sinks_n_current/(4*sinks_reference) - 1)*100
 let loads_p_error_pct = (loads_p_current/(2*reference) - 1)*100
 let loads_n_error_pct = (loads_n_current/(2*reference) - 1)*100
 
@@ -95,6 +95,7 @@ let tail_in_v = v(tail_in)
 let simple_tail_v = v(simple)
 let simple_in_v = v(simple_in)
 let sinks_in_v = v(sinks_in)
+let sinks_cascode_v = v(sinks_cascode)
 let fold_v = v(fold_p)
 let sinks_replica_minus_fold_mv = (v(sinks_replica) - v(fold_p))*1e3
 let loads_in_v = v(loads_in)
@@ -114,7 +115,7 @@ print error_pct
 let error_pct = loads_n_error_pct
 print error_pct
 print tail_v tail_across_v replica_minus_tail_mv tail_in_v simple_tail_v simple_in_v sinks_in_v fold_v
-print sinks_replica_minus_fold_mv loads_in_v
+print sinks_replica_minus_fold_mv sinks_cascode_v loads_in_v
 .endc
 
 .end

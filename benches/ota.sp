@@ -4,11 +4,14 @@
 * vcmi: the filter holds the OTA inputs there. VCMO = VDD/2 is the output common mode.
 * load: each output carries the capacitance of the filter's heaviest phase, about 2 pF.
 * swing: with a 0.5 V differential step the allpass peaks at 1.245 times the step, so each output
-*   moves about 0.32 V from VCMO; the gain is also taken there (set in the control block).
-* beta: OTA1's feedback factor in P3, about 0.65, for the settling and gain-error figures (set there too).
+*   moves about 0.32 V from VCMO; the slope and the secant gain are also taken there (control block).
+* beta: OTA1's feedback factor in P3, C_B over C_B, C_A and the pair's input capacitance a side, which
+*   the AC sweep measures as the charge that the INP source delivers (control block).
 .param vcmi = 0.45
 .param iref = 10u
 .param load = 2p
+.csparam feedback = 1.4p
+.csparam sampling = 0.6p
 
 Vdd vdd 0 {vdd}
 Vcmi vcmi 0 {vcmi}
@@ -55,9 +58,13 @@ let idd_ua = -i(Vdd)*1e6
 let cmc_v = v(cmc)
 let cmc_minus_cmref_mv = (v(cmc) - v(cmref))*1e3
 let fold_v = v(xota.foldp)
+let sinks_replica_minus_fold_mv = (v(xota.sinks_replica) - v(xota.foldp))*1e3
 let loads_headroom_v = v(vdd) - v(xota.loads_top)
 let input_offset_mv = v(input)*1e3
+let zero_input = v(input)
+let zero_output = v(outp) - v(outn)
 print tail_v tail_headroom_v output_cm_v idd_ua cmc_v cmc_minus_cmref_mv fold_v loads_headroom_v input_offset_mv
+print sinks_replica_minus_fold_mv
 
 * Differential gain, unity-gain frequency and phase margin
 ac dec 40 1 1g
@@ -68,18 +75,28 @@ meas ac ugf_phase find vp(output) at=ugf_hz
 let ugf_mhz = ugf_hz/1e6
 let phase_margin_deg = 180 + ugf_phase*180/pi
 
-* Settling of the heaviest phase at a feedback factor of 0.65, one pole, and the ratio error that the
-* gain leaves (finding B4)
-let settle_ns = 12e9/(2*pi*0.65*ugf_hz)
-let gain_error_pct = -50/(0.65*10^(gain_db/20))
+* Measure the input capacitance a side at the clock frequency, where INP moves by half the input
+let input_susceptance = -imag(i(Einp))/(2*pi*frequency*0.5)
+meas ac input_cap find input_susceptance at=100k
+let input_cap_ff = input_cap*1e15
+let beta = feedback/(feedback + sampling + input_cap)
+print input_cap_ff beta
+
+* Settling of the heaviest phase at beta, one pole, and the ratio error that the gain leaves
+* (finding B4)
+let settle_ns = 12e9/(2*pi*beta*ugf_hz)
+let gain_error_pct = -50/(beta*10^(gain_db/20))
 print gain_db ugf_mhz phase_margin_deg settle_ns gain_error_pct
 
-* Gain at the swing: each output 0.32 V from VCMO, both signs, each printed as swing_gain_db too
+* Gain at the swing, each output 0.32 V from VCMO, both signs: the slope (AC) and the secant from the
+* operating point at VCMO (op1), each printed under its row's name too
 alterparam target = 0.64
 reset
 op
 let swing_cmc_minus_cmref_mv = (v(cmc) - v(cmref))*1e3
-print swing_cmc_minus_cmref_mv
+let swing_secant_high_db = db((v(outp) - v(outn) - op1.zero_output)/(v(input) - op1.zero_input))
+let swing_secant_db = swing_secant_high_db
+print swing_cmc_minus_cmref_mv swing_secant_high_db swing_secant_db
 ac lin 1 1 1
 let swing_gain_high_db = db(v(outp) - v(outn))
 let swing_gain_db = swing_gain_high_db
@@ -87,6 +104,9 @@ print swing_gain_high_db swing_gain_db
 alterparam target = -0.64
 reset
 op
+let swing_secant_low_db = db((v(outp) - v(outn) - op1.zero_output)/(v(input) - op1.zero_input))
+let swing_secant_db = swing_secant_low_db
+print swing_secant_low_db swing_secant_db
 ac lin 1 1 1
 let swing_gain_low_db = db(v(outp) - v(outn))
 let swing_gain_db = swing_gain_low_db

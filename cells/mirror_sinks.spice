@@ -23,10 +23,11 @@ XN6 OUTN IN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2
 XN7 OUTN IN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2
 XN8 OUTN IN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2
 
-* Replica row: half the fingers of a folding cascode at half its current, dummy fingers shorted to REPLICA
-XC1 IN CASCODE REPLICA VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5
-XC2 IN CASCODE REPLICA VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5
-XCD1 REPLICA VSS REPLICA VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5
-XCD2 REPLICA VSS REPLICA VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5
+* Replica row: two fingers of half a folding cascode's width, at its length and current density;
+* dummy fingers shorted to REPLICA
+XC1 IN CASCODE REPLICA VSS sky130_fd_pr__nfet_01v8 W=2 L=1
+XC2 IN CASCODE REPLICA VSS sky130_fd_pr__nfet_01v8 W=2 L=1
+XCD1 REPLICA VSS REPLICA VSS sky130_fd_pr__nfet_01v8 W=2 L=1
+XCD2 REPLICA VSS REPLICA VSS sky130_fd_pr__nfet_01v8 W=2 L=1
 
 .ends

@@ -59,10 +59,10 @@ CELLS = {
                         replica=("pfet_01v8_lvt", 25.0, 1.0, 4), gate="VCMI", replica_well=True))),
     "mirror_tail_simple": ("the same units without the replica, for comparison",
                            single(lambda: mirror.mirror("mirror_tail_simple", "pfet_01v8", 4.0, 2.0, {"OUT": 4}))),
-    "mirror_sinks": ("the OTA's folding sinks, 10 uA to 2 x 40 uA: nfet units of 2 x 2/2 um, the reference's drain "
-                     "held by a replica of the folding cascode", single(lambda: mirror.mirror(
+    "mirror_sinks": ("the OTA's folding sinks, 5 uA to 2 x 20 uA: nfet units of 2 x 2/2 um, the reference's drain "
+                     "held by a replica of the folding cascode, 2 x 2/1 um", single(lambda: mirror.mirror(
                          "mirror_sinks", "nfet_01v8", 2.0, 2.0, {"OUTP": 4, "OUTN": 4}, style="replica",
-                         replica=("nfet_01v8", 4.0, 0.5, 2), gate="CASCODE"))),
+                         replica=("nfet_01v8", 2.0, 1.0, 2), gate="CASCODE"))),
     "mirror_loads": ("the OTA's cascode loads, 10 uA to 2 x 20 uA: pfet units of 2 x 4/2 um under LVT "
                      "cascodes of 2 x 4/0.5 um", single(lambda: mirror.mirror(
                          "mirror_loads", "pfet_01v8", 4.0, 2.0, {"OUTP": 2, "OUTN": 2}, style="cascode",

@@ -107,6 +107,72 @@ def test_swing_gain_against_transfer_slope(tmp_path, bench):
     assert abs(gain - slope) < 1
 
 
+def devices(cell):
+    """{name: (drain, gate, W, L)} of the transistors of a schematic in cells/."""
+    found = {}
+    for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("X") and len(words) == 8 and "fet" in words[5]:
+            sizes = dict(word.split("=") for word in words[6:])
+            found[words[0]] = (words[1], words[2], float(sizes["W"]), float(sizes["L"]))
+    return found
+
+
+def test_sinks_replica_matches_the_folding_cascodes():
+    # The replica carries the sinks' reference and each side's cascodes the current of one output, so the
+    # replica's width must stand to a side's cascode width as the reference's units to an output's
+    ota, sinks = devices("ota"), devices("mirror_sinks")
+    cascodes = [ota[name] for name in ota if name.startswith("XCP")]
+    replica = [sinks[name] for name in ("XC1", "XC2")]
+    units = {net: sum(drain == net for drain, gate, _, _ in sinks.values() if gate == "IN")
+             for net in ("REPLICA", "OUTP")}
+    print(f"ota bench: folding cascodes {len(cascodes)} x {cascodes[0][2]:g}/{cascodes[0][3]:g} um, replica "
+          f"{len(replica)} x {replica[0][2]:g}/{replica[0][3]:g} um, sink fingers {units}")
+    assert {length for _, _, _, length in cascodes + replica} == {cascodes[0][3]}
+    width_ratio = sum(width for _, _, width, _ in cascodes) / sum(width for _, _, width, _ in replica)
+    assert width_ratio == pytest.approx(units["OUTP"] / units["REPLICA"])
+
+
+def test_sinks_replica_sits_at_the_folding_node(bench):
+    print(f"ota bench: SINKS_REPLICA less FOLDP {number(bench, 'sinks_replica_minus_fold_mv'):.3f} mV at tt")
+    assert abs(number(bench, "sinks_replica_minus_fold_mv")) < 10
+
+
+def test_feedback_factor_against_hand_calculation(bench, operating):
+    # C_B over C_B, C_A and the pair's gate capacitance a side, which the kit's model reports at the bench's
+    # operating point; the bench measures that capacitance as the INP source's charge instead
+    gate = operating["pair_cgg"]
+    hand = FEEDBACK / (FEEDBACK + INPUT + gate)
+    beta = number(bench, "beta")
+    print(f"ota bench: feedback factor {beta:.4f} with {number(bench, 'input_cap_ff'):.1f} fF a side, "
+          f"by hand {hand:.4f} with the pair's cgg of {gate * 1e15:.1f} fF")
+    assert beta == pytest.approx(hand, rel=0.05)
+    assert number(bench, "input_cap_ff") == pytest.approx(gate * 1e15, rel=0.1)
+
+
+def test_swing_secant_gain_against_dc_sweep(tmp_path, bench):
+    # Open the servo and sweep the differential input by 1 uV steps; the secant runs from the zero crossing
+    # of the output to each output 0.32 V from VCMO
+    body = bench_body("ota.sp")
+    circuit = body[1]
+    start = circuit.index("Bservo")
+    end = circuit.index("Einp")
+    body[1] = circuit[:start] + "Vdifference input 0 dc 0\n" + circuit[end:]
+    lines = kit_header("OTA DC transfer", ["ota"], VDD) + body + [
+        ".control", "dc Vdifference -2m 2m 1u", "let output = v(outp) - v(outn)",
+        "meas dc zero find v(input) when output=0", "meas dc high find v(input) when output=0.64",
+        "meas dc low find v(input) when output=-0.64", "print zero high low", ".endc"]
+    print("ota bench: DC sweep of the open-loop transfer from -2 to 2 mV, tt")
+    inputs = read(ngspice(tmp_path, "sweep.sp", lines), ["zero", "high", "low"])
+    for side, name in (("high", "swing_secant_high_db"), ("low", "swing_secant_low_db")):
+        swept = 20 * math.log10(0.64 / abs(inputs[side] - inputs["zero"]))
+        secant = number(bench, name)
+        print(f"ota bench: secant gain {side} {secant:.2f} dB, from the DC sweep {swept:.2f} dB")
+        assert abs(secant - swept) < 1
+    # The secant over a curve that flattens towards the swing lies above the slope there
+    assert number(bench, "swing_secant_db") > number(bench, "swing_gain_db")
+
+
 def test_settling_against_closed_loop_step(tmp_path, bench, operating):
     # P3: C_B from each output back to the opposite input, C_A from a step source to each input. The external
     # load makes the output's total load the bench's 2 pF, so the loop's time constant is the bench's
@@ -138,7 +204,7 @@ def test_settling_against_closed_loop_step(tmp_path, bench, operating):
     assert abs(measured["after"] - measured["before"]) == pytest.approx(0.01 * INPUT / FEEDBACK, rel=0.05)
     errors = [abs(measured["after"] - measured[name]) for name in ("early", "late")]
     measured["tau"] = 40e-9 / math.log(errors[0] / errors[1])
-    predicted = number(bench, "settle_ns") / 12 * 0.65 / beta * 1e-9
+    predicted = number(bench, "settle_ns") / 12 * number(bench, "beta") / beta * 1e-9
     print(f"ota bench: time constant {measured['tau'] * 1e9:.2f} ns, from the bench {predicted * 1e9:.2f} ns")
     assert measured["tau"] == pytest.approx(predicted, rel=0.2)
 
