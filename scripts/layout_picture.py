@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import os
 import sys
 import zlib
@@ -18,13 +19,27 @@ SHOWN = {
     "via4": (71, 44), "met5": (72, 20),
 }
 
-# Picture size and look
+# Picture size and look: the least longer and shorter sides, and the cap on the longer side, in pixels
 LONGER_SIDE = 800
+SHORTER_SIDE = 480
+LONGEST_SIDE = 2400
 MARGIN = 0.04
 BACKGROUND = "#000000"
 
-# Marks of C_A and C_B units: vermillion and sky blue, told apart in hue, lightness and shape
-MARKS = {"A": 0xD55E00, "B": 0x56B4E9}
+# Marks of units by label, colour and shape: the arrays' C_A and C_B units, and the drains' nets of the
+# mirrors and the pair. Colours are of the Okabe-Ito palette, and no two labels share both colour and shape.
+MARKS = {
+    "A": (0xD55E00, "square"),
+    "B": (0x56B4E9, "diamond"),
+    "OUT": (0x009E73, "triangle"),
+    "OUTP": (0xD55E00, "triangle"),
+    "OUTN": (0x56B4E9, "cross"),
+    "DP": (0xE69F00, "square"),
+    "DN": (0x56B4E9, "triangle"),
+    "IN": (0xF0E442, "octagon"),
+    "REPLICA": (0xCC79A7, "square"),
+}
+SHAPES = ("square", "diamond", "triangle", "octagon", "cross")
 BAND = 0.06
 CORE = 0.4
 
@@ -47,36 +62,71 @@ def lyp_path(given):
 
 
 def read_marks(path):
-    """Boxes of a marks file: a list of {"label": "A" or "B", "box": [left, bottom, right, top]} in um."""
+    """Boxes of a marks file: a list of {"label": a label of MARKS, "box": [left, bottom, right, top]} in um."""
     try:
         entries = json.loads(Path(path).read_text())
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
         raise PictureError(f"cannot read marks {path}: {error}") from error
+    if not isinstance(entries, list):
+        raise PictureError(f"marks {path} is not a list of marks")
+    if not entries:
+        raise PictureError(f"marks {path} holds no marks")
     marks = []
-    for number, entry in enumerate(entries if isinstance(entries, list) else [None], 1):
-        if not isinstance(entry, dict) or entry.get("label") not in MARKS or not isinstance(entry.get("box"), list) \
-                or len(entry["box"]) != 4 or not all(isinstance(value, (int, float)) for value in entry["box"]):
-            raise PictureError(f"marks {path}: entry {number} is not a label A or B with a box of four numbers in um")
-        left, bottom, right, top = entry["box"]
+    for number, entry in enumerate(entries, 1):
+        if not isinstance(entry, dict):
+            raise PictureError(f"marks {path}: entry {number} is not an object with a label and a box")
+        if entry.get("label") not in MARKS:
+            raise PictureError(f"marks {path}: entry {number} has the label {entry.get('label')!r}, which has no mark; "
+                               f"the marked labels are {', '.join(MARKS)}")
+        box = entry.get("box")
+        if not isinstance(box, list) or len(box) != 4 or \
+                not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in box):
+            raise PictureError(f"marks {path}: entry {number} has no box of four numbers in um")
+        left, bottom, right, top = box
         if right <= left or top <= bottom:
             raise PictureError(f"marks {path}: entry {number} has an empty box")
         marks.append((entry["label"], (left, bottom, right, top)))
     return marks
 
 
+def legend(counts):
+    """Each marked label with its colour, shape and count of units, in the order of MARKS."""
+    return ", ".join(f"{label} #{colour:06x} {shape} on {counts[label]} unit{'' if counts[label] == 1 else 's'}"
+                     for label, (colour, shape) in MARKS.items() if counts.get(label))
+
+
+def patch_points(shape, x, y, half):
+    """Corners of a centre patch of the shape about (x, y), half as wide as its bounding square."""
+    if shape == "square":
+        return [(x - half, y - half), (x + half, y - half), (x + half, y + half), (x - half, y + half)]
+    if shape == "diamond":
+        return [(x - half, y), (x, y - half), (x + half, y), (x, y + half)]
+    if shape == "triangle":
+        return [(x - half, y - half), (x + half, y - half), (x, y + half)]
+    if shape == "octagon":
+        return [(x + half * math.cos(angle), y + half * math.sin(angle))
+                for angle in (math.pi / 8 + step * math.pi / 4 for step in range(8))]
+    if shape == "cross":
+        arm = half / 3
+        return [(x - arm, y - half), (x + arm, y - half), (x + arm, y - arm), (x + half, y - arm),
+                (x + half, y + arm), (x + arm, y + arm), (x + arm, y + half), (x - arm, y + half),
+                (x - arm, y + arm), (x - half, y + arm), (x - half, y - arm), (x - arm, y - arm)]
+    raise PictureError(f"no mark shape {shape!r}; the shapes are {', '.join(SHAPES)}")
+
+
 def mark_shapes(database, label, box):
-    """A band along the box's edge and a centre patch: a square for A, a diamond for B."""
+    """A band along the box's edge and a centre patch of the label's shape."""
     left, bottom, right, top = box
     side = min(right - left, top - bottom)
     outer = database.DBox(left, bottom, right, top)
     band = database.DPolygon(outer)
     band.insert_hole(outer.enlarged(-BAND * side, -BAND * side))
     half, x, y = CORE * side / 2, (left + right) / 2, (bottom + top) / 2
-    if label == "A":
+    shape = MARKS[label][1]
+    if shape == "square":
         patch = database.DPolygon(database.DBox(x - half, y - half, x + half, y + half))
     else:
-        patch = database.DPolygon([database.DPoint(x - half, y), database.DPoint(x, y - half),
-                                   database.DPoint(x + half, y), database.DPoint(x, y + half)])
+        patch = database.DPolygon([database.DPoint(px, py) for px, py in patch_points(shape, x, y, half)])
     return band, patch
 
 
@@ -94,13 +144,17 @@ def frame(box, width, height):
 
 
 def size(box):
-    """Picture width and height in pixels: the longer side fixed, the aspect of the cell with its margin."""
+    """Picture width and height in pixels, of the aspect of the cell with its margin: the longer side
+    LONGER_SIDE or more, grown until the shorter side is SHORTER_SIDE, but never past LONGEST_SIDE."""
     left, bottom, right, top = box
     extra = 2 * MARGIN * max(right - left, top - bottom)
     width, height = right - left + extra, top - bottom + extra
+    longer, shorter = max(width, height), min(width, height)
+    # Take a hair off before rounding up, so that an exact aspect is not pushed a pixel over
+    pixels = min(LONGEST_SIDE, max(LONGER_SIDE, math.ceil(SHORTER_SIDE * longer / shorter - 1e-6)))
     if width >= height:
-        return LONGER_SIDE, max(1, round(LONGER_SIDE * height / width))
-    return max(1, round(LONGER_SIDE * width / height)), LONGER_SIDE
+        return pixels, max(1, round(pixels * height / width))
+    return max(1, round(pixels * width / height)), pixels
 
 
 def add_comment(path, text):
@@ -148,15 +202,16 @@ def draw(gds, cell_name, out, lyp, marks):
         node.visible = (node.source_layer, node.source_datatype) in shown
 
     # Draw the marks on named layers after the others, which puts them on top
-    counts = {label: 0 for label in MARKS}
-    for label, colour in MARKS.items():
+    counts = {label: sum(mark_label == label for mark_label, _ in marks) for label in MARKS}
+    for label, (colour, _) in MARKS.items():
+        if not counts[label]:
+            continue
         layer = layout.layer(database.LayerInfo(f"mark_{label}"))
         shapes = cell.shapes(layer)
         for mark_label, mark_box in marks:
             if mark_label == label:
                 for shape in mark_shapes(database, label, mark_box):
                     shapes.insert(shape)
-                counts[label] += 1
         node = view_module.LayerPropertiesNode()
         node.source = f"mark_{label}@{index + 1}"
         node.name = f"mark {label}"
@@ -180,7 +235,7 @@ def draw(gds, cell_name, out, lyp, marks):
     text = (f"{NAME} (KLayout {klayout.__version__}) drew cell {cell_name} of {gds}, {width}x{height} px over "
             f"({left:.4f}, {bottom:.4f}) to ({right:.4f}, {top:.4f}) um")
     if marks:
-        text += "; marks " + ", ".join(f"{label} #{MARKS[label]:06x} on {counts[label]} units" for label in MARKS)
+        text += "; marks " + legend(counts)
     add_comment(out, text)
     return text
 
@@ -190,7 +245,8 @@ def main(argv=None):
     parser.add_argument("gds", help="the GDS file")
     parser.add_argument("cell", help="the cell to draw")
     parser.add_argument("out", help="the PNG to write")
-    parser.add_argument("--marks", help="JSON list of {label: A or B, box: [left, bottom, right, top] in um}")
+    parser.add_argument("--marks", help=f"JSON list of {{label: one of {', '.join(MARKS)}, "
+                                         f"box: [left, bottom, right, top] in um}}")
     parser.add_argument("--lyp", help=f"layer properties (default $PDK_ROOT/{KIT_LAYERS})")
     arguments = parser.parse_args(argv)
     try:
