@@ -1,6 +1,7 @@
 """Layout pictures of the library's cells."""
 
 import argparse
+import importlib.util
 import json
 import os
 import shutil
@@ -8,9 +9,15 @@ import subprocess
 import sys
 import tempfile
 import tomllib
+from collections import defaultdict
+from dataclasses import dataclass
 from pathlib import Path
 
+import gdstk
+
+from midac import library
 from midac.checks import centroid
+from midac.shapes import LayoutError
 
 ROOT = Path(__file__).resolve().parent.parent
 SIGNOFF = ROOT / "signoff/primitives.toml"
@@ -22,9 +29,38 @@ PICTURES = "doc/pictures"
 ARRAY_PREFIX = "cap_array_"
 NETS = {"A": "TOP_A", "B": "TOP_B"}
 
+# Cells whose units are marked by the nets of their drains
+TRACED = ("mirror_tail", "mirror_tail_simple", "mirror_sinks", "mirror_loads", "diff_pair")
+
+# Traced layers by GDS layer and datatype, metals with their pin purpose
+DIFFUSION = (65, 20)
+POLY = (66, 20)
+METAL1 = ((68, 20), (68, 16))
+VIA = (68, 44)
+METAL2 = ((69, 20), (69, 16))
+BUS_LABEL = (69, 5)
+
+# Unit order token of a drain on a bus without a label
+UNLABELLED = "-"
+
+# The picture script imports klayout only when it draws, so its table of marks loads in this Python
+SPEC = importlib.util.spec_from_file_location("layout_picture", PICTURE)
+LAYOUT_PICTURE = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(LAYOUT_PICTURE)
+
 
 class PictureError(Exception):
     """A picture that cannot be made."""
+
+
+@dataclass
+class Unit:
+    """Two gate fingers about a drain: the label of the drain's bus (None on a bus without one), the
+    number of the drain's conductor, and the box from finger to finger over the diffusion, in um."""
+
+    net: str | None
+    conductor: int
+    box: tuple
 
 
 def library_cells():
@@ -63,9 +99,148 @@ def marks(cell, gds):
     return [{"label": label, "box": list(box)} for label, net in NETS.items() for box in boxes[net]]
 
 
-def draw(python, cell, gds, out):
-    """Render one cell to out with its marks; returns the counts of marked A and B units."""
-    found = marks(cell, gds) if cell.startswith(ARRAY_PREFIX) else []
+def holder(regions, point):
+    """Index of the region that holds point, or None."""
+    for index, region in enumerate(regions):
+        if region.contain(point):
+            return index
+    return None
+
+
+def centre(polygon):
+    (left, bottom), (right, top) = polygon.bounding_box()
+    return (left + right) / 2, (bottom + top) / 2
+
+
+def trace(cell_name, gds):
+    """Units of a mirror or the pair, by row from the bottom, each row left to right; raises PictureError.
+
+    A unit is two neighbouring gate fingers of one poly region about its drain, taken in pairs along
+    each run of such fingers. A lone finger of its own region is a dummy."""
+    try:
+        cells = {cell.name: cell for cell in gdstk.read_gds(str(gds)).cells}
+    except (OSError, RuntimeError) as error:
+        raise PictureError(f"{cell_name}: cannot read {gds}: {error}") from error
+    if cell_name not in cells:
+        raise PictureError(f"{cell_name}: {gds} has no cell {cell_name}")
+    cell = cells[cell_name]
+
+    # Check that the GDS labels every port of the schematic
+    try:
+        ports = library.schematic_ports(cell_name)
+    except LayoutError as error:
+        raise PictureError(f"{cell_name}: {error}") from error
+    labels = cell.get_labels()
+    missing = [port for port in ports if port not in {text.text for text in labels}]
+    if missing:
+        raise PictureError(f"{cell_name}: {shown(gds)} has no label of the ports {', '.join(missing)} of "
+                           f"cells/{cell_name}.spice, so their units cannot be marked")
+
+    # Sort the polygons by layer and merge each conductor
+    shapes = defaultdict(list)
+    for polygon in cell.get_polygons():
+        shapes[(polygon.layer, polygon.datatype)].append(polygon)
+    poly = gdstk.boolean(shapes[POLY], [], "or")
+    metal1 = gdstk.boolean([polygon for layer in METAL1 for polygon in shapes[layer]], [], "or")
+    metal2 = gdstk.boolean([polygon for layer in METAL2 for polygon in shapes[layer]], [], "or")
+
+    # Join met1 and met2 regions through the vias; met2 region i is conductor len(metal1) + i
+    parent = list(range(len(metal1) + len(metal2)))
+
+    def root(number):
+        while parent[number] != number:
+            parent[number] = parent[parent[number]]
+            number = parent[number]
+        return number
+
+    for via in shapes[VIA]:
+        lower, upper = holder(metal1, centre(via)), holder(metal2, centre(via))
+        if lower is not None and upper is not None:
+            parent[root(lower)] = root(len(metal1) + upper)
+
+    # Name conductors by the bus labels on their met2
+    names = defaultdict(set)
+    for text in labels:
+        if (text.layer, text.texttype) == BUS_LABEL:
+            region = holder(metal2, text.origin)
+            if region is None:
+                x, y = text.origin
+                raise PictureError(f"{cell_name}: label {text.text} at ({x:.3f}, {y:.3f}) um lies on no met2")
+            names[root(len(metal1) + region)].add(text.text)
+
+    def unit(first, second, bottom, top):
+        (_, _), (first_right, _) = first.bounding_box()
+        (second_left, _), (_, _) = second.bounding_box()
+        point = ((first_right + second_left) / 2, (bottom + top) / 2)
+        region = holder(metal1, point)
+        if region is None:
+            raise PictureError(f"{cell_name}: no met1 on the drain at ({point[0]:.3f}, {point[1]:.3f}) um")
+        conductor = root(region)
+        found = sorted(names[conductor])
+        if len(found) > 1:
+            raise PictureError(f"{cell_name}: the drain at ({point[0]:.3f}, {point[1]:.3f}) um joins the labels "
+                               f"{', '.join(found)}")
+        box = (first.bounding_box()[0][0], bottom, second.bounding_box()[1][0], top)
+        return Unit(found[0] if found else None, conductor, box)
+
+    # Pair the gate fingers across each diffusion
+    rows = []
+    for diffusion in sorted(shapes[DIFFUSION], key=lambda polygon: polygon.bounding_box()[0][::-1]):
+        (left, bottom), (right, top) = diffusion.bounding_box()
+        fingers = sorted((polygon for polygon in shapes[POLY]
+                          if polygon.bounding_box()[0][0] >= left and polygon.bounding_box()[1][0] <= right
+                          and polygon.bounding_box()[0][1] <= bottom and polygon.bounding_box()[1][1] >= top),
+                         key=lambda polygon: polygon.bounding_box()[0][0])
+        runs = []
+        for finger in fingers:
+            gate = holder(poly, centre(finger))
+            if runs and runs[-1][0] == gate:
+                runs[-1][1].append(finger)
+            else:
+                runs.append((gate, [finger]))
+        units = []
+        for _, run in runs:
+            if len(run) % 2 and len(run) > 1:
+                raise PictureError(f"{cell_name}: {len(run)} neighbouring gate fingers on one poly in the diffusion "
+                                   f"at ({left:.3f}, {bottom:.3f}) um, which do not pair into units")
+            if len(run) > 1:
+                units += [unit(first, second, bottom, top) for first, second in zip(run[0::2], run[1::2])]
+        if units:
+            rows.append(units)
+    if not rows:
+        raise PictureError(f"{cell_name}: no unit of two gate fingers about a drain in {shown(gds)}")
+    if not any(unit.net for row in rows for unit in row):
+        raise PictureError(f"{cell_name}: no unit's drain reaches a labelled bus in {shown(gds)}")
+    return rows
+
+
+def row_names(count):
+    """Names of count rows, the bottom one first."""
+    if count == 1:
+        return ["row"]
+    if count == 2:
+        return ["lower row", "upper row"]
+    return [f"row {number} from the bottom" for number in range(1, count + 1)]
+
+
+def unit_marks(cell, rows):
+    """The marks of a traced cell: the boxes of its units on labelled buses, in um."""
+    found = [{"label": unit.net, "box": list(unit.box)} for row in rows for unit in row if unit.net]
+    unknown = sorted({mark["label"] for mark in found} - set(LAYOUT_PICTURE.MARKS))
+    if unknown:
+        raise PictureError(f"{cell}: the units on {', '.join(unknown)} have no mark; give each net a colour and "
+                           f"shape in MARKS of scripts/layout_picture.py")
+    return found
+
+
+def picture_size(path):
+    """Width and height of a PNG from its IHDR chunk."""
+    data = path.read_bytes()
+    return int.from_bytes(data[16:20], "big"), int.from_bytes(data[20:24], "big")
+
+
+def draw(python, cell, gds, out, found):
+    """Render one cell to out with its marks; returns the count of marked units by label."""
     # Render into a scratch folder, so that a failed run leaves no partial picture
     with tempfile.TemporaryDirectory(prefix="cell_pictures_") as folder:
         drawn = Path(folder) / f"{cell}.png"
@@ -79,7 +254,7 @@ def draw(python, cell, gds, out):
             said = (done.stderr.strip() or done.stdout.strip() or f"exit status {done.returncode}").splitlines()[-1]
             raise PictureError(f"rendering {cell} failed: {said}")
         shutil.move(drawn, out)
-    return [sum(mark["label"] == label for mark in found) for label in NETS]
+    return {label: sum(mark["label"] == label for mark in found) for label in LAYOUT_PICTURE.MARKS}
 
 
 def main(argv=None):
@@ -98,14 +273,31 @@ def main(argv=None):
         if missing:
             raise PictureError(f"no GDS at {', '.join(missing)}; run make first")
 
+        # Trace every cell's marks before drawing any
+        found = {}
+        for cell, gds in layouts.items():
+            if cell.startswith(ARRAY_PREFIX):
+                found[cell] = marks(cell, gds)
+            elif cell in TRACED:
+                rows = trace(cell, gds)
+                for name, row in zip(row_names(len(rows)), rows):
+                    order = " ".join(unit.net or UNLABELLED for unit in row)
+                    note = f" ({UNLABELLED} on a bus without a label)" if any(not unit.net for unit in row) else ""
+                    print(f"cell_pictures: {cell}: {name} {order}{note}", flush=True)
+                found[cell] = unit_marks(cell, rows)
+            else:
+                found[cell] = []
+
         # Draw each cell
         folder = Path(arguments.out) if arguments.out else ROOT / PICTURES
         folder.mkdir(parents=True, exist_ok=True)
         for cell, gds in layouts.items():
             out = folder / f"{cell}.png"
-            count_a, count_b = draw(python, cell, gds, out)
-            marked = f", {count_a} A and {count_b} B units marked" if count_a + count_b else ""
-            print(f"cell_pictures: {cell}: wrote {shown(out)} ({out.stat().st_size / 1000:.1f} kB){marked}", flush=True)
+            counts = draw(python, cell, gds, out, found[cell])
+            width, height = picture_size(out)
+            marked = f", marks {LAYOUT_PICTURE.legend(counts)}" if found[cell] else ""
+            print(f"cell_pictures: {cell}: wrote {shown(out)} ({width}x{height} px, {out.stat().st_size / 1000:.1f} kB)"
+                  f"{marked}", flush=True)
     except PictureError as error:
         print(f"cell_pictures: {error}", file=sys.stderr)
         return 1
