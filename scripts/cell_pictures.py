@@ -38,7 +38,7 @@ POLY = (66, 20)
 METAL1 = ((68, 20), (68, 16))
 VIA = (68, 44)
 METAL2 = ((69, 20), (69, 16))
-BUS_LABEL = (69, 5)
+LABELS = {(68, 5): "met1", (69, 5): "met2"}
 
 # Unit order token of a drain on a bus without a label
 UNLABELLED = "-"
@@ -55,8 +55,8 @@ class PictureError(Exception):
 
 @dataclass
 class Unit:
-    """Two gate fingers about a drain: the label of the drain's bus (None on a bus without one), the
-    number of the drain's conductor, and the box from finger to finger over the diffusion, in um."""
+    """Two gate fingers about a drain: the label on the drain's conductor (None where it has none), the
+    conductor's number, and the box from finger to finger over the diffusion, in um."""
 
     net: str | None
     conductor: int
@@ -107,8 +107,14 @@ def holder(regions, point):
     return None
 
 
-def centre(polygon):
+def extent(polygon):
+    """Left, bottom, right and top of a polygon, in um."""
     (left, bottom), (right, top) = polygon.bounding_box()
+    return left, bottom, right, top
+
+
+def centre(polygon):
+    left, bottom, right, top = extent(polygon)
     return (left + right) / 2, (bottom + top) / 2
 
 
@@ -116,7 +122,7 @@ def trace(cell_name, gds):
     """Units of a mirror or the pair, by row from the bottom, each row left to right; raises PictureError.
 
     A unit is two neighbouring gate fingers of one poly region about its drain, taken in pairs along
-    each run of such fingers. A lone finger of its own region is a dummy."""
+    each run of such fingers. A finger with no neighbour on its region is a dummy."""
     try:
         cells = {cell.name: cell for cell in gdstk.read_gds(str(gds)).cells}
     except (OSError, RuntimeError) as error:
@@ -133,10 +139,11 @@ def trace(cell_name, gds):
     labels = cell.get_labels()
     missing = [port for port in ports if port not in {text.text for text in labels}]
     if missing:
-        raise PictureError(f"{cell_name}: {shown(gds)} has no label of the ports {', '.join(missing)} of "
-                           f"cells/{cell_name}.spice, so their units cannot be marked")
+        ports_named = f"port{'s' if len(missing) > 1 else ''} {', '.join(missing)}"
+        raise PictureError(f"{cell_name}: {shown(gds)} has no label of the {ports_named} of cells/{cell_name}.spice, "
+                           f"and the marks are named by the ports' labels")
 
-    # Sort the polygons by layer and merge each conductor
+    # Merge each layer's polygons
     shapes = defaultdict(list)
     for polygon in cell.get_polygons():
         shapes[(polygon.layer, polygon.datatype)].append(polygon)
@@ -144,7 +151,7 @@ def trace(cell_name, gds):
     metal1 = gdstk.boolean([polygon for layer in METAL1 for polygon in shapes[layer]], [], "or")
     metal2 = gdstk.boolean([polygon for layer in METAL2 for polygon in shapes[layer]], [], "or")
 
-    # Join met1 and met2 regions through the vias; met2 region i is conductor len(metal1) + i
+    # Number the met1 regions, then the met2 regions
     parent = list(range(len(metal1) + len(metal2)))
 
     def root(number):
@@ -153,25 +160,26 @@ def trace(cell_name, gds):
             number = parent[number]
         return number
 
+    # Join them through the vias
     for via in shapes[VIA]:
         lower, upper = holder(metal1, centre(via)), holder(metal2, centre(via))
         if lower is not None and upper is not None:
             parent[root(lower)] = root(len(metal1) + upper)
 
-    # Name conductors by the bus labels on their met2
+    # Name conductors by their labels
     names = defaultdict(set)
     for text in labels:
-        if (text.layer, text.texttype) == BUS_LABEL:
-            region = holder(metal2, text.origin)
-            if region is None:
-                x, y = text.origin
-                raise PictureError(f"{cell_name}: label {text.text} at ({x:.3f}, {y:.3f}) um lies on no met2")
-            names[root(len(metal1) + region)].add(text.text)
+        layer = LABELS.get((text.layer, text.texttype))
+        if layer is None:
+            continue
+        region = holder(metal1 if layer == "met1" else metal2, text.origin)
+        if region is None:
+            x, y = text.origin
+            raise PictureError(f"{cell_name}: label {text.text} at ({x:.3f}, {y:.3f}) um lies on no {layer}")
+        names[root(region if layer == "met1" else len(metal1) + region)].add(text.text)
 
     def unit(first, second, bottom, top):
-        (_, _), (first_right, _) = first.bounding_box()
-        (second_left, _), (_, _) = second.bounding_box()
-        point = ((first_right + second_left) / 2, (bottom + top) / 2)
+        point = ((extent(first)[2] + extent(second)[0]) / 2, (bottom + top) / 2)
         region = holder(metal1, point)
         if region is None:
             raise PictureError(f"{cell_name}: no met1 on the drain at ({point[0]:.3f}, {point[1]:.3f}) um")
@@ -180,17 +188,21 @@ def trace(cell_name, gds):
         if len(found) > 1:
             raise PictureError(f"{cell_name}: the drain at ({point[0]:.3f}, {point[1]:.3f}) um joins the labels "
                                f"{', '.join(found)}")
-        box = (first.bounding_box()[0][0], bottom, second.bounding_box()[1][0], top)
+        box = (extent(first)[0], bottom, extent(second)[2], top)
         return Unit(found[0] if found else None, conductor, box)
 
-    # Pair the gate fingers across each diffusion
+    # Find the gate fingers across each diffusion
     rows = []
-    for diffusion in sorted(shapes[DIFFUSION], key=lambda polygon: polygon.bounding_box()[0][::-1]):
-        (left, bottom), (right, top) = diffusion.bounding_box()
-        fingers = sorted((polygon for polygon in shapes[POLY]
-                          if polygon.bounding_box()[0][0] >= left and polygon.bounding_box()[1][0] <= right
-                          and polygon.bounding_box()[0][1] <= bottom and polygon.bounding_box()[1][1] >= top),
-                         key=lambda polygon: polygon.bounding_box()[0][0])
+    for diffusion in sorted(shapes[DIFFUSION], key=lambda polygon: extent(polygon)[1::-1]):
+        left, bottom, right, top = extent(diffusion)
+        fingers = []
+        for polygon in shapes[POLY]:
+            finger_left, finger_bottom, finger_right, finger_top = extent(polygon)
+            if left <= finger_left and finger_right <= right and finger_bottom <= bottom and top <= finger_top:
+                fingers.append(polygon)
+        fingers.sort(key=lambda polygon: extent(polygon)[0])
+
+        # Group neighbouring fingers of one poly region
         runs = []
         for finger in fingers:
             gate = holder(poly, centre(finger))
@@ -198,6 +210,8 @@ def trace(cell_name, gds):
                 runs[-1][1].append(finger)
             else:
                 runs.append((gate, [finger]))
+
+        # Pair each group's fingers from its left end
         units = []
         for _, run in runs:
             if len(run) % 2 and len(run) > 1:
@@ -207,6 +221,7 @@ def trace(cell_name, gds):
                 units += [unit(first, second, bottom, top) for first, second in zip(run[0::2], run[1::2])]
         if units:
             rows.append(units)
+
     if not rows:
         raise PictureError(f"{cell_name}: no unit of two gate fingers about a drain in {shown(gds)}")
     if not any(unit.net for row in rows for unit in row):
