@@ -39,7 +39,6 @@ MARKS = {
     "IN": (0xF0E442, "octagon"),
     "REPLICA": (0xCC79A7, "square"),
 }
-SHAPES = ("square", "diamond", "triangle", "octagon", "cross")
 BAND = 0.06
 CORE = 0.4
 
@@ -96,7 +95,7 @@ def legend(counts):
 
 
 def patch_points(shape, x, y, half):
-    """Corners of a centre patch of the shape about (x, y), half as wide as its bounding square."""
+    """Corners of a patch of the shape centred on (x, y), within a square of side 2 half."""
     if shape == "square":
         return [(x - half, y - half), (x + half, y - half), (x + half, y + half), (x - half, y + half)]
     if shape == "diamond":
@@ -111,7 +110,7 @@ def patch_points(shape, x, y, half):
         return [(x - arm, y - half), (x + arm, y - half), (x + arm, y - arm), (x + half, y - arm),
                 (x + half, y + arm), (x + arm, y + arm), (x + arm, y + half), (x - arm, y + half),
                 (x - arm, y + arm), (x - half, y + arm), (x - half, y - arm), (x - arm, y - arm)]
-    raise PictureError(f"no mark shape {shape!r}; the shapes are {', '.join(SHAPES)}")
+    raise PictureError(f"no mark shape {shape!r}")
 
 
 def mark_shapes(database, label, box):
@@ -150,7 +149,7 @@ def size(box):
     extra = 2 * MARGIN * max(right - left, top - bottom)
     width, height = right - left + extra, top - bottom + extra
     longer, shorter = max(width, height), min(width, height)
-    # Take a hair off before rounding up, so that an exact aspect is not pushed a pixel over
+    # Round up less a hair, so that float error at an exact aspect adds no pixel
     pixels = min(LONGEST_SIDE, max(LONGER_SIDE, math.ceil(SHORTER_SIDE * longer / shorter - 1e-6)))
     if width >= height:
         return pixels, max(1, round(pixels * height / width))

@@ -433,6 +433,8 @@ def test_units_marked_by_net(traced, traced_pictures, cell):
 
 
 def test_marks_differ_in_each_picture():
+    print(f"pictures: {len(LAYOUT_PICTURE.MARKS)} labels in the table of marks")
+
     # Every label's look is its own, and within a picture no two nets share a colour or a shape
     looks = list(LAYOUT_PICTURE.MARKS.values())
     assert len(set(looks)) == len(looks)
@@ -441,6 +443,11 @@ def test_marks_differ_in_each_picture():
         colours, shapes = zip(*(LAYOUT_PICTURE.MARKS[label] for label in labels))
         assert len(set(colours)) == len(colours) and len(set(shapes)) == len(shapes), labels
     assert LAYOUT_PICTURE.MARKS["A"] == (0xD55E00, "square") and LAYOUT_PICTURE.MARKS["B"] == (0x56B4E9, "diamond")
+
+    # Every shape of the table is drawn about the centre, which the marks test samples
+    for _, shape in looks:
+        points = LAYOUT_PICTURE.patch_points(shape, 0, 0, 1)
+        assert len(points) >= 3 and all(max(abs(x), abs(y)) <= 1 + 1e-9 for x, y in points), shape
 
 
 def test_long_thin_cell_picture_size(traced, traced_pictures):
