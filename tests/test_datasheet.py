@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from midac import datasheet
+from midac.datasheet.kinds import schematics
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "doc/source/switch.rst"
@@ -267,10 +268,10 @@ def test_verdict_names_every_missed_row(tmp_path):
     folder = write_run(tmp_path / "primitives", text.replace("schematic", "layout"))
     page = datasheet.Page(small_source(tmp_path, ""), datasheet.Run(folder), ROOT)
     page.write(tmp_path / "unused.rst")
-    sentence = page.verdict(["switch_on_resistance", "switch_pedestal"], [])
+    sentence = page.directive(datasheet.Directive("verdict", ["switch_on_resistance", "switch_pedestal"], [], 1))
     assert sentence == ("On these figures switch_on_resistance is missed at tt and switch_pedestal is missed at "
                         "ff_1v98_m40c.")
-    assert page.verdict(["switch_pedestal", "switch_on_resistance"], []) == (
+    assert page.directive(datasheet.Directive("verdict", ["switch_pedestal", "switch_on_resistance"], [], 1)) == (
         "On these figures switch_pedestal is missed at ff_1v98_m40c and switch_on_resistance is missed at tt.")
 
 
@@ -368,7 +369,7 @@ def test_blocks_refuse_an_instance_of_the_wrong_count(tmp_path):
     root = schematic_root(tmp_path, "XP A B A B VSS diff_pair\n")
     page = datasheet.Page(tmp_path / "page.rst", None, root)
     with pytest.raises(datasheet.DatasheetError, match="gives 5 nets to diff_pair, which has 6 ports"):
-        page.blocks(["amplifier"], [])
+        schematics.blocks(page, datasheet.Directive("blocks", ["amplifier"], [], 1))
     print("datasheet: an instance with a net short refused")
 
 
@@ -461,3 +462,4 @@ def test_ports_table_names_its_cells(tmp_path):
     text = datasheet.Page(small_source(tmp_path, body), datasheet.Run(folder), ROOT).write(tmp_path / "x.rst")
     assert "Ports of ``inverter``:\n\n====" in text
     assert datasheet.cells_text(["a", "b", "c"]) == "``a``, ``b`` and ``c``"
+
