@@ -151,11 +151,19 @@ as well, because KLayout's pictures of GDS drawn again equalled the committed on
 | `arrangements FILE` | the four arrangements of a placement file with their figures |
 | `coupling CELL...` | capacitance of each indented `HEADING = NET NET` pair, from the run's extracted netlists; the devices' own capacitance is the models' and is left out |
 | `samples ROW...` | each value of a row over mismatch seeds, with where and how it was taken, its limit and margin |
+| `results FILE` | a csv file of `doc/results/` as written, after a sentence naming it and the command that wrote it |
 
 A column's source is a row (its one value at the corner in `spec/values.csv`, checked against the bench's
 logs), a figure that the bench's deck or post script printed, `NAME of ROW` (a printed figure that must be one
 of the row's values), or `margin` before either of the last two kinds or a row. A margin is the distance to
 the nearer limit, negative when the row is missed.
+
+Figures of runs made by hand outside CI, such as the corner crossings, are committed as small csv files in
+`doc/results/` and shown by a `results` line, so that none is typed into a source. The first line of such a
+file must be `# written by: COMMAND`, naming the command that wrote it. The second line is the header, and
+every further line is a row with as many cells as the header, none of them empty. Cells are shown as written,
+and numbers are not formatted again. These figures are not the run's, so they take no part in the `source`
+sentence's netlists.
 
 The pictures in `doc/pictures/` are drawn by `make pictures` (`scripts/cell_pictures.py`) from the built GDS,
 with KLayout's Python module under `$PYTHON_EXE`.
