@@ -463,3 +463,71 @@ def test_ports_table_names_its_cells(tmp_path):
     assert "Ports of ``inverter``:\n\n====" in text
     assert datasheet.cells_text(["a", "b", "c"]) == "``a``, ``b`` and ``c``"
 
+
+RESULTS = ROOT / "tests/cases/results_table.csv"
+
+
+def results_root(tmp_path, text):
+    """A project root with the configuration, the run's inputs and doc/results/table.csv."""
+    root = tmp_path / "root"
+    (root / "doc/results").mkdir(parents=True)
+    for folder in ("signoff", "cells", "benches"):
+        (root / folder).symlink_to(ROOT / folder)
+    (root / "doc/results/table.csv").write_text(text)
+    return root
+
+
+def test_results_table_as_written(tmp_path):
+    root = results_root(tmp_path, RESULTS.read_text())
+    folder = write_run(tmp_path / "primitives")
+    page = datasheet.Page(small_source(tmp_path, ".. datasheet:: results doc/results/table.csv\n"),
+                          datasheet.Run(folder), root)
+    text = page.write(tmp_path / "unused.rst")
+    print("datasheet: results table of doc/results/table.csv")
+    assert ("The table below is doc/results/table.csv, written by ``hand, as a test case of "
+            "tests/test_datasheet.py``.\n\n"
+            "======  =====  ====================\n"
+            "Case    Value  Note\n"
+            "======  =====  ====================\n"
+            "first   2.50   as written\n"
+            "second  -1e-3  quoted, with a comma\n"
+            "======  =====  ====================\n") in text
+    assert page.netlists == set()
+    assert "The figures below come from the run of" in text
+
+
+LINES = RESULTS.read_text().splitlines(keepends=True)
+
+
+@pytest.mark.parametrize("case, argument, text, message", [
+    ("one cell too many", None, RESULTS.read_text().replace("as written", "as written,extra"),
+     "table.csv:3: the line has 4 cells, not the header's 3"),
+    ("one cell too few", None, RESULTS.read_text().replace(",as written", ""),
+     "table.csv:3: the line has 2 cells, not the header's 3"),
+    ("a header line only", None, "".join(LINES[:2]), "table.csv:2: the header has no rows below it"),
+    ("no header", None, LINES[0], "table.csv:2: the header is missing"),
+    ("missing written-by line", None, "".join(LINES[1:]),
+     "table.csv:1: the first line must be '# written by: COMMAND'"),
+    ("blank command", None, "# written by:  \n" + "".join(LINES[1:]), "table.csv:1: '# written by:' names no command"),
+    ("empty cell", None, RESULTS.read_text().replace("-1e-3", ""), "table.csv:4: cell 2 is empty"),
+    ("quote left open", None, RESULTS.read_text().replace('with a comma"', "with a comma"),
+     "table.csv:4: unexpected end of data"),
+    ("path outside doc/results", "tests/cases/results_table.csv", None,
+     "small.rst:8: results reads a .csv file under doc/results/, not tests/cases/results_table.csv"),
+    ("path out of doc/results by ..", "doc/results/../table.csv", None,
+     "small.rst:8: results reads a .csv file under doc/results/, not doc/results/../table.csv"),
+    ("path not of a csv file", "doc/results/table.txt", None,
+     "small.rst:8: results reads a .csv file under doc/results/, not doc/results/table.txt"),
+    ("missing file", "doc/results/absent.csv", None, "doc/results/absent.csv does not exist"),
+    ("two files", "doc/results/table.csv doc/results/table.csv", None,
+     "small.rst:8: results takes one csv file, not 2 arguments"),
+    ("indented lines", "doc/results/table.csv\n\n   Case = Value", None,
+     "small.rst:8: results takes no indented lines"),
+])
+def test_results_refuses(tmp_path, case, argument, text, message):
+    print(f"datasheet: refusing the results file on {case}")
+    root = results_root(tmp_path, RESULTS.read_text() if text is None else text)
+    body = f".. datasheet:: results {argument or 'doc/results/table.csv'}\n"
+    page = datasheet.Page(small_source(tmp_path, body), datasheet.Run(write_run(tmp_path / "primitives")), root)
+    with pytest.raises(datasheet.DatasheetError, match=re.escape(message)):
+        page.write(tmp_path / "unused.rst")
