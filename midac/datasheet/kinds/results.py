@@ -33,7 +33,7 @@ def read_results(path):
     """The command, header and rows of a results file, with every cell as written."""
     lines = text_of(path, DatasheetError).splitlines()
 
-    # Check the command line
+    # Check the written-by line
     if not lines or not lines[0].startswith(WRITTEN_BY):
         raise DatasheetError(f"{path}:1: the first line must be '{WRITTEN_BY} COMMAND'")
     command = lines[0][len(WRITTEN_BY):].strip()
