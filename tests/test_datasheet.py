@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from midac import datasheet
+from midac.datasheet.kinds import schematics
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "doc/source/switch.rst"
@@ -267,10 +268,10 @@ def test_verdict_names_every_missed_row(tmp_path):
     folder = write_run(tmp_path / "primitives", text.replace("schematic", "layout"))
     page = datasheet.Page(small_source(tmp_path, ""), datasheet.Run(folder), ROOT)
     page.write(tmp_path / "unused.rst")
-    sentence = page.verdict(["switch_on_resistance", "switch_pedestal"], [])
+    sentence = page.directive(datasheet.Directive("verdict", ["switch_on_resistance", "switch_pedestal"], [], 1))
     assert sentence == ("On these figures switch_on_resistance is missed at tt and switch_pedestal is missed at "
                         "ff_1v98_m40c.")
-    assert page.verdict(["switch_pedestal", "switch_on_resistance"], []) == (
+    assert page.directive(datasheet.Directive("verdict", ["switch_pedestal", "switch_on_resistance"], [], 1)) == (
         "On these figures switch_pedestal is missed at ff_1v98_m40c and switch_on_resistance is missed at tt.")
 
 
@@ -368,7 +369,7 @@ def test_blocks_refuse_an_instance_of_the_wrong_count(tmp_path):
     root = schematic_root(tmp_path, "XP A B A B VSS diff_pair\n")
     page = datasheet.Page(tmp_path / "page.rst", None, root)
     with pytest.raises(datasheet.DatasheetError, match="gives 5 nets to diff_pair, which has 6 ports"):
-        page.blocks(["amplifier"], [])
+        schematics.blocks(page, datasheet.Directive("blocks", ["amplifier"], [], 1))
     print("datasheet: an instance with a net short refused")
 
 
@@ -461,3 +462,72 @@ def test_ports_table_names_its_cells(tmp_path):
     text = datasheet.Page(small_source(tmp_path, body), datasheet.Run(folder), ROOT).write(tmp_path / "x.rst")
     assert "Ports of ``inverter``:\n\n====" in text
     assert datasheet.cells_text(["a", "b", "c"]) == "``a``, ``b`` and ``c``"
+
+
+RESULTS = ROOT / "tests/cases/results_table.csv"
+
+
+def results_root(tmp_path, text):
+    """A project root with the configuration, the run's inputs and doc/results/table.csv."""
+    root = tmp_path / "root"
+    (root / "doc/results").mkdir(parents=True)
+    for folder in ("signoff", "cells", "benches"):
+        (root / folder).symlink_to(ROOT / folder)
+    (root / "doc/results/table.csv").write_text(text)
+    return root
+
+
+def test_results_table_as_written(tmp_path):
+    root = results_root(tmp_path, RESULTS.read_text())
+    folder = write_run(tmp_path / "primitives")
+    page = datasheet.Page(small_source(tmp_path, ".. datasheet:: results doc/results/table.csv\n"),
+                          datasheet.Run(folder), root)
+    text = page.write(tmp_path / "unused.rst")
+    print("datasheet: results table of doc/results/table.csv")
+    assert ("The table below is doc/results/table.csv, written by ``hand, as a test case of "
+            "tests/test_datasheet.py``.\n\n"
+            "======  =====  ====================\n"
+            "Case    Value  Note\n"
+            "======  =====  ====================\n"
+            "first   2.50   as written\n"
+            "second  -1e-3  quoted, with a comma\n"
+            "======  =====  ====================\n") in text
+    assert page.netlists == set()
+    assert "The figures below come from the run of" in text
+
+
+LINES = RESULTS.read_text().splitlines(keepends=True)
+
+
+@pytest.mark.parametrize("case, argument, text, message", [
+    ("one cell too many", None, RESULTS.read_text().replace("as written", "as written,extra"),
+     "table.csv:3: the line has 4 cells, not the header's 3"),
+    ("one cell too few", None, RESULTS.read_text().replace(",as written", ""),
+     "table.csv:3: the line has 2 cells, not the header's 3"),
+    ("a header line only", None, "".join(LINES[:2]), "table.csv:2: the header has no rows below it"),
+    ("no header", None, LINES[0], "table.csv:2: the header is missing"),
+    ("missing written-by line", None, "".join(LINES[1:]),
+     "table.csv:1: the first line must be '# written by: COMMAND'"),
+    ("blank command", None, "# written by:  \n" + "".join(LINES[1:]), "table.csv:1: '# written by:' names no command"),
+    ("empty cell", None, RESULTS.read_text().replace("-1e-3", ""), "table.csv:4: cell 2 is empty"),
+    ("quote left open", None, RESULTS.read_text().replace('with a comma"', "with a comma"),
+     "table.csv:4: unexpected end of data"),
+    ("path outside doc/results", "tests/cases/results_table.csv", None,
+     "small.rst:8: results reads a .csv file under doc/results/, not tests/cases/results_table.csv"),
+    ("path out of doc/results by ..", "doc/results/../table.csv", None,
+     "small.rst:8: results reads a .csv file under doc/results/, not doc/results/../table.csv"),
+    ("path not of a csv file", "doc/results/table.txt", None,
+     "small.rst:8: results reads a .csv file under doc/results/, not doc/results/table.txt"),
+    ("missing file", "doc/results/absent.csv", None, "doc/results/absent.csv does not exist"),
+    ("two files", "doc/results/table.csv doc/results/table.csv", None,
+     "small.rst:8: results takes one csv file, not 2 arguments"),
+    ("indented lines", "doc/results/table.csv\n\n   Case = Value", None,
+     "small.rst:8: results takes no indented lines"),
+])
+def test_results_refuses(tmp_path, case, argument, text, message):
+    print(f"datasheet: refusing the results file on {case}")
+    root = results_root(tmp_path, RESULTS.read_text() if text is None else text)
+    body = f".. datasheet:: results {argument or 'doc/results/table.csv'}\n"
+    page = datasheet.Page(small_source(tmp_path, body), datasheet.Run(write_run(tmp_path / "primitives")), root)
+    with pytest.raises(datasheet.DatasheetError, match=re.escape(message)):
+        page.write(tmp_path / "unused.rst")
