@@ -365,6 +365,19 @@ def test_schematic_refuses(tmp_path, case, text, message):
         datasheet.read_schematic(schematic_root(tmp_path, text), "amplifier")
 
 
+@pytest.mark.parametrize("line, dummy", [
+    ("XM A B A VSS sky130_fd_pr__nfet_01v8 W=1 L=1", True),
+    ("XM A VSS B VSS sky130_fd_pr__nfet_01v8 W=1 L=1", True),
+    ("XM A B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1", False),
+    ("XM A VSS VSS B sky130_fd_pr__nfet_01v8 W=1 L=1", False),
+])
+def test_dummies_are_shorted_or_held_off(tmp_path, line, dummy):
+    # A separator finger between two branches has its gate on the bulk and its drain and source on the branches
+    _, groups = datasheet.read_schematic(schematic_root(tmp_path, line + "\n"), "amplifier")
+    print(f"datasheet: '{line}' is {'a dummy' if groups[0]['dummy'] else 'a device'}")
+    assert groups[0]["dummy"] is dummy
+
+
 def test_blocks_refuse_an_instance_of_the_wrong_count(tmp_path):
     root = schematic_root(tmp_path, "XP A B A B VSS diff_pair\n")
     page = datasheet.Page(tmp_path / "page.rst", None, root)

@@ -39,8 +39,9 @@ def read_schematic(root, cell):
             elif set(sizes) != {"w", "l"}:
                 raise DatasheetError(f"{path}: {words[0]} needs W and L")
             elif len(terminals) == 5 and "fet" in terminals[4]:
-                drain, gate, source, _, model = terminals
-                key = ("transistor", model, gate, drain == source, sizes["w"], sizes["l"])
+                # A transistor is a dummy when its channel is shorted or its gate sits on its bulk, which holds it off
+                drain, gate, source, bulk, model = terminals
+                key = ("transistor", model, gate, drain == source or gate == bulk, sizes["w"], sizes["l"])
             elif len(terminals) == 3 and "cap" in terminals[2]:
                 top, bottom, model = terminals
                 key = ("capacitor", model, top, top == bottom, sizes["w"], sizes["l"])
@@ -49,6 +50,6 @@ def read_schematic(root, cell):
             groups.setdefault(key, []).append(words[0])
     if ports is None or not groups:
         raise DatasheetError(f"{path} holds no subcircuit with devices")
-    return ports, [{"kind": kind, "model": model, "net": net, "shorted": shorted, "w": width, "l": length,
+    return ports, [{"kind": kind, "model": model, "net": net, "dummy": dummy, "w": width, "l": length,
                     "names": names}
-                   for (kind, model, net, shorted, width, length), names in groups.items()]
+                   for (kind, model, net, dummy, width, length), names in groups.items()]

@@ -33,7 +33,7 @@ def devices(page, directive):
             if group["kind"] not in ("transistor", "capacitor"):
                 continue
             kinds.add(group["kind"])
-            shown_role = "dummy" if group["shorted"] else role
+            shown_role = "dummy" if group["dummy"] else role
             rows.append([cell, names_text(group["names"]), group["model"], shown_role, group["net"],
                          group["w"], group["l"], str(len(group["names"]))])
     if not rows:
