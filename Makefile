@@ -12,6 +12,7 @@ LIBRARY := switch_complementary switch_complementary_bare switch_nfet inverter n
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds) $(LIBRARY:%=$(BUILD)/gds/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(wildcard midac/*.py)
+DATASHEET := $(wildcard midac/datasheet/*.py midac/datasheet/kinds/*.py)
 
 .PHONY: all test proof pictures datasheets pages clean
 
@@ -38,7 +39,7 @@ $(BUILD)/placements/cap_array_6_14.placement: $(BUILD)/setup.stamp $(SOURCES)
 	$(RUN) -m midac place 6 14 --out $@
 
 # Placement report against the study, which signoff compares with the committed one
-$(BUILD)/doc/placement_study.rst: $(BUILD)/setup.stamp $(SOURCES) scripts/placement_study.py tests/fixtures/study_matrices.txt tests/fixtures/study_table.tsv
+$(BUILD)/doc/placement_study.rst: $(BUILD)/setup.stamp $(SOURCES) $(DATASHEET) scripts/placement_study.py tests/fixtures/study_matrices.txt tests/fixtures/study_table.tsv
 	$(RUN) scripts/placement_study.py --out $@
 
 # Behavioural proof of the filter's phase table, and the null figures of its step record
