@@ -24,7 +24,7 @@ def on_grid(value):
 
 def check_size(what, value, least):
     """Refuse a size that is off the grid or under the kit's minimum."""
-    if not isinstance(value, (int, float)) or isinstance(value, bool) or math.isnan(value):
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
         raise LayoutError(f"{what} must be a number of um, not {value!r}")
     if not on_grid(value):
         raise LayoutError(f"{what} of {value} um is not on the {tech.GRID * 1000:g} nm grid")

@@ -58,6 +58,14 @@ def test_array_sources_that_do_not_fit_are_refused(tmp_path, capsys, arguments, 
     assert not out.exists()
 
 
+@pytest.mark.parametrize("side", ["nan", "inf", "-inf", "infinity", "1e400"])
+def test_side_that_is_not_finite_is_refused(tmp_path, capsys, side):
+    out = tmp_path / "array.gds"
+    message = refused(capsys, ["array", "--matrix", "AB,BA", "--name", "unsized", f"--side={side}", "--out", str(out)])
+    assert message == f"midac: MIM width must be a number of um, not {float(side)!r}"
+    assert not out.exists()
+
+
 @pytest.mark.parametrize("command", [["cell", "inverter"], ["place", "6", "14"],
                                      ["array", "--matrix", MATRIX, "--name", "refused"]])
 def test_folder_as_output_is_refused(tmp_path, capsys, command):

@@ -1,5 +1,7 @@
 """Geometry helpers."""
 
+import math
+
 import gdstk
 import pytest
 
@@ -30,6 +32,12 @@ def test_size_under_minimum_is_refused():
 def test_size_that_is_no_number_is_refused():
     with pytest.raises(LayoutError, match="must be a number"):
         check_size("MIM width", "7", 2.0)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+def test_size_that_is_not_finite_is_refused(value):
+    with pytest.raises(LayoutError, match=f"^MIM width must be a number of um, not {value!r}$"):
+        check_size("MIM width", value, 2.0)
 
 
 def test_narrow_shape_is_refused():
