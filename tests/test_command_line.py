@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 MATRIX = "BBABB,ABBAB,BABBA,BBABB"
 PLACEMENT = ROOT / "cells/cap_array_6_14.placement"
 STUDY = ROOT / "tests/fixtures/study_matrices.txt"
+MISCOUNTED = ROOT / "tests/cases/placement_5_14_miscounted.placement"
 NAME_RULE = "a cell name starts with a letter and holds only letters, digits and _, not "
 
 
@@ -55,6 +56,15 @@ def test_array_sources_that_do_not_fit_are_refused(tmp_path, capsys, arguments, 
     out = tmp_path / "array.gds"
     found = refused(capsys, ["array", *arguments, "--name", "refused", "--out", str(out)])
     assert found.startswith(f"midac: {message}")
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("arrangement", ["plain", "centroid_correlated"])
+def test_placement_whose_counts_differ_from_its_header_is_refused(tmp_path, capsys, arrangement):
+    out = tmp_path / "array.gds"
+    message = refused(capsys, ["array", "--placement", str(MISCOUNTED), "--arrangement", arrangement,
+                               "--name", "miscounted", "--out", str(out)])
+    assert message == f"midac: {MISCOUNTED}:7: arrangement plain holds 4 A and 15 B units, but line 1 names place 5 14"
     assert not out.exists()
 
 
