@@ -1,6 +1,7 @@
 """Null post script on closed-form records."""
 
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -12,6 +13,7 @@ import filter_model as model
 from midac.analysis import null
 
 ROOT = Path(__file__).resolve().parent.parent
+RUN_LOG = ROOT / "tests/cases/filter_ideal_run.txt"
 RATIO = 6 / 14
 PERIODS = model.record_length(RATIO)
 SETTLE = model.settle_length(RATIO)
@@ -238,6 +240,25 @@ def with_line(text, start, new):
 ])
 def test_garbled_record_fails(start, new, message):
     refused(with_line(model.write(model.step_outputs(RATIO, PERIODS)), start, new), message)
+
+
+def test_run_log_with_progress_line_is_measured():
+    text = RUN_LOG.read_bytes().decode()
+    print(f"null: {RUN_LOG.name} holds {text.count(chr(13))} carriage returns in {text.count(chr(10))} lines")
+    assert text.count("\r") > 30
+    found = figures(text)
+    assert found.frequency_hz == pytest.approx(model.null_hz(RATIO), rel=1e-4)
+
+
+def test_garbled_run_log_names_its_line_counted_on_newlines(tmp_path):
+    lines = RUN_LOG.read_bytes().decode().split("\n")
+    number = next(index for index, line in enumerate(lines, 1) if line.startswith("sample 7 "))
+    assert number == 24 and "\r" in "".join(lines[:number])
+    lines[number - 1] = "sample 7 0.51.1243"
+    log = tmp_path / "run.log"
+    log.write_bytes("\n".join(lines).encode())
+    with pytest.raises(null.RecordError, match=f"^{re.escape(str(log))}:24: '0.51.1243' is not a number"):
+        null.read(log)
 
 
 def test_record_without_step_samples_fails():

@@ -53,10 +53,21 @@ class Null:
     depth_db: float
 
 
+def numbered_lines(text):
+    """Lines with their numbers as an editor counts them, on newlines only.
+
+    ngspice's progress line holds a carriage return after every reading, so each piece between carriage
+    returns is read as a line of its own, under the number of the line that holds it.
+    """
+    for line_number, line in enumerate(text.split("\n"), 1):
+        for piece in line.split("\r"):
+            yield line_number, piece
+
+
 def parse(text, name="record"):
     """Read fs_hz, step_v and the sample lines; other lines are the simulator's and are passed over."""
     headers, samples = {}, {}
-    for line_number, line in enumerate(text.splitlines(), 1):
+    for line_number, line in numbered_lines(text):
         where = f"{name}:{line_number}"
         words = line.split()
         if not words:
