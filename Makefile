@@ -49,7 +49,10 @@ proof: $(BUILD)/setup.stamp
 	@echo "make: ngspice -b filter_ideal.sp in $(BUILD)/filter_ideal"
 	@cd $(BUILD)/filter_ideal && OMP_NUM_THREADS=1 ngspice -b filter_ideal.sp > run.log 2>&1 || { \
 		echo "make: ngspice failed; its log is $(BUILD)/filter_ideal/run.log"; \
-		echo "make: $$(grep -m1 -iE 'error|not found|stopped' run.log || tail -n1 run.log)"; exit 1; }
+		cr=$$(printf '\r'); \
+		{ grep -m1 -A1 -iE 'no such command|error|not found|stopped' run.log || tail -n1 run.log; } | \
+			while IFS= read -r line; do line=$${line%$$cr}; line=$${line##*$$cr}; [ -z "$$line" ] || echo "make: $$line"; done; \
+		exit 1; }
 	$(RUN) -m midac.analysis.null $(BUILD)/filter_ideal/run.log
 
 # Layout pictures of the library's cells for the datasheets, drawn by KLayout under $(PYTHON_EXE)

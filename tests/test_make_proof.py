@@ -42,6 +42,39 @@ def test_failed_deck_names_its_log_and_first_error(tmp_path):
     assert f"make: {first}" in done.stdout
 
 
+def printed(done):
+    """The lines that make prints after naming the failed run's log."""
+    lines = done.stdout.splitlines()
+    start = lines.index("make: ngspice failed; its log is build/filter_ideal/run.log") + 1
+    return [line.removeprefix("make: ") for line in lines[start:] if line.startswith("make: ")]
+
+
+def test_unknown_command_is_printed_before_what_it_stops(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    deck = (ROOT / "benches/filter_ideal.sp").read_text()
+    assert "\ntran 10n " in deck
+    done = proof(project(tmp_path, deck.replace("\ntran 10n ", "\ntrann 10n ")), os.environ["PATH"])
+    assert done.returncode != 0
+    log = (tmp_path / "build/filter_ideal/run.log").read_text().splitlines()
+    cause = log.index("trann: no such command available in ngspice")
+    first_error = next(index for index, line in enumerate(log) if "error" in line.lower())
+    assert cause < first_error, "the unknown command comes before the first error line"
+    assert printed(done) == log[cause:cause + 2]
+
+
+def test_bad_capacitor_value_is_printed_with_its_instance(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    deck = (ROOT / "benches/filter_ideal.sp").read_text()
+    number = next(index for index, line in enumerate(deck.splitlines(), 1) if line.startswith("Cinput_p "))
+    deck = deck.replace("Cinput_p xp 0 10f\n", "Cinput_p xp 0 ten\n")
+    done = proof(project(tmp_path, deck), os.environ["PATH"])
+    assert done.returncode != 0
+    shown = printed(done)
+    assert shown[0] == f"Error on line {number} or its substitute:"
+    assert shown[1].split() == ["c.xota0.cinput_p", "x0p", "0", "ten"]
+    assert len(shown) == 2
+
+
 def test_missing_ngspice_is_named(tmp_path):
     tools = tmp_path / "tools"
     tools.mkdir()
