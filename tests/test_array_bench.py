@@ -84,6 +84,10 @@ def test_missing_file_fails(tmp_path):
     ("Cw4 TOP_A TOP_B 59.3f", "X5 TOP_A TOP_B VSS VSS sky130_fd_pr__nfet_5v0 w=1 l=0.5", "cannot read 'X5"),
     (".ends small_array", "", "has no .ends"),
     (".subckt small_array", "Cw9 TOP_A VSS 1f\n.subckt small_array", "stands outside a .subckt"),
+    (".ends small_array", ".subckt inner TOP_A\n.ends inner\n.ends small_array",
+     "damaged.spice:17: a .subckt inside another, or without a name"),
+    (".subckt small_array TOP_A BOTTOM_A TOP_B BOTTOM_B VSS", ".subckt",
+     "damaged.spice:2: a .subckt inside another, or without a name"),
 ])
 def test_damaged_case_fails(tmp_path, old, new, message):
     print(f"capacitance: refusing '{new}'")

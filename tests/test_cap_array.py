@@ -7,7 +7,7 @@ import gdstk
 import numpy
 import pytest
 
-from midac import cap_array, mimcap, study, tech
+from midac import cap_array, mimcap, placer, study, tech
 from midac.__main__ import main
 from midac.checks import guard_ring as ring_check
 from midac.checks import obligations
@@ -180,6 +180,29 @@ def test_every_row_line_meets_one_trunk_across_its_width(case, rows, layer_name)
 def test_spare_is_strapped_to_its_left_neighbour(matrix, straps):
     print(f"cap_array: straps of the spares in {matrix}")
     assert cap_array.spare_straps(matrix) == straps
+
+
+@pytest.mark.parametrize("case", ["5/14 plain", "spare on the left"])
+def test_spare_strap_covers_the_path_to_its_neighbour(case):
+    matrix = placer.place(5, 14)["arrangements"]["plain"]["matrix"] if case == "5/14 plain" else ["AAA", ".BB", "AAA"]
+    print(f"cap_array: met4 straps of the spare in {case}, {' '.join(matrix)}")
+    _, top, _ = cap_array.draw(matrix, "spared")
+    pitch, half = mimcap.Unit().pitch, cap_array.RING_STRAP_WIDTH / 2
+    met4 = [polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == tech.layer("met4")]
+
+    # Sites count the ring as row and column 0, and row 0 lies at the top
+    def centre(row, column):
+        return column * pitch, (len(matrix) + 1 - row) * pitch
+
+    straps = cap_array.spare_straps(matrix)
+    assert straps
+    for site, neighbour in straps:
+        (x, y), (other_x, other_y) = centre(*site), centre(*neighbour)
+        path = gdstk.rectangle((min(x, other_x) - half, min(y, other_y) - half),
+                               (max(x, other_x) + half, max(y, other_y) + half))
+        uncovered = gdstk.boolean(path, met4, "not")
+        assert not uncovered, f"met4 leaves {sum(polygon.area() for polygon in uncovered):.3f} um2 of the strap from " \
+                              f"{site} to {neighbour} open"
 
 
 def flat_boxes(top, layer_name):

@@ -76,6 +76,13 @@ def test_side_that_is_not_finite_is_refused(tmp_path, capsys, side):
     assert not out.exists()
 
 
+def test_output_in_folders_not_made_yet_is_written(tmp_path):
+    out = tmp_path / "new" / "deeper" / "array.gds"
+    print(f"command line: writing {out}")
+    assert main(["array", "--matrix", "AB,BA", "--name", "nested", "--out", str(out)]) == 0
+    assert out.is_file()
+
+
 @pytest.mark.parametrize("command", [["cell", "inverter"], ["place", "6", "14"],
                                      ["array", "--matrix", MATRIX, "--name", "refused"]])
 def test_folder_as_output_is_refused(tmp_path, capsys, command):

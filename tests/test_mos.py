@@ -127,6 +127,53 @@ def test_diffusion_ends_past_the_outer_gates(kind, width, length, fingers):
     assert row.right == pytest.approx(right, abs=1e-6)
 
 
+MOS_CELLS = [name for name in library.CELLS if not name.startswith("cap_array")]
+
+
+def bounding_box(cell, names):
+    """(left, bottom, right, top) of a cell's shapes on the named layers."""
+    boxes = [polygon.bounding_box() for name in names for polygon in shapes(cell, name)]
+    return (min(box[0][0] for box in boxes), min(box[0][1] for box in boxes),
+            max(box[1][0] for box in boxes), max(box[1][1] for box in boxes))
+
+
+@pytest.mark.parametrize("name", MOS_CELLS)
+def test_extent_is_the_box_of_diffusion_poly_and_pads(monkeypatch, name):
+    drawn = []
+    draw = mos.Row.draw
+
+    def recorded(row, cell):
+        stubs = draw(row, cell)
+        drawn.append((row, cell))
+        return stubs
+
+    monkeypatch.setattr(mos.Row, "draw", recorded)
+    library.draw(name)
+    print(f"mos: {name} draws {len(drawn)} rows")
+    assert drawn
+    for row, cell in drawn:
+        extent = row.extent()
+        # The pads' li1 sets the ends, the poly bars the top and bottom
+        found = bounding_box(cell, ("diff", "poly", "li1"))
+        assert (extent.left, extent.bottom, extent.right, extent.top) == pytest.approx(found, abs=1e-6)
+
+
+def test_bulk_stubs_land_on_the_nearest_ring_side():
+    # Gate H's bar runs below the row and G's above, so the tied end gate takes its pad above
+    row = mos.Row("nfet_01v8", 1.0, 0.5, ["VSS", "S", "D", "VSS"], ["H", "G", "VSS"], tied={"VSS"}, upper="G")
+    assert row.tied_sides == {2: "up"}
+    cell = gdstk.Cell("block")
+    _, _, ring = rows.Block(row, "VSS").draw(cell)
+    landed = {side: {round((polygon.bounding_box()[0][0] + polygon.bounding_box()[1][0]) / 2, 3)
+                     for polygon in shapes(cell, "mcon") if inside(ring.lines[side], polygon)}
+              for side in ("bottom", "top")}
+    terminals = {row.terminal_centre(0), row.terminal_centre(3)}
+    pad = round(row.gate_left(2) + row.length / 2, 3)
+    print(f"rows: mcons of the bottom side at {sorted(landed['bottom'])}, of the top side at {sorted(landed['top'])}")
+    assert terminals <= landed["bottom"] and not terminals & landed["top"]
+    assert pad in landed["top"] and pad not in landed["bottom"]
+
+
 def test_gate_bars_take_one_net_each_side():
     row = mos.Row("nfet_01v8", 1.0, 0.15, ["VSS", "MID", "Y"], ["A", "B"], internal={"MID"})
     assert row.sides == {"A": "up", "B": "down"}
@@ -160,6 +207,38 @@ def test_ring_is_closed_and_contacted_on_every_side():
         assert len(on_side) >= 5
     assert {text.text for text in cell.labels} == {"VSS"}
     assert shapes(cell, "psdm") and not shapes(cell, "nsdm") and not shapes(cell, "nwell")
+
+
+@pytest.mark.parametrize("sides", [guard_ring.SIDES, ("bottom", "left", "right"), ("top", "left")])
+def test_ring_li1_is_one_loop_whose_sides_overlap(sides):
+    cell = gdstk.Cell("ring")
+    inner = Box(0, 0, 4, 3)
+    ring = guard_ring.draw(cell, inner, "p+", "VSS", sides=sides)
+    merged = gdstk.boolean(shapes(cell, "li1"), [], "or")
+    print(f"guard_ring: li1 of sides {', '.join(sides)} merges into {len(merged)} polygon")
+    assert len(merged) == 1
+    if sides == guard_ring.SIDES:
+        loop, hole = ring.outer.grown(-tech.TAP_ENCLOSES_CONTACT), inner.grown(tech.TAP_ENCLOSES_CONTACT)
+        assert merged[0].area() == pytest.approx(loop.width * loop.height - hole.width * hole.height, abs=1e-6)
+        (left, bottom), (right, top) = merged[0].bounding_box()
+        assert (left, bottom, right, top) == pytest.approx((loop.left, loop.bottom, loop.right, loop.top))
+
+    # Overlap each side line with the lines it meets, rather than abut them, and run the rail its length
+    contact = tech.CUTS["licon"]["size"]
+    for side in sorted(set(sides) & {"left", "right"}):
+        for end in sorted(set(sides) & {"bottom", "top"}):
+            overlap = gdstk.boolean(gdstk.rectangle(*corners(ring.lines[side])),
+                                    gdstk.rectangle(*corners(ring.lines[end])), "and")
+            assert sum(polygon.area() for polygon in overlap) == pytest.approx(contact * contact), \
+                f"the {side} line meets the {end} line without overlapping it"
+    if "left" in sides:
+        low = ring.lines["bottom"].bottom if "bottom" in sides else ring.lines["left"].bottom
+        high = ring.lines["top"].top if "top" in sides else ring.lines["left"].top
+        assert (ring.rail.bottom, ring.rail.top) == pytest.approx((low, high))
+
+
+def corners(box):
+    return (box.left, box.bottom), (box.right, box.top)
 
 
 def test_unlabelled_ring_keeps_its_rail_and_contacts():

@@ -8,9 +8,11 @@ import subprocess
 import sys
 import time
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
+import midac.__main__ as command_line
 from midac import cap_array, placer, study
 from midac.shapes import LayoutError
 
@@ -191,6 +193,15 @@ def test_json_holds_the_four_arrangements():
     for arrangement in result["arrangements"].values():
         assert set(arrangement) == {"matrix", "correlation", "centroid_distance", "ratio_error_per_gradient"}
         assert "".join(arrangement["matrix"]).count("A") == 6
+
+
+def test_search_time_is_the_clock_difference(monkeypatch, capsys):
+    readings = iter([1000.0, 1000.25])
+    monkeypatch.setattr(command_line, "time", SimpleNamespace(perf_counter=lambda: next(readings)))
+    assert command_line.main(["place", "6", "14"]) == 0
+    first = capsys.readouterr().out.splitlines()[0]
+    print(f"placer: {first}")
+    assert first.endswith(", exhaustive search, 0.25 s")
 
 
 @pytest.mark.parametrize("arguments, message", [

@@ -6,7 +6,7 @@ import gdstk
 import pytest
 
 from midac import tech
-from midac.shapes import Box, LayoutError, check_size, cut_array, label, rect, snap
+from midac.shapes import Box, LayoutError, check_size, cut_array, label, rect, snap, write_file
 
 
 def test_snap_rounds_to_grid():
@@ -38,6 +38,12 @@ def test_size_that_is_no_number_is_refused():
 def test_size_that_is_not_finite_is_refused(value):
     with pytest.raises(LayoutError, match=f"^MIM width must be a number of um, not {value!r}$"):
         check_size("MIM width", value, 2.0)
+
+
+def test_file_in_folders_not_made_yet_is_written(tmp_path):
+    path = tmp_path / "first" / "second" / "written.txt"
+    assert write_file(path, lambda file: file.write_text("written\n")) == path
+    assert path.read_text() == "written\n"
 
 
 def test_narrow_shape_is_refused():
