@@ -116,7 +116,7 @@ Findings of the first review
        (``diff_pair``, 8 x 25/1 um a side, its well on TAIL) at VCMI = 0.45 V with 40 uA leaves 0.494 V across
        the tail mirror at ss_1v62_m40c in the mirror bench of ``signoff run signoff/primitives.toml`` on the
        extracted layout. In ``signoff run signoff/sc_filter_6_14.toml``, on the OTA's schematic, the tail sits
-       at 1.126 V at ss_1v62_m40c, 0.494 V below VDD, and gain_db is 67.39 dB there (64.17 dB at the lowest
+       at 1.126 V at ss_1v62_m40c, 0.494 V below VDD, and gain_db is 67.37 dB there (64.11 dB at the lowest
        corner, ss_1v62_125c); the goal on ``ota_tail_headroom`` holds it above 0.2 V at every corner. The same
        run on the extracted OTA comes with its layout, under the pending row of ``ota_dc_gain``.
      - closed
@@ -160,10 +160,10 @@ Findings of the first review
      - cosmetic
      - Both lines restated. Gain boosting only if the 60 dB row is missed.
      - null bench at the corner of lowest gain, ratio error within 20 % of -0.5/(A beta) (filter schematic).
-       The ``ota`` bench prints -0.5/(A beta) at beta = 0.65 as ``gain_error_pct``: -0.028 % to -0.048 % over
-       the five corners in ``signoff run signoff/sc_filter_6_14.toml`` on the OTA's schematic, the lowest gain
-       at ss_1v62_125c. The pair's gate capacitance, 493 fF a side, makes beta about 0.56 in P3 with C_B and C_A
-       of 14 and 6 units (``tests/test_ota_bench.py``). The null-bench half waits for the filter.
+       The ``ota`` bench prints -0.5/(A beta) as ``gain_error_pct``, at P3's beta with the pair's input
+       capacitance that it measures (later review R14): -0.0323 % to -0.0567 % over the five corners in ``signoff
+       run signoff/sc_filter_6_14.toml`` on the OTA's schematic, the lowest gain at ss_1v62_125c. The null-bench
+       half waits for the filter.
      - open
 
 Cases of the second review
@@ -321,9 +321,104 @@ These cases were worked on copies of the ideal deck and on closed-form records t
      - The OTA's 60 dB gain row protects the 8/10 depth, and OTA1's coupling from input to output is budgeted
        at 1 fF in the filter layout.
      - OTA bench at five corners, and the coupling read from the extracted filter (OTA schematic and layout,
-       filter layout). ``signoff run signoff/sc_filter_6_14.toml`` gives at least 64.17 dB of gain on the OTA's
+       filter layout). ``signoff run signoff/sc_filter_6_14.toml`` gives at least 64.11 dB of gain on the OTA's
        schematic (ss_1v62_125c). The extracted OTA and the filter layout are not built, so the row stays open.
      - open
+
+Cases of the review of the OTA and mirrors
+------------------------------------------
+
+These cases were run on copies of the project's decks at the named corner: the OTA and CMFB schematics, the
+pair and the mirrors. The fixes of R10 to R12 were reviewed again by a second reviewer, who ran the new reset
+of OTA2 in the ideal deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 20 5
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (part)
+     - Status
+   * - R10
+     - The phase table resets OTA2 by shorting each input to an output. Under the CMFB the outputs sit at VCMO,
+       so the pair's gates go to VCMO. An operating point of ``cells/ota.spice`` with each input tied to its
+       opposite output leaves 0.149 V of tail headroom at ss_1v62_m40c (0.49 V at VCMI, budget 0.2 V), IDD
+       falls from 109.1 to 102.8 uA and CMC - CMREF moves to -12.6 mV.
+     - blocks OTA2 at the cold slow corner
+     - OTA2 is reset with its inputs held at VCMI and its outputs shorted together. The ideal deck proves the
+       changed table first (H(z) within 1e-4, the null within 0.01 %); the second reviewer's run of it gave
+       H(z) within 9.3e-6 and the null within 0.001 %.
+     - ideal deck with the new reset, and the transistor-level null bench at ss_1v62_m40c printing OTA2's tail
+       headroom in reset (filter schematic). Waits for the transistor-level filter.
+     - open
+   * - R11
+     - Each OTA's IREF pin is the diode of its tail mirror, so three OTAs on the block's one 10 uA pin share it:
+       at tt the three draw 115 uA in all against 3 x 110.9 uA, each tail runs near 13 uA and FOLD_CASCODE falls
+       from 1.03 to 0.74 V. The pin sits at 0.25 V at ss_1v62_m40c, where a plain nfet sink of 4 x 2/2 um gives
+       9.5 uA.
+     - blocks every filter row
+     - A bias splitter in the block, drawn from the library's mirror units, gives each OTA its own 10 uA from
+       the one pin, each output within 2 % down to 0.25 V, and its current counts in the supply current.
+     - the null bench's supply current against a hand sum, and each OTA's tail current printed at five corners
+       (filter schematic). Waits for the transistor-level filter.
+     - open
+   * - R12
+     - One OTA with its CMFB takes 31 to 41 s on one core for 20 periods (``cmfb`` bench, 5 ns step), so three
+       OTAs over the 6/14 bench's 47 periods take about 220 s a run, and the configuration's 36 or so null runs
+       about 66 minutes on two cores, against a 60-minute CI. About 22 recorded periods are refused by the post
+       script for a part 0.5 % low; 24 are within the truncation budget. A 50 ns step runs the ``cmfb`` bench in
+       a fifth of the time and moves its settled output by 0.022 %.
+     - blocks CI
+     - The record holds the periods that the truncation budget needs for every a in the row's window (24 for
+       6/14). The step is chosen on the filter: the short form's ratio at tt is compared once, outside CI, with a
+       run at a tenth of its step, and the difference must stay under 0.02 %. The short form must finish in 60 s
+       on one core, never past 100 s.
+     - the null bench timed on one core at tt in the CI ledger, and the step comparison recorded once (filter
+       schematic). Waits for the transistor-level filter.
+     - open
+   * - R13
+     - ``ota_swing_gain`` gates the small-signal slope with each output 0.32 V from VCMO (47.3 dB at
+       ss_1v62_125c), but the filter's ratio follows the large-signal, secant gain, 57.9 dB there from a DC
+       sweep. With each corner's measured transfer in the ideal deck the ratio moves -0.014 to -0.032 % and the
+       depth falls to 57.4 dB at ss_1v62_125c.
+     - degrades the depth margin; the row measures the wrong thing
+     - The ``ota`` bench prints the secant gain at the swing, ``swing_secant_db``, beside the slope, and the
+       stretch row ``ota_swing_secant_gain`` (60 dB) records it; ``ota_swing_gain`` stays a stretch row. The
+       null bench holds the depth itself.
+     - OTA bench at five corners (OTA schematic). ``tests/test_ota_bench.py`` holds the secant of both signs
+       within 1 dB of an open-loop DC sweep at tt. In ``signoff run
+       signoff/sc_filter_6_14.toml`` the secant is 57.25 dB at ss_1v62_125c, where the slope is 47.20 dB, and
+       63.22 to 68.32 dB at the other corners; the stretch row is missed at ss_1v62_125c only.
+     - closed
+   * - R14
+     - ``benches/ota.sp`` took a feedback factor of 0.65 for ``settle_ns`` and ``gain_error_pct``. With the
+       pair's 493 fF a side P3's factor is about 0.56, so -0.0476 % at ss_1v62_125c is really -0.055 %.
+     - cosmetic; figures misstated
+     - The bench takes beta = C_B/(C_B + C_A + C_in) from P3's capacitors and C_in that it measures at 100 kHz
+       as the charge of the INP source.
+     - ``tests/test_ota_bench.py`` holds the bench's beta within 5 % of the same formula with the pair's cgg from
+       the kit's model at tt, and C_in within 10 % of cgg. In ``signoff run
+       signoff/sc_filter_6_14.toml`` C_in is 459.2 to 566.8 fF, beta 0.5454 to 0.5693, and the gain error
+       -0.0323 to -0.0567 % (ss_1v62_125c).
+     - closed
+   * - R15
+     - The sinks' replica was W = 4, L = 0.5 at 2.5 uA a finger, while the OTA's folding cascodes are W = 4,
+       L = 1 at 5 uA a finger, a quarter of the current density. SINKS_REPLICA sat 37 mV above FOLDP at tt (49
+       mV at ss_1v62_125c), and the mirror bench ran the sinks from 10 uA under 4/0.5 um cascodes, so its figure
+       was not the OTA's.
+     - degrades; the mirror row measured another circuit
+     - The replica is two fingers of 2/1 um at 5 uA, the folding cascodes' length and current density. The mirror
+       bench runs the sinks from the OTA's 5 uA through RN under the OTA's own folding cascodes of 4 x 4/1 um.
+     - mirror bench at the OTA's operating point at five corners, and SINKS_REPLICA less FOLDP printed by the
+       OTA bench (pair and mirrors, OTA schematic). In ``signoff run signoff/primitives.toml``, on
+       the extracted layout, the sinks' error is +0.035 to +0.063 % over the five corners and REPLICA sits 1.96
+       to 4.50 mV below the folding node; in ``signoff run signoff/sc_filter_6_14.toml`` SINKS_REPLICA less
+       FOLDP is -4.84 to +0.79 mV. ``tests/test_ota_bench.py`` holds the replica's length and width ratio to the
+       folding cascodes' and SINKS_REPLICA within 10 mV of FOLDP at tt.
+     - closed
 
 CI ledger
 ---------
@@ -338,18 +433,18 @@ Measured CI time by configuration. Each figure names the run that made it.
      - Minutes
      - Run
    * - primitives
-     - the project's environment built in ``build/venv`` from PyPI, pytest (616 tests in 628 s, among them the
+     - the project's environment built in ``build/venv`` from PyPI, pytest (616 tests in 596 s, among them the
        placer's heuristic against every small optimum, the switch, logic, pair, mirror and OTA bench tests, the
        layout pictures, the guide's commands and the filter proof's eight ngspice runs, 8/10 among them), the
        centroid and guard-ring checks, then drc, lvs, pex of fifteen cells, the array bench of four 6/14
        arrays, the switch bench (every switch from a NAND2 and its own phase driver, both sides held), the logic
-       and mirror benches at five corners and the pair bench over 30 seeds at tt (the spec check took 184 s),
+       and mirror benches at five corners and the pair bench over 30 seeds at tt (the spec check took 222 s),
        the rebuilt placement and report, and the faults array_off_centroid and guard_ring_removed; SIGNOFF PASS
-     - 17.3 with the next line
-     - ``.ci/run`` on a clean clone of e0938a2, the commit of the switch repairs, with an empty HOME, pinned to
-       two cores of the developers' machine (1037 s in all, both configurations and the page check)
+     - 19.0 with the next line
+     - ``.ci/run`` on a clean clone of 01ceb72, the last commit of the switch repairs, with an empty HOME, pinned
+       to two cores of the developers' machine (1140 s in all, both configurations and the page check)
    * - sc_filter_6_14
-     - the ``ota`` and ``cmfb`` benches at five corners on the OTA's schematic (the spec check took 152 s), the
+     - the ``ota`` and ``cmfb`` benches at five corners on the OTA's schematic (the spec check took 245 s), the
        goals, and the four faults, open until their patches are written; SIGNOFF OPEN. Then every page and
        picture written again from both runs and compared with the committed ones
      - in the line above

@@ -140,3 +140,16 @@ def test_signoff_sim_exit_status(tmp_path, monkeypatch, status, said, accepted):
     else:
         with pytest.raises(RESULTS_TABLE.TableError, match="signoff sim failed"):
             RESULTS_TABLE.simulate(table, tmp_path / "run")
+
+
+def test_every_table_is_committed_and_shown():
+    # Each table of doc/results has its csv, written by the plain command, and a page that shows it
+    tables = RESULTS_TABLE.read_tables()
+    sources = "".join(path.read_text() for path in sorted((ROOT / "doc/source").glob("*.rst")))
+    files = {path.stem for path in (ROOT / "doc/results").glob("*.csv")}
+    print(f"results table: {len(tables)} tables, {len(files)} csv files in doc/results")
+    assert files == set(tables)
+    for name in tables:
+        first = (ROOT / "doc/results" / f"{name}.csv").read_text().splitlines()[0]
+        assert first == f"# written by: {RESULTS_TABLE.SCRIPT} {name}"
+        assert f".. datasheet:: results doc/results/{name}.csv\n" in sources, f"no page shows {name}"

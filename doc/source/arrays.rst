@@ -14,15 +14,15 @@ the two vias tells an A unit from a B unit, so every unit sees the same wiring. 
 left dummy column and B lines a trunk over the right one. Dummy units have both plates tied to VSS, and the ring
 is joined on met4.
 
-A p+ tap ring in the substrate surrounds the dummy ring, about 1 um from its plates on every side, and is
-contacted all round with licon under li1 like the guard rings of the switches. A via stack of mcon, via, via2 and
-via3 ties it to the top plate of the top-left dummy unit, so the substrate under the array is VSS and the array
-keeps its one VSS port. The stack's met3 lies 1.34 um from the nearest capm, the kit's least space from capm to
-other met3. Without the tie Magic extracts the substrate under the array as a net of its own, untied_substrate,
-coupled to TOP_A by 4.83 to 4.84 fF and to TOP_B by 6.09 to 6.10 fF, so that the two top plates, which are OTA
-inputs, would take unequal parts of any substrate noise. With the tie these couplings go to VSS and are part of
-TOP_A-VSS and TOP_B-VSS in the table below. ``midac check-layout`` holds every array to this ring, as a group of
-device kind mim in ``midac/checks/obligations.toml``.
+A p+ tap ring in the substrate surrounds the dummy ring, about 1 um from its plates on every side, and is contacted
+all round with licon under li1 like the guard rings of the switches. A via stack of mcon, via, via2 and via3 ties
+it to the top plate of the top-left dummy unit, so the substrate under the array is VSS and the array keeps its one
+VSS port. The stack's met3 lies 1.34 um from the nearest capm, the kit's least space from capm to other met3.
+Without the tie Magic extracts the substrate under the array as a net of its own, untied_substrate, coupled to
+TOP_A and TOP_B by unequal amounts, so that the two top plates, which are OTA inputs, would take unequal parts of
+any substrate noise (Design review, Cases of the review of the switch and arrays, R5). With the tie these couplings
+go to VSS and are part of TOP_A-VSS and TOP_B-VSS in the table below. ``midac check-layout`` holds every array to
+this ring, as a group of device kind mim in ``midac/checks/obligations.toml``.
 
 Connecting the top plates
 -------------------------
@@ -32,17 +32,17 @@ OTA1, a virtual ground, in P3 and P4, where the charge is counted. The bottom pl
 are driven from low-impedance nodes, and their larger capacitance to the substrate is charged from those nodes
 and never reaches the virtual ground.
 
-The met5 lines of TOP_A and TOP_B run side by side over every unit, and they couple the two top plates by 54 to 59
-fF (TOP_A-TOP_B in the table below), more than half a unit. That coupling moves no charge only while both top
-plates sit at one potential. A volt between them puts about 55 fC on the coupling, which is counted into one
+The met5 lines of TOP_A and TOP_B run side by side over every unit, and they couple the two top plates by more
+than half a unit (TOP_A-TOP_B in the table below). That coupling moves no charge only while both top plates sit
+at one potential. A volt between them puts as many fC on the coupling as it has fF, which is counted into one
 capacitor and out of the other, so both top plates must be at the same voltage whenever charge is counted, as they
 are at OTA1's input. In P1 and P2 the top plate of the capacitor that does not sample floats, and the charge that
 the coupling takes then stays on the two top plates and cancels when both join OTA1's input (the filter guide,
 section Phase table). Do not connect one top plate to a virtual ground and the other to a driven node.
 
-The couplings from a bottom plate to the other capacitor's top plate are below 0.5 fF (the table below), 0.1 % of
-C_A at most. The array bench counts them as the filter would, each bottom plate stepping alone into both held top
-plates.
+The couplings from a bottom plate to the other capacitor's top plate (TOP_A-BOTTOM_B and TOP_B-BOTTOM_A in the
+table below) are a small part of a unit. The array bench counts them as the filter would, each bottom plate
+stepping alone into both held top plates.
 
 .. datasheet:: coupling cap_array_6_14_plain cap_array_6_14_symmetric cap_array_6_14_correlated cap_array_6_14_centroid_correlated
 
@@ -55,7 +55,7 @@ plates.
    TOP_B-VSS     = TOP_B VSS
 
 C_A and C_B include the MIM units, by the kit's formula at the typical corner, and the wiring that Magic extracts
-between the two plates, about 4.6 fF a unit (C_A of the table above less six units).
+between the two plates (C_A of the table above less six units).
 
 Ports
 -----
@@ -143,7 +143,7 @@ limit of the row.
    centroid_correlated (%)  = centroid_correlated_ratio_error_pct of array_ratio_error
    margin                   = margin centroid_correlated_ratio_error_pct of array_ratio_error
 
-In every array C_A holds 0.10 to 0.13 fF more than 6/14 of C_B (the coupling table above), which gives the
-positive error. The slow corners give the least error, because their units are larger, and the fast corners the
+In every array C_A holds slightly more than 6/14 of C_B (the coupling table above), which gives the positive
+error. The slow corners give the least error, because their units are larger, and the fast corners the
 greatest. These figures hold the drawn layout against an exact ratio. They contain no random mismatch and no
 gradient, which the arrangements are chosen to reject.

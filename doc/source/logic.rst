@@ -144,9 +144,22 @@ to them.
    Cin A (fF)          = nand2_cin_a
    Cin B (fF)          = nand2_cin_b
 
-On the schematics, ``signoff sim signoff/primitives.toml logic --corner tt --schematic`` gave an input
-capacitance of 15.09 fF for the inverter and 2.58 fF and 2.67 fF for the NAND2's inputs A and B, with delays of
-40 to 77 ps. The drawn NAND2 has about 2.3 fF of wiring on A and 3.3 fF on B besides its gates, and B couples to
-Y by 1.18 fF against 0.33 fF for A (the netlist that the run above extracted). Its input capacitance therefore
-doubles on the layout, and so do its delays, whose load is four such inputs. On the layout B is the slower
-input, because its load is the heavier, while on the schematics A, whose nfet is nearest VSS, is the slower.
+The same bench was run outside CI on the schematics.
+
+.. datasheet:: results doc/results/logic_schematic.csv
+
+The drawn NAND2 adds wiring to both inputs besides their gates, and B couples to Y more than A does:
+
+.. datasheet:: coupling nand2
+
+   A-Y     = A Y
+   B-Y     = B Y
+   A-B     = A B
+   A-VSS   = A VSS
+   B-VSS   = B VSS
+   A-VDD   = A VDD
+   B-VDD   = B VDD
+
+Its input capacitance therefore grows on the layout, well beyond the gates alone, and so do its delays, whose
+load is four such inputs. On the layout B is the slower input, because its load is the heavier, while on the
+schematics A, whose nfet is nearest VSS, is the slower.

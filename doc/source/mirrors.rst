@@ -3,17 +3,17 @@
 Current mirrors
 ===============
 
-The mirrors bias the folded-cascode OTA from its 10 uA reference, IREF. Each is drawn from equal units of two
-fingers about a shared drain, with the sources on the rail shared between neighbouring units. The units run in
-a palindrome, so the reference and every output have the same centroid, and a dummy finger on the rail closes
-each end of the row. Each row sits in its own guard ring.
+The mirrors bias the folded-cascode OTA from its 10 uA reference, IREF, and the sinks from a 5 uA branch of it.
+Each is drawn from equal units of two fingers about a shared drain, with the sources on the rail shared between
+neighbouring units. The units run in a palindrome, so the reference and every output have the same centroid, and
+a dummy finger on the rail closes each end of the row. Each row sits in its own guard ring.
 
 ================== ========= ============== ===== ============================================================
 Cell               Style     Units          Ratio Use in the OTA
 ================== ========= ============== ===== ============================================================
 mirror_tail        replica   pfet 2 x 4/2   1:4   tail, 40 uA into the input pair
 mirror_tail_simple simple    pfet 2 x 4/2   1:4   none; the tail's units without the replica, for comparison
-mirror_sinks       replica   nfet 2 x 2/2   1:4:4 folding sinks, 40 uA into each folding node
+mirror_sinks       replica   nfet 2 x 2/2   1:4:4 folding sinks, 20 uA from each folding node
 mirror_loads       cascode   pfet 2 x 4/2   1:2:2 cascode loads, 20 uA into each output
 ================== ========= ============== ===== ============================================================
 
@@ -34,9 +34,10 @@ flows through the reference and the replica, and IN is the gate of every unit.
 - ``mirror_tail``: the replica is half a side of the input pair, four LVT fingers of 25/1 um at 10 uA, with its
   gate on VCMI and its own n-well on REPLICA, as the pair's well is on its source. REPLICA then sits where the
   pair puts the tail. The replica row has its own n+ ring.
-- ``mirror_sinks``: the replica is half a folding cascode, two fingers of 4/0.5 um at 10 uA, against a folding
-  cascode of four such fingers at 20 uA. Its gate, CASCODE, is the folding cascodes' gate, so REPLICA sits at
-  the folding nodes' voltage. Both rows are in p+ rings on VSS, with their rails joined.
+- ``mirror_sinks``: the replica is two fingers of 2/1 um at 5 uA, against a folding cascode of four fingers
+  of 4/1 um at 20 uA: the same length and current density, 1.25 uA per um of width. Its gate, CASCODE, is the
+  folding cascodes' gate, so REPLICA sits at the folding nodes' voltage. Both rows are in p+ rings on VSS, with
+  their rails joined.
 
 In the cascode mirror every branch has a cascode device above its unit, and the reference's bottom gate is
 taken from IN, above its cascode (a wide-swing connection). The bottom units of ``mirror_loads`` are
@@ -46,6 +47,11 @@ dummy connects VDD to a branch: an LVT finger that is off still leaks at 125 C.
 
 Layout
 ------
+
+Each unit in the pictures is marked by the net of its drain: OUTP with a vermilion triangle, OUTN with a sky
+blue cross, OUT with a bluish green triangle, REPLICA (the reference's drain) with a reddish purple square and IN
+(a replica's drain) with a yellow octagon. Units whose drain is an inner node, the cascode mirror's bottom row,
+are not marked. The rows read left to right as the unit orders above.
 
 .. figure:: pictures/mirror_tail.png
    :alt: Layout of mirror_tail
@@ -60,7 +66,8 @@ Layout
 .. figure:: pictures/mirror_sinks.png
    :alt: Layout of mirror_sinks
 
-   ``mirror_sinks``: the mirror row below, the replica row above, both in p+ rings.
+   ``mirror_sinks``: the mirror row below, P N N P R P N N P, and the replica row of two 2/1 um fingers above,
+   both in p+ rings.
 
 .. figure:: pictures/mirror_loads.png
    :alt: Layout of mirror_loads
@@ -118,14 +125,16 @@ Results
 
 .. datasheet:: source
 
-The mirror bench runs each mirror at its operating point in the OTA, with IREF from an ideal 10 uA source:
+The mirror bench runs each mirror at its operating point in the OTA, with its reference from an ideal source:
 
-- Each tail mirror feeds a drawn pair with both gates at VCMI = 0.45 V and its drains at 0.3 V, so its output
-  sits where the pair puts the tail.
-- Each sink output is a folding node: a folding cascode of 4 x 4/0.5 um with its gate at 1.0 V carries 20 uA up
-  to an output at VDD/2, and an ideal 20 uA source stands for the pair's drain current.
-- The loads' outputs sit at VDD/2 and their cascode gate at VDD - 1.25 V. The OTA's cascode bias network is not
-  designed yet.
+- Each tail mirror, from 10 uA, feeds a drawn pair with both gates at VCMI = 0.45 V and its drains at 0.3 V,
+  so its output sits where the pair puts the tail.
+- The sinks run as in the OTA. Their 5 uA reference flows into the folding cascodes' gate and through the
+  OTA's RN, a 2 kOhm/sq poly resistor, into IN. Each output is a folding node under the OTA's folding cascode
+  of 4 x 4/1 um, its drain at VDD/2. In the OTA the pair's 20 uA into each folding node and the common-mode
+  control's 20 uA out of it cancel, so the bench leaves both out.
+- The loads, from 10 uA, have their outputs at VDD/2 and their cascode gate at VDD - 1.25 V from a source, so
+  that they are judged apart from the OTA's cascode bias branch.
 
 The error is the output current over the reference current, against the drawn ratio, and the row judges every
 output of every mirror.
@@ -156,6 +165,7 @@ Folding sinks, each output under its folding cascode:
    margin               = margin sinks_n_error_pct of mirror_ratio_error
    Fold (V)             = fold_v
    REPLICA - fold (mV)  = sinks_replica_minus_fold_mv
+   CASCODE (V)          = sinks_cascode_v
    IN (V)               = sinks_in_v
 
 Cascode loads:
@@ -168,54 +178,39 @@ Cascode loads:
    margin       = margin loads_n_error_pct of mirror_ratio_error
    IN (V)       = loads_in_v
 
-At ss_1v62_m40c the simple tail mirror has 0.49 V across its output against about 1.37 V across its diode,
-and in the run above it loses 1.67 % of its current; the replica-biased tail holds its ratio to 0.003 %. At
-ff_1v98_125c the two come out alike, +0.23 % simple and +0.25 % replica: IN rises to 0.83 V there, above
-VCMI plus the LVT replica's threshold, so the replica leaves saturation and REPLICA sits 187 mV above the tail.
-The output's conductance is small at that drain voltage, and the ratio stays well inside the row.
+At ss_1v62_m40c the tail has the least voltage across its output (VDD - tail in the tail table), far less
+than across the simple mirror's diode, and there the simple mirror loses the most current while the
+replica-biased tail holds its ratio. At ff_1v98_125c the two come out alike. IN rises there above VCMI plus the
+LVT replica's threshold, so the replica leaves saturation and REPLICA sits well above the tail (REPLICA - tail).
+The output's conductance is small at that drain voltage, and the ratio stays inside the row.
 
 Mismatch
 --------
 
-The row holds each mirror without mismatch. With the kit's mismatch, ``signoff sim signoff/primitives.toml mirror
---corner tt --samples 30`` gave these sigmas of the error over 30 seeds on the extracted layout, in %:
+The row holds each mirror without mismatch. With the kit's mismatch the mirror bench was run outside CI over
+30 fixed seeds at tt on the extracted layout, errors in %.
 
-=========  ======  =======  =======  =======  =======
-Replica    Simple  Sinks P  Sinks N  Loads P  Loads N
-=========  ======  =======  =======  =======  =======
-1.16       1.35    1.27     1.23     1.34     1.02
-=========  ======  =======  =======  =======  =======
+.. datasheet:: results doc/results/mirror_mismatch.csv
 
-A 3-sigma mirror therefore moves its current by about 4 %, more than the row allows for the systematic error.
-Most of it comes from the reference, one unit against four for each output of the tails and the sinks, and
-against two for each output of the loads. In the OTA these errors move bias currents, and the difference
-between the two sinks, or the two loads, adds to the OTA's input offset.
+Three sigma of any output is more than the row allows for the systematic error. Most of it comes from the
+reference, one unit against four for each output of the tails and the sinks, and against two for each output of
+the loads. In the OTA these errors move bias currents, and the difference between the two sinks, or the two
+loads, adds to the OTA's input offset.
 
 Crossings
 ---------
 
-Outside CI, ``signoff sim signoff/crossings/mirror_crossings.toml mirror --corner NAME`` ran the bench once on
-the extracted layout at each crossing. Every output met the row. Errors in %:
+Outside CI the bench was run on the extracted layout at tt and at each crossing of
+``signoff/crossings/mirror_crossings.toml``, which holds ``mirror_ratio_error`` as the primitives do.
 
-====================  =======  ======  ======  ======  ==============
-Crossing              Replica  Simple  Sinks   Loads   VDD - tail (V)
-====================  =======  ======  ======  ======  ==============
-sf_1v8_27c            +0.007   -0.922  +0.023  -0.073  0.746
-fs_1v8_27c            +0.009   -0.300  +0.024  -0.058  1.026
-ss_1v62_m40c_low_rc   -0.003   -1.668  -0.001  -0.102  0.494
-ff_1v62_125c          +0.010   -0.306  +0.015  -0.222  0.959
-ss_1v98_m40c          +0.009   -0.742  +0.035  -0.064  0.854
-ff_1v98_125c_high_rc  +0.255   +0.230  +0.045  -0.044  1.319
-====================  =======  ======  ======  ======  ==============
-
-The two sinks, and the two loads, agree to 0.001 % or better, so each column gives one of them.
+.. datasheet:: results doc/results/mirror_crossings.csv
 
 Things to know
 --------------
 
-- The tail's IN sits at 0.25 V at ss_1v62_m40c (``tail_in_v`` of the mirror bench in the run above).
-  Whatever draws IREF out of it must work down to that voltage.
+- The tail's IN sits lowest at ss_1v62_m40c (IN in the tail table). Whatever draws IREF out of it must work
+  down to that voltage.
 - With IREF from an ideal source, the DC solver can settle on a state with a reference node far below ground,
   which no real current source reaches. The bench sets a ``.nodeset`` on each reference node.
-- ``mirror_sinks`` holds its ratio only if CASCODE is the folding cascodes' own gate and each folding cascode
-  has four fingers of 4/0.5 um at 20 uA, the replica's current density.
+- ``mirror_sinks`` holds its ratio only if CASCODE is the folding cascodes' own gate and the folding cascodes
+  have the replica's length and current density, as the OTA's four fingers of 4/1 um at 20 uA do.

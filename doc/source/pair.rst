@@ -16,7 +16,7 @@ The OTA draws about 40 uA of tail current, 20 uA a side. The kit gives the LVT p
 gate area W L. With 200 um2 a side that is 1.09 mV, against the row's 3 mV.
 
 Connect WELL to TAIL, as the benches do. The well then follows the source, the devices see no body effect,
-and the tail keeps about 0.5 V at 1.62 V and -40 C (the corner table below). With WELL on VDD the thresholds
+and the tail keeps most of its headroom at 1.62 V and -40 C (the corner table below). With WELL on VDD the thresholds
 rise and that headroom shrinks.
 
 Layout
@@ -26,7 +26,8 @@ Layout
    :alt: Layout of diff_pair
 
    ``diff_pair``: sixteen fingers and two end dummies in one row inside the n+ ring, the INP gates joined by the
-   poly bar above the row and the INN gates by the bar below it, and the met2 buses above the ring.
+   poly bar above the row and the INN gates by the bar below it, and the met2 buses above the ring. Each unit is
+   marked by its drain: DP with an orange square, DN with a sky blue triangle.
 
 .. datasheet:: cells diff_pair
 
@@ -74,9 +75,11 @@ both drains carry the same current. The row takes its sigma over 30 fixed seeds 
 
 .. datasheet:: verdict pair_offset_sigma
 
-The sigma of the extracted pair, 0.908 mV in the run above, lies 17 % below the Pelgrom estimate of 1.09 mV.
-A sigma from thirty seeds is itself uncertain by about 13 % (1/sqrt(2 x 29)). On the schematic, ``signoff sim signoff/primitives.toml pair --corner tt
---schematic`` gave 0.839 mV.
+Compare the sigma of the extracted pair with the Pelgrom estimate above. A sigma from thirty seeds is itself
+uncertain by about 13 % (1/sqrt(2 x 29)). The same bench was run outside CI over 30 fixed seeds on the
+schematic.
+
+.. datasheet:: results doc/results/pair_schematic_mismatch.csv
 
 The mirror bench feeds the drawn pair from each tail mirror, with both gates at VCMI and the drains at 0.3 V.
 The tail voltage that the pair takes there is the tail mirror's operating point:
@@ -86,4 +89,4 @@ The tail voltage that the pair takes there is the tail mirror's operating point:
    Tail (V)        = tail_v
    VDD - tail (V)  = tail_across_v
 
-At ss_1v62_m40c the tail has 0.49 V across its mirror, more than the 0.2 V that the OTA needs there.
+The least voltage across the tail mirror, at ss_1v62_m40c, must stay above the 0.2 V that the OTA needs.

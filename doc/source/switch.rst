@@ -32,8 +32,8 @@ from the driven side, and a slow edge lets more of the main finger's charge flow
 phase driver lets CLKB rise a little after CLK falls, which suits the mid-range levels, where the nfet's
 charge dominates and its dummy must not turn on early. Two inverters fed with complementary 50 ps edges, the
 drive of the earlier bench, are still run beside it as a reference that no row judges. CLK and CLKB taken from
-one and two inverters after a decoder arrive 43 to 104 ps apart and step a held node by up to 8.73 mV at
-ff_1v98_m40c (later review R3).
+one and two inverters after a decoder arrive far apart and step a held node well past the row's limit (Design
+review, Cases of the review of the switch and arrays, R3).
 
 Layout
 ------
@@ -124,3 +124,18 @@ complementary switch, B held, driven by two inverters from complementary 50 ps e
    Reference (mV)   = reference_pedestal
    Bare step (mV)   = bare_pedestal_mv
    nfet Ron (kohm)  = nfet_ron_kohm
+
+Crossings
+---------
+
+Outside CI the bench was run on the extracted layout, with the same drive, at tt and at each crossing of
+``signoff/crossings/switch_crossings.toml``, which holds the three rows as the primitives do.
+
+.. datasheet:: results doc/results/switch_crossings.csv
+
+At fs_1v8_27c, with fast pfets, the step misses the 2 mV limit near the top of the range. There the pfet
+carries most of the charge, and with CLKB late (Skew) its dummy turns on before the main finger is off. A
+smaller skew would bring the mid-range levels at ff_1v98_125c past -2 mV instead, so the case stays listed in
+``signoff/pending`` as ``miss:switch_pedestal_fs_1v8_27c``. The hold capacitor of the bench is ideal and the
+switches hold no resistor or MIM, so the passive corners move nothing, and ss_1v62_m40c_low_rc and
+ff_1v98_125c_high_rc give the figures of ss_1v62_m40c and ff_1v98_125c.

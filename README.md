@@ -45,7 +45,7 @@ Makefile, and every post script and fault command that signoff starts, runs with
 | `diff_pair` | the OTA's input pair: LVT pfets of 8 x 25/1 um a side in ABBA units, in an n-well ring | `INP INN DP DN TAIL WELL` | `doc/pair.rst` |
 | `mirror_tail` | the OTA's tail, 1:4, the reference's drain held by a replica of the pair | `IN OUT VCMI REPLICA VDD` | `doc/mirrors.rst` |
 | `mirror_tail_simple` | the same units without the replica, for comparison | `IN OUT VDD` | `doc/mirrors.rst` |
-| `mirror_sinks` | the OTA's folding sinks, 1:4:4, the reference's drain held by a replica of the folding cascode | `IN OUTP OUTN CASCODE REPLICA VSS` | `doc/mirrors.rst` |
+| `mirror_sinks` | the OTA's folding sinks, 1:4:4 from 5 uA, the reference's drain held by a replica of the folding cascode at its length and current density | `IN OUTP OUTN CASCODE REPLICA VSS` | `doc/mirrors.rst` |
 | `mirror_loads` | the OTA's cascode loads, 1:2:2, with a wide-swing reference | `IN OUTP OUTN CASCODE VDD` | `doc/mirrors.rst` |
 
 You draw any of them by name, and `--list` names them all:
@@ -141,7 +141,7 @@ as well, because KLayout's pictures of GDS drawn again equalled the committed on
 | `config CONFIG` | none; names the configuration whose rows and corners the page uses, and comes first |
 | `source` | the sentence naming the command, the netlists and the corners of the figures |
 | `ports CELL...` | the schematics' ports in order, which must agree, each with the function that the indented lines give |
-| `devices` | like transistors or capacitors of each indented `CELL ROLE` line, from the schematic; shorted ones are dummies |
+| `devices` | like transistors or capacitors of each indented `CELL ROLE` line, from the schematic; shorted ones, and transistors with the gate on the bulk, are dummies |
 | `blocks CELL...` | each instance of another cell, with the net on each of its ports |
 | `resistors CELL...` | like resistors of the cells, with the nets between which each sits; W is the model's |
 | `cells CELL...` | DRC, LVS, wiring capacitance and area from the run's `report.json` |
@@ -164,6 +164,19 @@ file must be `# written by: COMMAND`, naming the command that wrote it. The seco
 every further line is a row with as many cells as the header, none of them empty. Cells are shown as written,
 and numbers are not formatted again. These figures are not the run's, so they take no part in the `source`
 sentence's netlists.
+
+### Result tables
+
+Some runs are made by hand, outside CI: the crossings of `signoff/crossings/`, the mismatch of the mirrors and
+the OTA over 30 seeds, and the schematics' figures beside the extracted ones. Each is a table of
+`doc/results/tables.toml`, and `build/venv/bin/python scripts/results_table.py NAME` runs its bench with
+`signoff sim` on one core into `build/results/NAME` and writes `doc/results/NAME.csv`. The file's first line
+names that command. A page shows the file with a `results` line, so no figure of such a run is typed into a
+page, and `make pages` holds the page to the committed file. CI does not run these benches again; after a change
+to a bench or a cell, run the tables again and commit them with the pages. With `--run FOLDER` the script reads a
+finished `signoff sim` folder instead, and its first line says so. A corners table has a line a corner of its
+configuration, and a samples table a line a figure, with the least, greatest and sigma (n - 1) over the seeds
+and, where the bench has a run without mismatch, its nominal value.
 
 The pictures in `doc/pictures/` are drawn by `make pictures` (`scripts/cell_pictures.py`) from the built GDS,
 with KLayout's Python module under `$PYTHON_EXE`.
@@ -273,27 +286,14 @@ every corner. CLKB rises 16.3 ps (ff_1v98_125c) to 40.4 ps (ss_1v62_125c) after 
 drive steps -1.202 to +1.341 mV. Without dummies the step reaches +44.2 mV (ff_1v98_125c, 1.68 V).
 
 The crossings are run by hand, outside CI, from `signoff/crossings/switch_crossings.toml` (which `make test`
-does not read), with `signoff sim signoff/crossings/switch_crossings.toml switch --corner NAME` on the
-extracted layout and the same drive:
-
-| Crossing | Ron, worst | Hold step, worst | nfet hold step, worst | Skew |
-| --- | --- | --- | --- | --- |
-| `sf_1v8_27c` | 2.977 kohm | +0.856 mV | +0.119 mV | 24.1 ps |
-| `fs_1v8_27c` | 2.591 kohm | +2.247 mV, missed | -0.381 mV | 27.5 ps |
-| `ff_1v62_125c` | 2.589 kohm | -1.080 mV | -0.469 mV | 22.8 ps |
-| `ss_1v98_m40c` | 2.737 kohm | +1.540 mV | +0.127 mV | 25.5 ps |
-| `ss_1v62_m40c_low_rc` (ss with low R and C) | 6.742 kohm | +0.855 mV | -0.549 mV | 33.9 ps |
-| `ff_1v98_125c_high_rc` (ff with high R and C) | 1.810 kohm | -1.385 mV | +0.149 mV | 16.3 ps |
-
-At fs, with fast pfets, the step at 1.5 V misses the 2 mV limit. There the pfet carries most of the charge,
-and with CLKB late by 27.5 ps its dummy turns on before the main finger is off. A smaller skew would bring the
-mid-range levels at ff_1v98_125c past -2 mV instead, so the case stays listed in `signoff/pending` as
-`miss:switch_pedestal_fs_1v8_27c`. The hold capacitor of the bench is ideal and the switches hold no resistor
-or MIM, so the passive corners move nothing: the two last rows equal the figures of ss_1v62_m40c and
-ff_1v98_125c. `doc/switch.rst`, written by the datasheet writer from the run's figures, gives every corner and
-the margins. `tests/test_switch_bench.py` compares the on-resistance at tt with a hand calculation from the
-operating point (each finger's gds with the kit's diffusion resistance in series), and the bare switch's step
-at 0.3 V with the channel charge of the nfet.
+does not read), on the extracted layout and with the same drive. The command
+`build/venv/bin/python scripts/results_table.py switch_crossings` runs them and writes
+`doc/results/switch_crossings.csv`, which the Crossings section of `doc/switch.rst` shows. At fs_1v8_27c the
+step misses the 2 mV limit, and the case stays listed in `signoff/pending` as `miss:switch_pedestal_fs_1v8_27c`
+(that page gives the reason). `doc/switch.rst`, written by the datasheet writer from the run's figures, gives
+every corner and the margins. `tests/test_switch_bench.py` compares the on-resistance at tt with a hand
+calculation from the operating point (each finger's gds with the kit's diffusion resistance in series), and
+the bare switch's step at 0.3 V with the channel charge of the nfet.
 
 ## Pair and mirrors
 
@@ -332,8 +332,10 @@ OTA is drawn.
 | `cmfb` | two sense and two switched MIM units a side, eight complementary switches | `OUTP OUTN CMC CMREF VCMO SENSE SENSEB REFRESH REFRESHB VDD VSS` |
 
 The bench `ota` (`benches/ota.sp`) closes the common-mode loop with an ideal amplifier and prints `gain_db` at
-VCMO, `swing_gain_db` with each output 0.32 V from VCMO, the unity-gain frequency, phase margin, settling time,
-supply current, tail voltage and output common mode. The bench `cmfb` (`benches/cmfb.sp`) runs the OTA with
+VCMO, `swing_gain_db` (the slope) and `swing_secant_db` (the secant from VCMO) with each output 0.32 V from
+VCMO, the unity-gain frequency, phase margin, the pair's input capacitance and P3's feedback factor `beta`, the
+settling time and gain error at that factor, supply current, tail voltage, output common mode and the sinks'
+replica against the folding node. The bench `cmfb` (`benches/cmfb.sp`) runs the OTA with
 its CMFB for 20 periods at 100 kHz with a 0.64 V differential output swing and prints `cm_error_mv`. The
 project's own budgets (supply current, settling, tail headroom, CMFB common mode) are stretch rows, each held by
 a `[[goal]]` on its schematic figure, because the locked pending list takes no new row. Run one bench while
@@ -343,8 +345,10 @@ working:
     signoff sim signoff/crossings/ota_crossings.toml ota --corner ff_1v62_125c --schematic   # outside CI
 
 `tests/test_ota_bench.py` holds the gain to a hand calculation from the operating point, the unity-gain
-frequency to gm over the load, the gain at the swing to the DC transfer's slope, the settling figure to a
-closed-loop step, and the CMFB's common mode to its refresh level. `doc/ota.rst` gives the design and the
+frequency to gm over the load, the slope at the swing to the DC transfer's slope, the secant to an open-loop DC
+sweep, the feedback factor to one from the pair's gate capacitance, the settling figure to a closed-loop step,
+and the CMFB's common mode to its refresh level. The OTA's crossings and its mismatch over 30 seeds are run
+outside CI by `scripts/results_table.py` into `doc/results/` (Result tables, below). `doc/ota.rst` gives the design and the
 figures.
 
 ## Array bench
@@ -450,7 +454,8 @@ spares, or differs from the schematic is refused with a message and exit code 2,
 off the 5 nm grid or outside the kit's range are refused the same way, and so is a cell name that SPICE and LVS
 cannot carry (a name starts with a letter and holds only letters, digits and _). A spare site is named by its
 row and column in the matrix, counted from 1 at the top left. `--placement` needs `--arrangement`, and
-`--study` needs `--pick`.
+`--study` needs `--pick`. A placement file whose matrices hold other counts of A and B than its first line's
+`place NA NB` is refused with the arrangement's line and exit code 2, and so is a side that is not finite.
 
 Every command that writes a file refuses a folder as `--out`, or a file that it cannot write, with a message
 and exit code 2.
@@ -473,5 +478,5 @@ specification and are never edited here.
 | `signoff/` | configurations, locked limits and the list of open items |
 | `tests/` | pytest; `tests/cases/` inputs written here, `tests/fixtures/` files copied from elsewhere, `tests/faults/` planted-bug patches |
 | `build/` | the environment, GDS, placements, reports, sign-off runs and the filter proof's run, never committed |
-| `scripts/` | the study's copier, the placer's optima, the placement report, the layout pictures, the guard-ring cases and review cases |
-| `doc/` | the datasheets (written from `doc/source/`) with their pictures in `doc/pictures/`, the filter guide, the placement report, the design review table and the CI ledger |
+| `scripts/` | the study's copier, the placer's optima, the placement report, the layout pictures, the result tables, the guard-ring cases and review cases |
+| `doc/` | the datasheets (written from `doc/source/`) with their pictures in `doc/pictures/` and the result tables of runs outside CI in `doc/results/`, the filter guide, the placement report, the design review table and the CI ledger |
