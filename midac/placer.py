@@ -438,14 +438,16 @@ def format_placement(result, count_a, count_b):
     return "\n".join(lines) + "\n"
 
 
+def arrangement_header(line):
+    """The arrangement that a line 'arrangement NAME' of a placement file starts, or None."""
+    fields = line.split()
+    named = len(fields) == 2 and fields[0] == "arrangement" and fields[1] in ARRANGEMENTS
+    return fields[1] if named else None
+
+
 def read_placement(path, name):
     """Rows of one arrangement from a placement file."""
-    def header(line):
-        fields = line.split()
-        named = len(fields) == 2 and fields[0] == "arrangement" and fields[1] in ARRANGEMENTS
-        return fields[1] if named else None
-
-    found = study.read_blocks(path, "placement file", header, {"A", "B", SPARE})
+    found = study.read_blocks(path, "placement file", arrangement_header, {"A", "B", SPARE})
     if name not in found:
         raise LayoutError(f"{path} has no arrangement {name}")
     read_sites(found[name])
@@ -457,9 +459,9 @@ def check_placement_counts(path, found):
     """Refuse a placement file whose matrices hold other counts of A and B than its header's place NA NB."""
     counts, starts = None, {}
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        fields = line.split()
-        if len(fields) == 2 and fields[0] == "arrangement":
-            starts[fields[1]] = number
+        arrangement = arrangement_header(line)
+        if arrangement:
+            starts[arrangement] = number
         named = GENERATED.match(line.strip())
         if named and counts is None and not starts:
             counts = (int(named[1]), int(named[2]), number)

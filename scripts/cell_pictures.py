@@ -155,16 +155,13 @@ def trace(cell_name, gds):
     parent = list(range(len(metal1) + len(metal2)))
 
     def root(number):
-        while parent[number] != number:
-            parent[number] = parent[parent[number]]
-            number = parent[number]
-        return number
+        return centroid.find(parent, number)
 
     # Join them through the vias
     for via in shapes[VIA]:
         lower, upper = holder(metal1, centre(via)), holder(metal2, centre(via))
         if lower is not None and upper is not None:
-            parent[root(lower)] = root(len(metal1) + upper)
+            centroid.join(parent, lower, len(metal1) + upper)
 
     # Name conductors by their labels
     names = defaultdict(set)
