@@ -26,13 +26,18 @@ class TableError(Exception):
     """A table that cannot be written."""
 
 
-def read_tables(path=TABLES):
-    """The table definitions, refusing an unreadable file."""
+def load(path):
+    """A TOML file, refusing an unreadable one."""
     try:
         with Path(path).open("rb") as file:
             return tomllib.load(file)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise TableError(f"cannot read {path}: {error}") from error
+
+
+def read_tables(path=TABLES):
+    """The table definitions."""
+    return load(path)
 
 
 def definition(tables, name):
@@ -56,25 +61,14 @@ def definition(tables, name):
 
 def corners(config):
     """The corner names of a configuration and of the files that it includes, in order."""
-    names = []
-    for path in [Path(config)] + includes(Path(config)):
-        try:
-            with (ROOT / path).open("rb") as file:
-                names += [corner["name"] for corner in tomllib.load(file).get("corner", [])]
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise TableError(f"cannot read {path}: {error}") from error
+    settings = load(ROOT / config)
+    included = settings.get("include", [])
+    names = [corner["name"] for corner in settings.get("corner", [])]
+    for path in [included] if isinstance(included, str) else included:
+        names += [corner["name"] for corner in load(ROOT / path).get("corner", [])]
     if not names:
         raise TableError(f"{config} names no corner")
     return names
-
-
-def includes(config):
-    try:
-        with (ROOT / config).open("rb") as file:
-            included = tomllib.load(file).get("include", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise TableError(f"cannot read {config}: {error}") from error
-    return [Path(path) for path in ([included] if isinstance(included, str) else included)]
 
 
 def value(printed, words, where):
@@ -126,10 +120,10 @@ def samples_rows(table, run):
     extra = run.folder / "spec" / table["bench"] / f"{corner}_sample_{count + 1}"
     if extra.exists():
         raise TableError(f"{extra} exists, so the run holds more than the table's {count} samples")
-    rows = [["Figure"] + (["Nominal"] if nominal else []) + ["Least", "Greatest", "Sigma"]]
+    rows = [["Figure"] + (["Nominal"] if nominal is not None else []) + ["Least", "Greatest", "Sigma"]]
     for heading, words in table["figures"]:
         values = [value(sample, words, f"{corner} sample {index}") for index, sample in enumerate(samples, 1)]
-        line = [heading] + ([number_text(value(nominal, words, corner))] if nominal else [])
+        line = [heading] + ([number_text(value(nominal, words, corner))] if nominal is not None else [])
         rows.append(line + [number_text(min(values)), number_text(max(values)), number_text(statistics.stdev(values))])
     return rows
 

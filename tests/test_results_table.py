@@ -77,8 +77,8 @@ def test_figure_printed_twice_without_a_pick_fails(tmp_path):
     assert code == 1 and not lines
 
 
-@pytest.mark.parametrize("case", ["missing figure", "garbled number", "missing corner", "missing sample",
-                                  "extra sample", "missing run"])
+@pytest.mark.parametrize("case", ["missing figure", "garbled number", "missing corner", "silent nominal",
+                                  "missing sample", "extra sample", "missing run"])
 def test_broken_run_fails(tmp_path, case):
     run = copied_run(tmp_path)
     slow = run / "spec/probe/slow/run.log"
@@ -88,13 +88,15 @@ def test_broken_run_fails(tmp_path, case):
         slow.write_text(slow.read_text().replace("60.5", "60.5x"))
     elif case == "missing corner":
         shutil.rmtree(run / "spec/probe/fast")
+    elif case == "silent nominal":
+        slow.write_text("Circuit: probe\n")
     elif case == "missing sample":
         shutil.rmtree(run / "spec/probe/slow_sample_3")
     elif case == "extra sample":
         shutil.copytree(run / "spec/probe/slow_sample_1", run / "spec/probe/slow_sample_5")
     else:
         shutil.rmtree(run)
-    name = "samples_case" if "sample" in case else "corners_case"
+    name = "samples_case" if "sample" in case or case == "silent nominal" else "corners_case"
     print(f"results table: {case}, table {name}")
     code, lines = written(tmp_path, name, run=run)
     assert code == 1 and not lines
