@@ -329,8 +329,8 @@ Cases of the review of the OTA and mirrors
 ------------------------------------------
 
 These cases were run on copies of the project's decks at the named corner: the OTA and CMFB schematics, the
-pair and the mirrors. The fixes of R10 to R12 were reviewed again by a second reviewer, who ran the new reset
-of OTA2 in the ideal deck.
+pair and the mirrors. The Design review of the midac plan (Later reviews) records that a second reviewer ran
+the new reset of OTA2 of R10 in the ideal deck; this project has not run it yet.
 
 .. list-table::
    :header-rows: 1
