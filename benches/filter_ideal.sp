@@ -153,7 +153,8 @@ Xy_sample yb o1x p4 switch
 Xy_sample_top yt vcmi p4e switch
 Xy_bottom yb o2 p23 switch
 Xy_top yt x2 p23 switch
-Xreset x2 o2 adder_reset switch
+* Reset OTA2 with its input at VCMI; its outputs are shorted at the top level
+Xreset x2 vcmi adder_reset switch
 .ends
 
 * References
@@ -205,6 +206,7 @@ Xota1 x1p x1n o1p o1n ota
 Xota2 x2p x2n o2p o2n ota
 Xhalf_p inp x0p o0p o0n x1p o1p o1n x2p o2p filter_half
 Xhalf_n inn x0n o0n o0p x1n o1n o1p x2n o2n filter_half
+Xreset_output o2p o2n adder_reset switch
 
 * Integrate by Gear's method, because trapezoidal integration rings on the OTA loops and stops the transient
 .options reltol=1e-4 method=gear noinit

@@ -29,7 +29,7 @@ Findings of the first review
      - behavioural model within 1e-4 of H(z) and y[2] = 1 - a^2 for an impulse (filter proof).
        ``tests/test_filter_ideal.py`` runs ``benches/filter_ideal.sp``: the 6/14 step record is within 4.98e-06 of
        the step of the closed-form H(z), an impulse gives y[2] = 0.816324 against 0.816327, and the post script
-       gives 36.613818 kHz and a = 0.4285741. In ``tests/test_null.py`` the record of the crossed table, written
+       gives 36.613988 kHz and a = 0.4285712. In ``tests/test_null.py`` the record of the crossed table, written
        from its difference equation, gives 36.158 kHz, a 1.89 % high and 13.3 dB of depth, so the printed
        figures expose it.
      - closed
@@ -40,7 +40,7 @@ Findings of the first review
      - The u-capacitor samples OTA1's P1 read-out of S_u crossed, the y-capacitor samples -y[n] crossed in P4,
        and OTA2 averages in P2 and P3. The output is H(z) one period late.
      - behavioural model at a = 6/14 and 5/14, 36.614 kHz and 42.82 kHz (filter proof).
-       ``tests/test_filter_ideal.py`` gives 36.613818 kHz for 6/14 and 42.821418 kHz for 5/14.
+       ``tests/test_filter_ideal.py`` gives 36.613988 kHz for 6/14 and 42.821418 kHz for 5/14.
      - closed
    * - O3
      - Obligations taken from the generator vanish with the ring that the fault removes, so the check passes
@@ -300,7 +300,7 @@ These cases were worked on copies of the ideal deck and on closed-form records t
      - post-script test on an 8/10 record with a 3 mV power-up state (filter proof). In ``tests/test_null.py``
        3 mV left in the even bank reads a +0.1678 % after 20 settled periods and -0.00024 % after 77, and in
        the odd bank +0.1022 % and +0.00008 %. In ``tests/test_filter_ideal.py`` the deck prints 21 settled
-       periods for 6/14 and 77 for 8/10, and the 8/10 deck gives a = 0.7999983.
+       periods for 6/14 and 77 for 8/10, and the 8/10 deck gives a = 0.7999997.
      - closed
    * - R8
      - The post script held sqrt(a)^N under 1e-7 for the measured a, while the deck sets N from the nominal one,

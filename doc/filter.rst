@@ -54,8 +54,9 @@ C_U (1 pF)                 OTA1 crossed (u[n-2]), in P1           around OTA2 in
 C_Y (1 pF)                 OTA1 crossed (y[n]), in P4             around OTA2 in P2 and P3
 =========================  =====================================  ============================================
 
-In P3 C_A moves a (u[n] - y[n-2]) of charge into C_B, and OTA1 settles to -y[n]. OTA2's input is shorted to
-its output in P4 and P1. While RST is high, every hold and storage capacitor has its top plate at VCMI and its
+In P3 C_A moves a (u[n] - y[n-2]) of charge into C_B, and OTA1 settles to -y[n]. In P4 and P1 OTA2 is reset
+with its inputs held at VCMI and its two outputs shorted together. Its outputs then sit at VCMO, and a reset
+that shorted each input to an output would pull the input pair's gates there and take the tail's headroom. While RST is high, every hold and storage capacitor has its top plate at VCMI and its
 bottom plate at VCMO, OTA2 is reset, and the hold capacitors do not sample the input. The bench holds RST for
 the first two periods.
 
@@ -63,7 +64,7 @@ The top plate of C_A or C_B sits at VCMI while its capacitor samples, and both s
 in P3 and P4. In P1 and P2 the top plate of the capacitor that does not sample floats. The array's top-plate
 lines couple TOP_A to TOP_B by about 59 fF (the arrays' datasheet). That coupling's charge stays on the two top plates until both
 join OTA1's input in P3, where it cancels, and every move of a floating plate is the same in both halves. In
-the bench the coupling changes the record by 2.97e-09 of the step (Proof, below).
+the bench the coupling changes the record by 2.00e-06 of the step (Proof, below).
 
 Clocks
 ------
@@ -92,9 +93,9 @@ the record of ``make proof`` reads:
     fs_hz = 100000
     step_v = 0.5
     settle_periods = 21
-    sample -2 1.22879E-12
-    sample -1 6.85119E-13
-    sample 0 -1.39825E-10
+    sample -2 -7.81819E-13
+    sample -1 -7.09544E-13
+    sample 0 -1.28948E-10
     sample 1 0.107142
     sample 2 0.357142
 
@@ -149,17 +150,17 @@ Run                                          Figure                           Re
 ===========================================  ===============================  ==================================
 6/14 step, against the closed-form H(z)      worst 4.98e-06 of the step       within 1e-4 of the step
 6/14 impulse                                 y[2] = 0.816324                  1 - a^2 = 0.816327, within 1e-4
-6/14 step, post script                       36.613818 kHz, a = 0.4285741     36.614 kHz and 0.428571, 0.01 %
-                                             depth 118.0 dB
-8/10 step (77 settled periods, a record of   26.994675 kHz, a = 0.7999983     a within 0.01 % of 0.8
-146)                                         depth 105.1 dB
+6/14 step, post script                       36.613988 kHz, a = 0.4285712     36.614 kHz and 0.428571, 0.01 %
+                                             depth 118.1 dB
+8/10 step (77 settled periods, a record of   26.994658 kHz, a = 0.7999997     a within 0.01 % of 0.8
+146)                                         depth 104.2 dB
 5/14 step (one C_A unit open)                42.821418 kHz                    42.82 kHz
-59 fF from TOP_A to TOP_B in each half       record changes by 2.97e-09 of    less than 1e-4 of the step
+59 fF from TOP_A to TOP_B in each half       record changes by 2.00e-06 of    less than 1e-4 of the step
                                              the step
-sine at 20 kHz                               \|H\| = 0.966313, and 0.966313   within 0.5 %
+sine at 20 kHz                               \|H\| = 0.966313, and 0.966316   within 0.5 %
                                              from the step record
-sine at the null                             -111.0 dB                        below -60 dB
-21 and 30 settled periods                    36613.818 Hz both                the same figures
+sine at the null                             -125.6 dB                        below -60 dB
+21 and 30 settled periods                    36613.988 Hz both                the same figures
 ===========================================  ===============================  ==================================
 
 ``tests/test_null.py`` holds the post script to records written from the closed-form H(z) by

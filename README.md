@@ -436,8 +436,8 @@ the log's path and the log's first error line.
 
 The deck waits before the step for the least number of periods that brings sqrt(a) to that power under 2e-4
 (21 for 6/14, 77 for 8/10), and the post script refuses a record only where its length alone would move the
-ratio by more than the bench budget of 0.01 %. The ideal 6/14 filter gives 36.613818 kHz and a = 0.4285741
-(36.614 kHz and 0.428571 by hand) and the 8/10 filter a = 0.7999983 in `tests/test_filter_ideal.py`, which also
+ratio by more than the bench budget of 0.01 %. The ideal 6/14 filter gives 36.613988 kHz and a = 0.4285712
+(36.614 kHz and 0.428571 by hand) and the 8/10 filter a = 0.7999997 in `tests/test_filter_ideal.py`, which also
 runs the impulse, the open C_A unit, the top-plate coupling, two sine inputs and a longer wait before the step. `doc/filter.rst` describes the filter, its phase table and the
 record, and gives every figure of the proof with the test that prints it.
 
