@@ -18,11 +18,11 @@ DATASHEET := $(wildcard midac/datasheet/*.py midac/datasheet/kinds/*.py)
 
 all: $(GDS) $(BUILD)/placements/cap_array_6_14.placement $(BUILD)/doc/placement_study.rst
 
-# Build the project's own environment, with midac and its test tools installed from this clone
+# Build the project's own environment, with midac, its test tools and its plotting installed from this clone
 $(BUILD)/setup.stamp: pyproject.toml
 	rm -rf $(VENV)
 	$(PYTHON) -m venv $(VENV)
-	$(RUN) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	$(RUN) -m pip install --quiet --disable-pip-version-check -e '.[test,plot]'
 	touch $@
 
 # Arrays of the committed 6/14 placement
