@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(wildcard midac/*.py)
 DATASHEET := $(wildcard midac/datasheet/*.py midac/datasheet/kinds/*.py)
 
-.PHONY: all test proof pictures datasheets pages clean
+.PHONY: all test proof variants pictures datasheets pages clean
 
 all: $(GDS) $(BUILD)/placements/cap_array_6_14.placement $(BUILD)/doc/placement_study.rst
 
@@ -55,6 +55,13 @@ proof: $(BUILD)/setup.stamp
 			while IFS= read -r line; do line=$${line%$$cr}; line=$${line##*$$cr}; [ -z "$$line" ] || echo "make: $$line"; done; \
 		exit 1; }
 	$(RUN) -m midac.analysis.null $(BUILD)/filter_ideal/run.log
+
+# Bench variant of the filter with its top plates held, beside copies of the cells, for the null bench by hand
+variants: $(BUILD)/setup.stamp
+	rm -rf $(BUILD)/variants/held_top_plates
+	mkdir -p $(BUILD)/variants/held_top_plates
+	cp cells/*.spice $(BUILD)/variants/held_top_plates/
+	$(RUN) -m midac filter --held-top-plates --out $(BUILD)/variants/held_top_plates/sc_filter_6_14.spice
 
 # Layout pictures of the library's cells for the datasheets, drawn by KLayout under $(PYTHON_EXE)
 pictures: $(GDS)

@@ -33,6 +33,7 @@
 .param vcmo = {vdd/2}
 .param vcmi = 0.45
 .param gain = 1e6
+.param cin = 10f
 .param unity = 100meg
 .param swing = 0.9
 
@@ -57,10 +58,11 @@
 .param roff = 1e14
 
 * Fully differential OTA: one pole, output common mode held at VCMO, outputs limited to VCMO +- swing. The
-* 10 fF at each input holds the inputs in the gaps between phases, where no capacitor is connected.
+* input capacitance (10 fF by default) holds the inputs in the gaps between phases, where no capacitor is
+* connected.
 .subckt ota xp xn op on
-Cinput_p xp 0 10f
-Cinput_n xn 0 10f
+Cinput_p xp 0 {cin}
+Cinput_n xn 0 {cin}
 Gdifference 0 difference xp xn 1
 Rdifference difference 0 {gain}
 Cdifference difference 0 {1/(2*3.141592653589793*unity)}

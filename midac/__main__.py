@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from midac import cap_array, datasheet, library, placer, study
+from midac import cap_array, datasheet, filter_netlist, library, placer, study
 from midac.checks import layout, obligations
 from midac.mimcap import UNIT_SIDE, Unit
 from midac.shapes import LayoutError, check_output, write_file
@@ -101,6 +101,15 @@ def sheet(arguments):
     print(f"midac: wrote {arguments.out}")
 
 
+def filter_schematic(arguments):
+    held = ", top plates held" if arguments.held_top_plates else ""
+    print(f"midac: writing the 6/14 filter with {arguments.arrangement} arrays{held}")
+    check_output(arguments.out)
+    text = filter_netlist.write(arguments.arrangement, arguments.held_top_plates, arguments.out)
+    write_file(arguments.out, lambda file: file.write_text(text))
+    print(f"midac: wrote {arguments.out}")
+
+
 def check_layout(arguments):
     listed = Path(arguments.obligations)
     if not listed.is_file():
@@ -142,6 +151,13 @@ def main(argv=None):
     written.add_argument("--run", dest="run_folder", required=True, help="signoff's run folder, such as build/signoff/primitives")
     written.add_argument("--out", required=True, help="the page to write")
     written.set_defaults(run=sheet)
+    filtered = commands.add_parser("filter", help="write the schematic of the 6/14 filter")
+    filtered.add_argument("--arrangement", choices=placer.ARRANGEMENTS, default="centroid_correlated",
+                          help="the arrays' arrangement (default %(default)s)")
+    filtered.add_argument("--held-top-plates", action="store_true",
+                          help="bench variant: hold C_A's top plate in P1 and C_B's in P2 at VCMI")
+    filtered.add_argument("--out", required=True, help="the netlist to write")
+    filtered.set_defaults(run=filter_schematic)
     checked = commands.add_parser("check-layout", help="check the arrays and guard rings of the obligations list")
     checked.add_argument("--obligations", default=obligations.OBLIGATIONS,
                          help="the obligations list (default %(default)s)")
