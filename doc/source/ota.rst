@@ -222,3 +222,49 @@ Outside CI the bench was run on the schematic at tt and at each crossing of
 .. datasheet:: results doc/results/ota_crossings.csv
 
 The gain at the swing is low again at 1.62 V and 125 C (ff_1v62_125c), for the reason above.
+
+Bias splitter
+-------------
+
+Each OTA's IREF pin is the diode of its tail mirror, so three OTAs on the filter's one IREF pin would share its
+10 uA. ``bias_splitter`` sits between them: you draw 10 uA out of its IREF, as out of an OTA's, and each of
+OUT0 to OUT2 sinks 10 uA from one OTA's IREF pin. A pfet diode of four 4/4 um fingers at IREF, the W/L of the
+tail's reference, copies the current into a reference of four 8/8 um nfet fingers, and each output is four more
+such fingers. The outputs see 0.25 V, where an OTA's IREF pin sits at ss_1v62_m40c, up to 0.83 V at
+ff_1v98_125c. An LVT cascode, whose gate is a 2/10 um diode at 5 uA, holds the reference's drain inside that
+range (Reference, below), so that neither end is far from it. The splitter draws 25 uA from VDD: your 10 uA,
+10 uA in the reference and 5 uA in the cascode's bias. The 30 uA that the outputs sink come from the OTAs'
+supply.
+
+.. datasheet:: ports bias_splitter
+
+   IREF  10 uA reference; draw it out of the pin. The pfet diode's gate
+   OUT0  10 uA sink; tie it to an OTA's IREF
+   OUT1  10 uA sink; tie it to an OTA's IREF
+   OUT2  10 uA sink; tie it to an OTA's IREF
+   VDD   Supply and n-well
+   VSS   Ground and substrate
+
+The ``splitter`` bench draws IREF with an ideal 10 uA sink, loads OUT0 and OUT1 with OTAs biased as in the
+``ota`` bench, and holds OUT2 at 0.25 V at every corner. Each output's error is its current against the 10 uA
+sink; the row takes the worst high and the worst low:
+
+.. datasheet:: rows splitter_error
+
+.. datasheet:: verdict splitter_error
+
+.. datasheet:: corners splitter
+
+   OUT0 (%)           = out0_error_pct
+   OUT1 (%)           = out1_error_pct
+   OUT2 (%)           = out2_error_pct
+   OUT0 (V)           = out0_v
+   OUT1 (V)           = out1_v
+   OUT2 (V)           = out2_v
+   Reference (V)      = reference_v
+   IDD (uA)           = idd_ua
+
+``tests/test_splitter_bench.py`` runs the bench at tt and compares the supply current with the reference times
+the pfet finger counts, within 3 %, and the outputs' currents with a DC sweep of OUT2 in plain ngspice, OUT0
+and OUT1 held at the OTA pins' voltage: within 0.1 % at 0.25 V and at that voltage, and within 2 % of 10 uA
+from 0.25 V to 0.83 V.
