@@ -52,6 +52,9 @@ def definition(tables, name):
     missing = [key for key in needed if key not in table]
     if missing:
         raise TableError(f"table {name} lacks {', '.join(missing)}")
+    jobs = table.get("jobs", 1)
+    if type(jobs) is not int or jobs < 1:
+        raise TableError(f"table {name}: jobs must be a whole number of runs at a time, 1 or more, not {jobs!r}")
     entries = table["columns"] if kind == "corners" else table["figures"]
     if not entries or any(not isinstance(entry, list) or len(entry) != 2 or not all(
             isinstance(part, str) and part.strip() for part in entry) for entry in entries):
@@ -129,8 +132,8 @@ def samples_rows(table, run):
 
 
 def simulate(table, folder):
-    """Run the table's bench with signoff sim into folder, one core."""
-    command = ["signoff", "sim", table["config"], table["bench"], "-j", "1", "--out", str(folder)]
+    """Run the table's bench with signoff sim into folder, each run on one core, jobs runs at a time."""
+    command = ["signoff", "sim", table["config"], table["bench"], "-j", str(table.get("jobs", 1)), "--out", str(folder)]
     command += table.get("options", [])
     if table["kind"] == "samples":
         command += ["--corner", table["corner"], "--samples", str(table["samples"])]

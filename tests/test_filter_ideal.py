@@ -16,7 +16,7 @@ from midac.analysis import null
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/filter_ideal.sp"
-GUIDE = ROOT / "doc/filter.rst"
+GUIDE = ROOT / "doc/source/filter.rst"
 RATIO = 6 / 14
 STEP_V = 0.5
 SINE_AWAY_HZ = 20e3

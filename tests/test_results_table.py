@@ -102,7 +102,8 @@ def test_broken_run_fails(tmp_path, case):
     assert code == 1 and not lines
 
 
-@pytest.mark.parametrize("case", ["unknown kind", "no columns", "unknown table", "garbled file"])
+@pytest.mark.parametrize("case", ["unknown kind", "no columns", "unknown table", "garbled file", "no jobs",
+                                  "fractional jobs", "jobs as text"])
 def test_broken_definition_fails(tmp_path, case):
     tables = tmp_path / "tables.toml"
     text = TABLES.read_text()
@@ -113,6 +114,9 @@ def test_broken_definition_fails(tmp_path, case):
         text = re.sub(r"columns = \[.*?\n\]", "columns = []", text, flags=re.S)
     elif case == "unknown table":
         name = "no_such_table"
+    elif "jobs" in case:
+        jobs = {"no jobs": "0", "fractional jobs": "1.5", "jobs as text": '"2"'}[case]
+        text = text.replace('[corners_case]\n', f'[corners_case]\njobs = {jobs}\n')
     else:
         text = text.replace("[corners_case]", "[corners_case")
     tables.write_text(text)
@@ -136,6 +140,7 @@ def test_signoff_sim_exit_status(tmp_path, monkeypatch, status, said, accepted):
     stand_in.chmod(0o755)
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
     table = RESULTS_TABLE.definition(RESULTS_TABLE.read_tables(TABLES), "corners_case")
+    assert table.get("jobs", 1) == 1
     print(f"results table: signoff sim exits {status} saying '{said}'")
     if accepted:
         RESULTS_TABLE.simulate(table, tmp_path / "run")
@@ -155,3 +160,21 @@ def test_every_table_is_committed_and_shown():
         first = (ROOT / "doc/results" / f"{name}.csv").read_text().splitlines()[0]
         assert first == f"# written by: {RESULTS_TABLE.SCRIPT} {name}"
         assert f".. datasheet:: results doc/results/{name}.csv\n" in sources, f"no page shows {name}"
+
+
+def test_jobs_reach_signoff_sim(tmp_path, monkeypatch):
+    # A stand-in signoff writes its arguments down and says one met row
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    said = tmp_path / "arguments"
+    stand_in = folder / "signoff"
+    stand_in.write_text(f"#!/bin/sh\necho \"$@\" > {said}\necho 'row gain, met: 60 dB'\n")
+    stand_in.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    for jobs, expected in ((None, "-j 1"), (3, "-j 3")):
+        table = dict(RESULTS_TABLE.definition(RESULTS_TABLE.read_tables(TABLES), "corners_case"))
+        if jobs is not None:
+            table["jobs"] = jobs
+        RESULTS_TABLE.simulate(table, tmp_path / "run")
+        print(f"results table: jobs {jobs} runs signoff {said.read_text().strip()}")
+        assert f" {expected} " in f" {said.read_text().strip()} "

@@ -438,8 +438,31 @@ The deck waits before the step for the least number of periods that brings sqrt(
 (21 for 6/14, 77 for 8/10), and the post script refuses a record only where its length alone would move the
 ratio by more than the bench budget of 0.01 %. The ideal 6/14 filter gives 36.613988 kHz and a = 0.4285712
 (36.614 kHz and 0.428571 by hand) and the 8/10 filter a = 0.7999997 in `tests/test_filter_ideal.py`, which also
-runs the impulse, the open C_A unit, the top-plate coupling, two sine inputs and a longer wait before the step. `doc/filter.rst` describes the filter, its phase table and the
+runs the impulse, the open C_A unit, the top-plate coupling, two sine inputs and a longer wait before the step. `doc/filter.rst`, written from `doc/source/filter.rst`, describes the filter, its phase table and the
 record, and gives every figure of the proof with the test that prints it.
+
+## Filter at transistor level
+
+`cells/sc_filter_6_14.spice` is the 6/14 filter of the phase table built from the library's cells: three `ota`
+instances with a `cmfb` each, two `cap_array_6_14_centroid_correlated` arrays, hold, storage and adder
+capacitors of ten MIM units each, 109 switches, and one NAND2 decoder and phase driver for each of its 26
+control lines, shared by the two halves. A bias splitter gives each OTA its own 10 uA from the block's IREF pin.
+The netlist is written by its generator, whose arrangement is an option:
+
+    build/venv/bin/python -m midac filter --arrangement centroid_correlated --out cells/sc_filter_6_14.spice
+
+`benches/null.sp` is the null bench. It holds RST for two periods, settles 21 more, records the last two as
+baselines, applies a 0.5 V differential step and records 24 periods, and `midac.analysis.null` turns the record
+into `null_khz`, `ratio` and `depth_db`. One run takes about half an hour on one core, so the bench is not in the
+configuration that CI runs. It is listed in `signoff/by_hand/sc_filter_6_14_null.toml`, and you run it by hand
+on one corner with
+
+    signoff sim signoff/by_hand/sc_filter_6_14_null.toml null --corner tt --schematic --samples 0 -j 1
+
+The run folder is `build/signoff/sc_filter_6_14_null/spec/null/tt/`, and its `run.log` holds the record. The
+bench variant with the top plates of C_A and C_B held instead of floating is written by `make variants` and run
+with `-D cells=build/variants/held_top_plates` added. The tables of the corner and Monte Carlo runs are written
+by `build/venv/bin/python scripts/results_table.py null_corners` and `null_mismatch` (see Result tables).
 
 ## Arrays of your own
 
