@@ -18,7 +18,8 @@
 * Recorded periods after the step: the least that the post script takes for every a within 0.5 % of 6/14
 .param record = 24
 
-* Largest time step
+* Largest time step. The record is taken 200 ns before P3 falls, 7.25 us into the period, which is on the
+* grid of any step that divides 250 ns.
 .param time_step = 250n
 
 * KLU solves this circuit about a quarter faster than the default sparse solver
@@ -43,7 +44,7 @@
 .csparam quarter_time = {quarter}
 .csparam gap_time = {gap}
 .csparam time_step = {time_step}
-.csparam sample_offset = {3*quarter - gap - time_step}
+.csparam sample_offset = {3*quarter - gap - 200n}
 .csparam stop_time = {(step_period + record)*period}
 
 Vdd vdd 0 {vdd}

@@ -59,7 +59,7 @@ def test_only_library_cells_and_kit_devices(text):
     names = Counter(name for name, nets, cell, parameters in found)
     assert max(names.values()) == 1
     for cell in LIBRARY:
-        assert (ROOT / "cells" / f"{cell}.spice").is_file() or cell == "bias_splitter"
+        assert (ROOT / "cells" / f"{cell}.spice").is_file()
 
 
 def swapped(net):
