@@ -85,6 +85,8 @@ pages: $(GDS)
 	rm -rf $(BUILD)/pages
 	mkdir -p $(BUILD)/pages
 	$(RUN) scripts/cell_pictures.py --out $(BUILD)/pages/pictures
+	@# Figures of runs outside CI are drawn by hand, so the pages take the committed ones
+	cp -r doc/figures $(BUILD)/pages/figures
 	$(call write_pages,$(BUILD)/pages)
 	@status=0; for page in $(wildcard doc/source/*.rst); do \
 		name=$$(basename $$page); \

@@ -105,7 +105,9 @@ print idd_ua
 let reset_start = (first - 2)*period_time + 3*quarter_time
 let reset_stop = (first - 1)*period_time + quarter_time
 let headroom = v(vdd) - v(xdut.xota2.tail)
-meas tran ota2_reset_headroom_v min headroom from=$&reset_start to=$&reset_stop
+meas tran ota2_reset_least min headroom from=$&reset_start to=$&reset_stop
+let ota2_reset_headroom_v = ota2_reset_least
+print ota2_reset_headroom_v
 meas tran ota0_tail_v avg v(xdut.xota0.tail) from=$&reset_start to=$&reset_stop
 meas tran ota1_tail_v avg v(xdut.xota1.tail) from=$&reset_start to=$&reset_stop
 meas tran ota2_tail_v avg v(xdut.xota2.tail) from=$&reset_start to=$&reset_stop

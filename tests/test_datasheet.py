@@ -544,3 +544,13 @@ def test_results_refuses(tmp_path, case, argument, text, message):
     page = datasheet.Page(small_source(tmp_path, body), datasheet.Run(write_run(tmp_path / "primitives")), root)
     with pytest.raises(datasheet.DatasheetError, match=re.escape(message)):
         page.write(tmp_path / "unused.rst")
+
+
+def test_limit_text_of_a_row_without_unit():
+    from midac.datasheet.specification import limit_text
+    print("datasheet: limits of rows with and without a unit")
+    assert limit_text({"min": 0.4264286, "max": 0.4307142}) == "0.426429 to 0.430714"
+    assert limit_text({"max": 1000, "unit": "uA"}) == "at most 1000 uA"
+    assert limit_text({"min": 40}) == "at least 40"
+    assert limit_text({"stretch": True}) == "recorded only"
+    assert limit_text({"unit": "MHz"}) == "recorded only, in MHz"

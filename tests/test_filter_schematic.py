@@ -121,3 +121,17 @@ def test_unknown_arrangement_is_refused(tmp_path, capsys):
         main(["filter", "--arrangement", "nokit", "--out", str(tmp_path / "filter.spice")])
     assert main(["filter", "--out", str(tmp_path)]) == 2
     assert "is a folder" in capsys.readouterr().err
+
+
+def test_held_top_plates_add_four_switches_only():
+    def keyed(text):
+        return {name: (tuple(nets), cell) for name, nets, cell, parameters in instances(text)}
+
+    plain = keyed(filter_netlist.write())
+    held = keyed(filter_netlist.write(held_top_plates=True))
+    added = sorted(set(held) - set(plain))
+    print(f"filter schematic: the held variant adds {len(added)} instances")
+    assert all(held[name] == plain[name] for name in plain)
+    assert [(name, list(held[name][0][:2]), held[name][0][2]) for name in added] == [
+        ("XAN_HOLD_TOP", ["TOP_AN", "VCMI"], "P1E_CLK"), ("XAP_HOLD_TOP", ["TOP_AP", "VCMI"], "P1E_CLK"),
+        ("XBN_HOLD_TOP", ["TOP_BN", "VCMI"], "P2E_CLK"), ("XBP_HOLD_TOP", ["TOP_BP", "VCMI"], "P2E_CLK")]

@@ -75,3 +75,12 @@ def test_bench_runs_from_vdd_and_only_by_hand():
         listed = [entry.get("name") for entry in tomllib.loads(path.read_text()).get("bench", [])]
         print(f"null bench: {path.name} lists {', '.join(listed) or 'no bench'}")
         assert "null" not in listed
+
+
+def test_every_figure_is_printed_by_name():
+    # The result tables read "name = value" lines, which a meas line with its "at=" does not give
+    text = DECK.read_text()
+    for name in ("idd_ua", "ota0_tail_ua", "ota1_tail_ua", "ota2_tail_ua", "ota2_reset_headroom_v"):
+        print(f"null bench: {name} printed by name")
+        assert re.search(rf"^print .*\b{name}\b", text, flags=re.M), f"the deck does not print {name}"
+        assert not re.search(rf"^meas \w+ {name} ", text, flags=re.M)

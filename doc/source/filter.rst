@@ -14,10 +14,10 @@ F is an allpass for any a, so the two paths of H cancel at one frequency only, t
 
 For a = 6/14 the null lies at 36.614 kHz, and one C_A unit open (5/14) moves it to 42.82 kHz (both from the
 formula above). H(z) also has a
-zero at fs/2, so the null is searched between fs/20 and 0.45 fs. This page describes the filter as the
-behavioural bench ``benches/filter_ideal.sp`` builds it, with ideal switches, capacitors and OTAs, and the
-post script that turns its step record into the null, the ratio and the depth. The transistor-level filter is
-not drawn yet.
+zero at fs/2, so the null is searched between fs/20 and 0.45 fs. This page describes the filter's phase table
+as the behavioural bench ``benches/filter_ideal.sp`` builds it, with ideal switches, capacitors and OTAs, the
+post script that turns a step record into the null, the ratio and the depth, and then the filter at transistor
+level, ``cells/sc_filter_6_14.spice``, on its schematic. Its layout is not drawn yet.
 
 Signal flow
 -----------
@@ -200,7 +200,8 @@ To run the bench yourself, with ngspice on the PATH:
 
 It writes ``build/filter_ideal/run.log`` and prints the three figures. Where ngspice fails, it prints the log's
 path and the log's first error line. Each deck below was run twice with ``ngspice -b``, pinned to one core of
-the developers' machine with ``taskset``, and the post script on its log the same way:
+the developers' machine with ``taskset``, and the post script on its log the same way. These times are of the
+deck before OTA2's reset changed (later review R10), which had one switch less, and were not taken again:
 
 =====  ======================  ================  ==============
 Ratio  Periods                 Deck              Post script
@@ -210,6 +211,211 @@ Ratio  Periods                 Deck              Post script
 =====  ======================  ================  ==============
 
 The deck's parameters set the ratio (``na``, ``nb``), the input (``step_v``, ``impulse``, ``sine_hz``), the
-settled periods (``settle``), the record (``record``) and the top-plate coupling (``ctop``). The settled periods
+settled periods (``settle``), the record (``record``), the top-plate coupling (``ctop``) and the OTAs' DC gain
+and input capacitance (``gain``, ``cin``). The settled periods
 and the record length follow from na and nb. The record's rule, sqrt(a)^N below 1e-7, asks 146 periods of 8/10,
 about twice what the budget of the post script needs.
+
+Transistor-level filter
+-----------------------
+
+``cells/sc_filter_6_14.spice`` builds the phase table from the library's cells and the kit's devices alone. It
+is written by ``build/venv/bin/python -m midac filter``, whose ``--arrangement`` option sets the arrays'
+arrangement (centroid-correlated by default), because the test-chip tile will carry all four.
+
+=====================================  ==============  ===================================================
+Part                                   Count           Cell
+=====================================  ==============  ===================================================
+OTA0, OTA1, OTA2                       3               ``ota``, each with its own ``cmfb``
+6/14 arrays                            1 a half        ``cap_array_6_14_centroid_correlated``
+H0, H1, S_u[0..1], S_y[0..1], C_U,     8 a half        10 units of ``sky130_fd_pr__cap_mim_m3_1`` each
+C_Y (1 pF)
+switches on driven nodes               26 a half, 1    ``switch_complementary``
+                                       across OTA2's
+                                       outputs
+switches on top plates and inputs      27 a half       ``switch_nfet``
+control lines                          26              a ``phase_driver`` each, shared by the two halves
+decoders                               27 NAND2, 11    ``nand2``, ``inverter``
+                                       inverters
+bias                                   1               ``bias_splitter`` (OTA page)
+=====================================  ==============  ===================================================
+
+In all the schematic holds 2,528 MOSFETs, 268 MIM units (the arrays' dummy rings and the CMFBs' units among
+them) and the OTAs' three resistors.
+
+=====================  =========  ===========================================================================
+Pin                    Direction  Level
+=====================  =========  ===========================================================================
+VDD, VSS               supply     1.62 V to 1.98 V
+INP, INN               input      differential, common mode at VCMO
+OUTP, OUTN             output     valid in P2 and P3 of each period
+VCMO                   reference  VDD/2, output and signal common mode
+VCMI                   reference  OTA input common mode, 0.45 V
+IREF                   input      10 uA drawn out of the pin, counted in the supply current
+P1 to P4, P1E to P4E   clock      non-overlapping logic levels; E marks the early edge. P3E drives nothing,
+                                  because P3 samples nothing
+EVEN, ODD              clock      period parity
+RST                    input      holds every hold and storage capacitor at the references and resets OTA2
+=====================  =========  ===========================================================================
+
+Each control line drives the matching switches of both halves from one phase driver, so that both halves see
+the same edge and their switch charge is common mode. A line of one phase and a bank is a NAND2 of the phase and
+EVEN or ODD. A line of one phase alone is a NAND2 of the phase and VDD, so that every line has the same delay.
+A line of two phases (P3 or P4, P2 or P3, and the CMFBs' P4 or P1) is a NAND2 of the inverted phases,
+inverted. The hold capacitors sample only outside RST, and OTA2 is reset in P4, P1 and RST. The CMFBs refresh
+in P4 and P1 and sense in P2 and P3.
+
+Null bench
+----------
+
+``benches/null.sp`` drives the filter as the tile will. Its phases are logic-level sources with the timing of
+the behavioural bench (50 ns gaps, early copies falling 20 ns sooner), so every switch edge is the one that the
+filter's own decoders and phase drivers give. VCMO and VCMI are ideal sources, and IREF is drawn out of its pin
+by an ideal 10 uA sink. The bench holds RST for two periods and settles 21 more, then applies a 0.5 V
+differential step in P2 of the next period. It records the output 7.25 us into each period, 200 ns before P3
+ends: the last two periods before the step as the baselines, then 24 periods, the least that the post script
+takes for every ratio inside the row's +-0.5 % window. It runs ngspice's transient with KLU and a largest step
+of 250 ns on one thread, and its post script is ``midac.analysis.null``.
+
+==============================  ================================================================================
+Figure                          Meaning
+==============================  ================================================================================
+``null_khz``, ``ratio``,        the post script's figures from the record
+``depth_db``
+``idd_ua``                      mean VDD current over the 45 periods after RST, IREF included
+``ota0_tail_ua`` to             each OTA's tail current, eight times one of its eight output fingers, over the
+``ota2_tail_ua``                same periods
+``ota2_reset_headroom_v``       VDD less OTA2's tail node, the least over P4 and P1 before the step, where OTA2
+                                is reset
+==============================  ================================================================================
+
+The tail currents read a device inside the OTA, so the bench runs on the schematic only until the extracted
+filter labels that finger.
+
+Results on the schematic
+------------------------
+
+The bench ran once at each corner on the schematic, outside CI, because a run takes about half an hour on one
+core (Bench time, below).
+
+The table below was printed by ``signoff sim signoff/by_hand/sc_filter_6_14_null.toml null --schematic
+--samples 0 -j 5 --out build/results/null_corners``, one run a corner, with the post script's figures from each
+run's record. It is typed here rather than written by ``scripts/results_table.py``, because that run printed
+OTA2's headroom in a ``meas`` line, which the table's reader does not take; the deck now prints it by name.
+
+=============  ==========  =========  =====  ======  =============================  ==============
+Corner         Null (kHz)  Ratio      Depth  IDD     OTA0, OTA1, OTA2 tail (uA)     OTA2 VDD - tail
+                                      (dB)   (uA)                                   in reset (V)
+=============  ==========  =========  =====  ======  =============================  ==============
+tt             36.622480   0.4284252  65.10  361.45  40.229, 40.220, 40.220         0.864
+ss_1v62_125c   36.604183   0.4287400  59.41  357.90  39.973, 39.966, 39.965         0.779
+ss_1v62_m40c   36.554313   0.4296020  63.30  351.25  39.698, 39.684, 39.683         0.490
+ff_1v98_m40c   36.587156   0.4290337  65.82  368.21  40.615, 40.607, 40.607         0.995
+ff_1v98_125c   36.612532   0.4285963  67.89  482.80  40.641, 40.634, 40.634         1.313
+=============  ==========  =========  =====  ======  =============================  ==============
+
+Every row that the bench judges is met at every corner. The ratio reads -0.034 % (tt) to +0.240 %
+(ss_1v62_m40c) from 6/14, so its nearest limit is 0.0011122 away, 0.26 % of the ratio, at ss_1v62_m40c, and the
+null's is 0.123 kHz there. The depth is least at ss_1v62_125c, 19.4 dB above the row's 40 dB, and the supply
+current greatest at ff_1v98_125c, under half the 1 mA limit and inside the plan's target of 500 uA. OTA2
+keeps 0.490 V from VDD to its tail in reset at ss_1v62_m40c, against the 0.2 V budget (Design review, R10), and
+each OTA's tail carries its 40 uA within 1.6 %, from its own output of the bias splitter (R11).
+
+At tt the supply current divides as below. The OTAs' and the splitter's shares are their own benches' figures
+at tt (``signoff sim signoff/sc_filter_6_14.toml ota splitter --corner tt --schematic``), and the rest is what
+the null bench draws beyond them.
+
+=======================================  ===========
+Block                                    IDD (uA)
+=======================================  ===========
+three OTAs, each with its 10 uA IREF     333.62
+bias splitter, the block's IREF in it    24.97
+decoders, drivers and switches           2.86
+whole filter (``idd_ua``)                361.45
+=======================================  ===========
+
+The measured response at tt lies on the ideal one except in the null, where the schematic's depth ends it
+(``build/venv/bin/python scripts/response_plot.py`` on the tt record and on the record of ``make proof``):
+
+.. image:: figures/filter_response.png
+
+Second means
+~~~~~~~~~~~~
+
+``build/venv/bin/python scripts/null_comparisons.py`` on the tt run, the OTA and splitter benches at tt and a
+sine run at tt compares each kind of figure once:
+
+===============================  ===========================================  =========  =================
+Figure                           Against                                      Limit      Result
+===============================  ===========================================  =========  =================
+ratio                            the behavioural deck with the OTA bench's    0.05 %     -0.0192 %
+                                 DC gain (67.40 dB) and input capacitance
+                                 (504.6 fF): a = 0.4285076 against 0.4284252
+supply current                   three OTA benches and the splitter bench,    10 %       +0.80 %
+                                 358.59 uA against 361.45 uA
+depth                            a sine run at 36.6345 kHz (the null of an    3 dB       +4.66 dB, missed
+                                 earlier run), fitted from period 20 of 40:
+                                 69.29 dB from the sine against 64.63 dB
+                                 from the step record at that frequency
+===============================  ===========================================  =========  =================
+
+The sine reads 4.66 dB more rejection than the step record at the same frequency, past the 3 dB that the
+comparison allows. Both lie more than 24 dB inside the row's 40 dB, and at this depth the output of the null is
+3.4e-4 of the input, so the comparison does not tell a factor of 2 in the depth apart from a difference of the
+two drives. It is the design review's case T2.
+
+Time step
+~~~~~~~~~
+
+The bench's largest step is 250 ns. At tt the same schematic read a = 0.4284252 at 250 ns, 0.4285297 at 50 ns and
+0.4282559 at 25 ns (``--at time_step=50n`` and ``25n``). The ratio moves by up to 0.064 % between these steps
+and does not settle as the step shrinks, so the 0.02 % that the bench budget allows the step is not met, and
+every ratio on this page carries that uncertainty (Design review, R12).
+
+Top plates
+~~~~~~~~~~
+
+C_A's top plate floats in P1 and C_B's in P2. A bench variant (``make variants``, then the bench with
+``-D cells=build/variants/held_top_plates``) holds each at VCMI through an nfet switch on the early edge of the
+phase in which it floats. It reads a = 0.4284497 at tt and 0.4287215 at ss_1v62_125c, against 0.4284252 and
+0.4287400 with the plates floating, +0.0057 % and -0.0043 % of the ratio, inside the 0.02 % that the design
+review allows (R6).
+
+Monte Carlo
+~~~~~~~~~~~
+
+The bench was started over the row's 30 seeds at tt and stopped after seed 14, for want of time; seeds 15 to
+30 were not run (``signoff sim signoff/by_hand/sc_filter_6_14_null.toml null --corner tt --schematic --samples
+30 -j 8``). Two of the fourteen lose the filter. In seed 3 the output no longer follows the input and OTA1's
+input common mode sits about 0.25 V above VCMI. In seed 6 OTA0's inputs have run up towards VDD and the post
+script refuses the record. ``null_frequency_mc`` therefore fails on the schematic. The other twelve seeds give:
+
+==================  ============  ============  ============  ==============
+Figure              Least         Greatest      Mean          Sigma
+==================  ============  ============  ============  ==============
+null (kHz)          36.590184     36.667903     36.624259     0.023962
+ratio               0.4276471     0.4289814     0.4283953     0.0004115
+==================  ============  ============  ============  ==============
+
+Their sigma/mean of the null, 6.54e-4, would meet the row's 1.67e-3. The failing seeds are the design review's
+case T1.
+
+Bench time
+~~~~~~~~~~
+
+One run of the bench covers 47 periods and, at tt, took 36 min 20 s on one core with 9 to 11 runs sharing the
+machine's 8 cores. The schematic holds 2,528 MOSFETs, and the switching edges, not the
+largest step, set the number of time points. The short form's target is 60 s on one core, and never past 100 s,
+so the bench misses it by about 35 times and is kept out of the configuration that CI runs. KLU, a longer step
+and Gear integration were tried (Design review, R12).
+
+Sign-off
+--------
+
+.. datasheet:: source
+
+In CI the configuration judges the OTA, its common-mode feedback and the bias splitter on their schematics
+(OTA page). The filter's locked rows wait in ``signoff/pending`` for its layout. On its schematic the null
+bench outside CI meets the first four at every corner and fails the fifth (Monte Carlo, above):
+
+.. datasheet:: rows null_frequency recovered_ratio null_depth supply_current null_frequency_mc

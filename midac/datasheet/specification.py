@@ -45,13 +45,15 @@ class Specification:
 
 
 def limit_text(row):
+    """The row's limits in words; a row of a ratio has no unit."""
+    unit = f" {row['unit']}" if row.get("unit") else ""
     if "min" in row and "max" in row:
-        return f"{row['min']:g} to {row['max']:g} {row['unit']}"
+        return f"{row['min']:g} to {row['max']:g}{unit}"
     if "max" in row:
-        return f"at most {row['max']:g} {row['unit']}"
+        return f"at most {row['max']:g}{unit}"
     if "min" in row:
-        return f"at least {row['min']:g} {row['unit']}"
-    return f"recorded only, in {row['unit']}"
+        return f"at least {row['min']:g}{unit}"
+    return f"recorded only, in {row['unit']}" if unit else "recorded only"
 
 
 def margin(value, row):

@@ -170,7 +170,8 @@ sentence's netlists.
 Some runs are made by hand, outside CI: the crossings of `signoff/crossings/`, the mismatch of the mirrors and
 the OTA over 30 seeds, and the schematics' figures beside the extracted ones. Each is a table of
 `doc/results/tables.toml`, and `build/venv/bin/python scripts/results_table.py NAME` runs its bench with
-`signoff sim` on one core into `build/results/NAME` and writes `doc/results/NAME.csv`. The file's first line
+`signoff sim` into `build/results/NAME`, each run on one core and as many side by side as the table's `jobs`
+(one by default), and writes `doc/results/NAME.csv`. The file's first line
 names that command. A page shows the file with a `results` line, so no figure of such a run is typed into a
 page, and `make pages` holds the page to the committed file. CI does not run these benches again; after a change
 to a bench or a cell, run the tables again and commit them with the pages. With `--run FOLDER` the script reads a
@@ -461,8 +462,12 @@ on one corner with
 
 The run folder is `build/signoff/sc_filter_6_14_null/spec/null/tt/`, and its `run.log` holds the record. The
 bench variant with the top plates of C_A and C_B held instead of floating is written by `make variants` and run
-with `-D cells=build/variants/held_top_plates` added. The tables of the corner and Monte Carlo runs are written
-by `build/venv/bin/python scripts/results_table.py null_corners` and `null_mismatch` (see Result tables).
+with `-D cells=build/variants/held_top_plates` added. `doc/filter.rst` gives the figures of the runs made so
+far: the five corners, fourteen of the thirty Monte Carlo seeds, and the checks below.
+`scripts/null_comparisons.py` holds a null run's ratio against the behavioural deck at the OTA bench's gain and
+input capacitance, its supply current against three OTAs and the splitter, and, given a sine run, its
+rejection at the sine's frequency against the step record's. `scripts/response_plot.py` draws |H(f)| of one or
+more records beside the ideal one.
 
 ## Arrays of your own
 
@@ -502,4 +507,4 @@ specification and are never edited here.
 | `tests/` | pytest; `tests/cases/` inputs written here, `tests/fixtures/` files copied from elsewhere, `tests/faults/` planted-bug patches |
 | `build/` | the environment, GDS, placements, reports, sign-off runs and the filter proof's run, never committed |
 | `scripts/` | the study's copier, the placer's optima, the placement report, the layout pictures, the result tables, the guard-ring cases and review cases |
-| `doc/` | the datasheets (written from `doc/source/`) with their pictures in `doc/pictures/` and the result tables of runs outside CI in `doc/results/`, the filter guide, the placement report, the design review table and the CI ledger |
+| `doc/` | the datasheets (written from `doc/source/`) with their pictures in `doc/pictures/`, the result tables of runs outside CI in `doc/results/`, the filter page with its response plot in `doc/figures/`, the placement report, the design review table and the CI ledger |
