@@ -66,7 +66,8 @@ def test_bad_capacitor_value_is_printed_with_its_instance(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     deck = (ROOT / "benches/filter_ideal.sp").read_text()
     number = next(index for index, line in enumerate(deck.splitlines(), 1) if line.startswith("Cinput_p "))
-    deck = deck.replace("Cinput_p xp 0 10f\n", "Cinput_p xp 0 ten\n")
+    assert deck.count("Cinput_p xp 0 {cin}\n") == 1, "the deck's input capacitor line has changed"
+    deck = deck.replace("Cinput_p xp 0 {cin}\n", "Cinput_p xp 0 ten\n")
     done = proof(project(tmp_path, deck), os.environ["PATH"])
     assert done.returncode != 0
     shown = printed(done)
