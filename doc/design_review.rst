@@ -471,7 +471,10 @@ run outside CI at a 250 ns step unless a row says otherwise.
        sigma of the ratio of 0.096 %. An OTA whose input common mode leaves VCMI by a few hundred millivolts
        has run away: each OTA's input common mode is held only by the charge of the top plates, and every
        non-overlap gap leaves an OTA without feedback for 50 to 100 ns, long enough for an offset of a few
-       millivolts at 67 dB to slew its outputs by about a volt. PROBE
+       millivolts at 67 dB to slew its outputs by about a volt. This
+       mechanism is a reading of the figures, not yet a measured one. Each of the two decks, run again by hand
+       with signoff's start-up file, gives the same stuck output, so the failures do not come from the machine's
+       load.
      - blocks ``null_frequency_mc`` and every filter row under mismatch
      - Not designed yet. Candidates: keep each OTA's feedback through the gaps (break-before-make only where a
        capacitor changes, shorter gaps), and hold each OTA's input common mode with a reset to VCMI once a
@@ -501,20 +504,23 @@ Measured CI time by configuration. Each figure names the run that made it.
      - Minutes
      - Run
    * - primitives
-     - the project's environment built in ``build/venv`` from PyPI, pytest (616 tests in 596 s, among them the
-       placer's heuristic against every small optimum, the switch, logic, pair, mirror and OTA bench tests, the
-       layout pictures, the guide's commands and the filter proof's eight ngspice runs, 8/10 among them), the
+     - the project's environment built in ``build/venv`` from PyPI, pytest (785 tests in 804 s, among them the
+       placer's heuristic against every small optimum, the switch, logic, pair, mirror, OTA and splitter bench
+       tests, the layout pictures, the guide's commands, the filter proof's eight ngspice runs, 8/10 among
+       them, the filter schematic's and null bench's tests and the comparison script's ideal-deck run), the
        centroid and guard-ring checks, then drc, lvs, pex of fifteen cells, the array bench of four 6/14
-       arrays, the switch bench (every switch from a NAND2 and its own phase driver, both sides held), the logic
-       and mirror benches at five corners and the pair bench over 30 seeds at tt (the spec check took 222 s),
-       the rebuilt placement and report, and the faults array_off_centroid and guard_ring_removed; SIGNOFF PASS
-     - 19.0 with the next line
-     - ``.ci/run`` on a clean clone of 01ceb72, the last commit of the switch repairs, with an empty HOME, pinned
-       to two cores of the developers' machine (1140 s in all, both configurations and the page check)
+       arrays, the switch bench, the logic and mirror benches at five corners and the pair bench over 30 seeds
+       at tt (the spec check took 301 s), the rebuilt placement and report, and the faults array_off_centroid
+       and guard_ring_removed; SIGNOFF PASS
+     - 24.2 with the next line
+     - ``.ci/run`` on a clean clone of bbeef41, the filter's schematic and null bench, with an empty HOME, pinned
+       to two cores of the developers' machine while two to four null runs used other cores (1449 s in all, both
+       configurations and the page check)
    * - sc_filter_6_14
-     - the ``ota`` and ``cmfb`` benches at five corners on the OTA's schematic (the spec check took 245 s), the
-       goals, and the four faults, open until their patches are written; SIGNOFF OPEN. Then every page and
-       picture written again from both runs and compared with the committed ones
+     - the ``ota``, ``cmfb`` and ``splitter`` benches at five corners on the schematics (the spec check took
+       248 s), the goals, and the four faults, open until their patches are written; SIGNOFF OPEN. The null
+       bench is not in this configuration. Then every page and picture written again from both runs and
+       compared with the committed ones
      - in the line above
      - the same run
    * - filter proof, one run

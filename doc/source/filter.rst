@@ -271,10 +271,11 @@ Null bench
 ``benches/null.sp`` drives the filter as the tile will. Its phases are logic-level sources with the timing of
 the behavioural bench (50 ns gaps, early copies falling 20 ns sooner), so every switch edge is the one that the
 filter's own decoders and phase drivers give. VCMO and VCMI are ideal sources, and IREF is drawn out of its pin
-by an ideal 10 uA sink. The bench holds RST for two periods and settles 21 more, then applies a 0.5 V
-differential step in P2 of the next period. It records the output 7.25 us into each period, 200 ns before P3
-ends: the last two periods before the step as the baselines, then 24 periods, the least that the post script
-takes for every ratio inside the row's +-0.5 % window. It runs ngspice's transient with KLU and a largest step
+by an ideal 10 uA sink. The bench holds RST for two periods and settles 21 more, and applies a 0.5 V
+differential step in P2 of the last of them, where no switch reads the input. It records the output 7.25 us
+into each period, 200 ns before P3 ends: the last two settled periods as the baselines, before the hold
+capacitors sample the step in P4, then 24 periods, the least that the post script takes for every ratio
+inside the row's +-0.5 % window. It runs ngspice's transient with KLU and a largest step
 of 250 ns on one thread, and its post script is ``midac.analysis.null``.
 
 ==============================  ================================================================================
