@@ -474,11 +474,11 @@ run outside CI at a 250 ns step unless a row says otherwise.
        millivolts at 67 dB to slew its outputs by about a volt. This
        mechanism is a reading of the figures, not yet a measured one. Each of the two decks, run again by hand
        with signoff's start-up file, gives the same stuck output, so the failures do not come from the machine's
-       load.
+       load. With every non-overlap gap cut from 50 to 10 ns both seeds stay stuck (seed 3 at -0.1156 V, seed 6
+       at -0.0098 V), so the gaps alone are not the cause.
      - blocks ``null_frequency_mc`` and every filter row under mismatch
-     - Not designed yet. Candidates: keep each OTA's feedback through the gaps (break-before-make only where a
-       capacitor changes, shorter gaps), and hold each OTA's input common mode with a reset to VCMI once a
-       period.
+     - Not designed yet. Candidates: hold each OTA's input common mode with a reset to VCMI once a period, and
+       find which loop the stuck seeds lock, from the OTAs' inner nodes over the first periods.
      - the null bench over its 30 seeds at tt (filter schematic); seeds 15 to 30 were not run
      - open
    * - T2
