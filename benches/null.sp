@@ -42,7 +42,6 @@
 .csparam count = {record}
 .csparam period_time = {period}
 .csparam quarter_time = {quarter}
-.csparam gap_time = {gap}
 .csparam time_step = {time_step}
 .csparam sample_offset = {3*quarter - gap - 200n}
 .csparam stop_time = {(step_period + record)*period}

@@ -156,7 +156,12 @@ def decoders(netlist):
 
     netlist.comment("Phase drivers, one a control line, shared by the two halves")
     for line, kind, inputs in DECODERS:
-        decoded = {"same": f"{str(inputs).upper()}_ON_B", "net": inputs}.get(kind, f"{line.upper()}_ON_B")
+        if kind == "same":
+            decoded = f"{inputs.upper()}_ON_B"
+        elif kind == "net":
+            decoded = inputs
+        else:
+            decoded = f"{line.upper()}_ON_B"
         netlist.add(f"XDRIVE_{line.upper()} {decoded} {control(line)} VDD VSS phase_driver")
 
 
@@ -176,15 +181,15 @@ def write(arrangement="centroid_correlated", held_top_plates=False, out="cells/s
         netlist.add(f".include {cell}.spice")
     netlist.add(f".subckt sc_filter_6_14 {' '.join(PORTS)}")
 
+    # OTA2's outputs are the block's
+    outputs = ["O0P O0N", "O1P O1N", "OUTP OUTN"]
     netlist.comment("OTAs: x nodes of half P on INN, so OUTP falls as X P rises")
     for index in range(3):
-        outputs = "OUTP OUTN" if index == 2 else f"O{index}P O{index}N"
-        netlist.add(f"XOTA{index} X{index}N X{index}P {outputs} CMC{index} CMREF{index} VCMI IREF{index} "
+        netlist.add(f"XOTA{index} X{index}N X{index}P {outputs[index]} CMC{index} CMREF{index} VCMI IREF{index} "
                     "VDD VSS ota")
     netlist.comment("Common-mode feedback, refreshed in P4 and P1, sensing in P2 and P3")
     for index in range(3):
-        outputs = "OUTP OUTN" if index == 2 else f"O{index}P O{index}N"
-        netlist.add(f"XCMFB{index} {outputs} CMC{index} CMREF{index} VCMO {control('sense')} "
+        netlist.add(f"XCMFB{index} {outputs[index]} CMC{index} CMREF{index} VCMO {control('sense')} "
                     f"{control('refresh')} VDD VSS cmfb")
     netlist.comment("Bias: 10 uA for each OTA from the block's IREF")
     netlist.add("XBIAS IREF IREF0 IREF1 IREF2 VDD VSS bias_splitter")

@@ -15,6 +15,7 @@ import numpy as np
 
 from midac.analysis import null
 from midac.analysis.figures import finite, text_of
+from midac.datasheet.run import PRINTED
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/filter_ideal.sp"
@@ -69,14 +70,14 @@ def read_log(path):
 
 
 def figure(text, name, source):
-    """The value that a log prints as 'name = number', refusing copies that disagree."""
-    line_pattern = re.compile(rf"{re.escape(name)}\s*=\s*(\S+)(?:\s+from=.*)?")
+    """The value that a log prints as 'name = number', read as the datasheets read it, refusing copies that
+    disagree."""
     found = []
     for line_number, line in null.numbered_lines(text):
-        match = line_pattern.fullmatch(line.strip())
-        if match:
+        match = PRINTED.match(line.strip())
+        if match and match[1] == name:
             where = f"{source}:{line_number}"
-            found.append((finite(match[1], where, ComparisonError), where))
+            found.append((finite(match[2], where, ComparisonError), where))
     if not found:
         raise ComparisonError(f"{source}: no '{name} = ' line")
     value, first = found[0]
