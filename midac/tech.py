@@ -13,6 +13,7 @@ LAYERS = {
     "met4": 71, "via4": (71, 44),
     "met5": 72,
     "capm": (89, 44),
+    "urpm": (79, 20), "poly_resistor": (66, 13),
 }
 
 
@@ -30,7 +31,8 @@ def layer(name, purpose=DRAWING):
 MIN_WIDTH = {
     "nwell": 0.84, "diff": 0.15, "tap": 0.15, "poly": 0.15, "li1": 0.17, "met1": 0.14,
     "nsdm": 0.38, "psdm": 0.38, "lvtn": 0.38, "npc": 0.27,
-    "met2": 0.14, "met3": 0.3, "met4": 0.3, "met5": 1.6, "capm": 1.0}
+    "met2": 0.14, "met3": 0.3, "met4": 0.3, "met5": 1.6, "capm": 1.0,
+    "urpm": 1.27}
 
 # Cuts: size and spacing
 CUTS = {
