@@ -8,10 +8,10 @@ PLACEMENT := cells/cap_array_6_14.placement
 ARRANGEMENTS := plain symmetric correlated centroid_correlated
 CELLS := $(ARRANGEMENTS:%=cap_array_6_14_%)
 LIBRARY := switch_complementary switch_complementary_bare switch_nfet inverter nand2 phase_driver \
-	diff_pair mirror_tail mirror_tail_simple mirror_sinks mirror_loads
+	diff_pair mirror_tail mirror_tail_simple mirror_sinks mirror_loads ota cmfb
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds) $(LIBRARY:%=$(BUILD)/gds/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SOURCES := $(wildcard midac/*.py)
+SOURCES := $(wildcard midac/*.py midac/blocks/*.py)
 DATASHEET := $(wildcard midac/datasheet/*.py midac/datasheet/kinds/*.py)
 
 .PHONY: all test proof variants pictures datasheets pages clean
@@ -30,7 +30,7 @@ $(BUILD)/gds/cap_array_6_14_%.gds: $(BUILD)/setup.stamp $(SOURCES) $(PLACEMENT) 
 	$(RUN) -m midac array --placement $(PLACEMENT) --arrangement $* --name cap_array_6_14_$* \
 		--schematic cells/cap_array_6_14_$*.spice --out $@
 
-# Switches and logic cells
+# Switches, logic cells and blocks
 $(LIBRARY:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: $(BUILD)/setup.stamp $(SOURCES)
 	$(RUN) -m midac cell $* --out $@
 

@@ -5,6 +5,7 @@ from pathlib import Path
 import gdstk
 
 from midac import cap_array, diff_pair, logic, mirror, placer, switch
+from midac.blocks import cmfb, ota
 from midac.shapes import LayoutError, write_file
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -67,6 +68,13 @@ CELLS = {
                      "cascodes of 2 x 4/0.5 um", single(lambda: mirror.mirror(
                          "mirror_loads", "pfet_01v8", 4.0, 2.0, {"OUTP": 2, "OUTN": 2}, style="cascode",
                          cascode=("pfet_01v8_lvt", 4.0, 0.5)))),
+    # Blocks of the filter, assembled from the cells above
+    "ota": ("the folded-cascode OTA: the pair, tail, sinks and loads above, its common-mode control, folding "
+            "cascodes and bias branches, in a column with a met3 channel on each side",
+            lambda: ota.draw()[0]),
+    "cmfb": ("the OTA's switched-capacitor common-mode feedback: 8 MIM units of 6.92 x 6.92 um in a p+ ring over "
+             "8 complementary switches, the OUTN half the image of the OUTP half",
+             lambda: cmfb.draw()),
 }
 
 

@@ -20,7 +20,8 @@ from midac.checks import centroid
 from midac.shapes import LayoutError
 
 ROOT = Path(__file__).resolve().parent.parent
-SIGNOFF = ROOT / "signoff/primitives.toml"
+# Configurations whose laid-out [library] cells have pictures
+SIGNOFF = (ROOT / "signoff/primitives.toml", ROOT / "signoff/sc_filter_6_14.toml")
 PICTURE = ROOT / "scripts/layout_picture.py"
 LAYOUT = "build/gds/{cell}.gds"
 PICTURES = "doc/pictures"
@@ -63,10 +64,17 @@ class Unit:
     box: tuple
 
 
-def library_cells():
-    """The [library] cells of the signoff configuration."""
-    with SIGNOFF.open("rb") as file:
-        return tomllib.load(file)["library"]["cells"]
+def library_cells(configurations=SIGNOFF):
+    """The [library] cells of the signoff configurations that have a layout, by [library] or by their
+    [[cell]] entry."""
+    cells = []
+    for configuration in configurations:
+        with configuration.open("rb") as file:
+            settings = tomllib.load(file)
+        layouts = {entry["name"]: entry["layout"] for entry in settings.get("cell", []) if "layout" in entry}
+        default = settings["library"].get("layout", "")
+        cells += [cell for cell in settings["library"]["cells"] if layouts.get(cell, default)]
+    return cells
 
 
 def klayout_python():
@@ -271,7 +279,7 @@ def draw(python, cell, gds, out, found):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw doc/pictures/{cell}.png for the library's cells with KLayout")
-    parser.add_argument("cells", nargs="*", help="cells to draw (default: the [library] cells of the signoff file)")
+    parser.add_argument("cells", nargs="*", help="cells to draw (default: the laid-out [library] cells of the signoff files)")
     parser.add_argument("--layout", help=f"GDS of each cell, with {{cell}} (default {LAYOUT} in the repository)")
     parser.add_argument("--out", help=f"folder of the pictures (default {PICTURES} in the repository)")
     arguments = parser.parse_args(argv)

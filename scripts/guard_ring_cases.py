@@ -9,6 +9,10 @@ import gdstk
 DIFF, TAP, NWELL, POLY = (65, 20), (65, 44), (64, 20), (66, 20)
 LICON, LI1, NSDM, PSDM = (66, 44), (67, 20), (93, 44), (94, 20)
 MET3, CAPM = (70, 20), (89, 44)
+MCON, MET1, VIA, MET2 = (67, 44), (68, 20), (68, 44), (69, 20)
+
+# Label purpose of a layer
+LABEL = 5
 
 # Ring and cut sizes, um
 TAP_WIDTH = 0.41
@@ -229,6 +233,43 @@ def mim_wrong_type(cell):
     band(cell, NWELL, MIM_HOLE, TAP_WIDTH + 2 * WELL_ENCLOSURE, -WELL_ENCLOSURE)
 
 
+def gate_pad(cell, left, bottom, net, depth):
+    """A poly pad on the gate of the pfet at left, bottom, taken up through depth cut layers (1: li1,
+    2: met1, 3: met2) to a label of net on the last conductor."""
+    gate = left + 1.0
+    box(cell, POLY, gate - 0.2, bottom + 1.0 + POLY_EXTENSION, gate + 0.2, bottom + 1.8)
+    layers = [(LICON, LI1), (MCON, MET1), (VIA, MET2)][:depth]
+    for cut, conductor in layers:
+        box(cell, cut, gate - 0.085, bottom + 1.36, gate + 0.085, bottom + 1.53)
+        box(cell, conductor, gate - 0.2, bottom + 1.2, gate + 0.2, bottom + 1.7)
+    cell.add(gdstk.Label(net, (gate, bottom + 1.45), layer=layers[-1][1][0], texttype=LABEL))
+
+
+def gated(cell, ringed=True):
+    """The pfet of the present case with its gate on INP through li1, met1 and met2, and a second pfet in a
+    well of its own without a ring, its gate on BIAS through li1 and met1; a met1 shape labelled OTHER
+    touches no gate."""
+    well(cell, PFET_HOLE, TAP_WIDTH + WELL_ENCLOSURE)
+    pfet(cell, 10.0, 1.5)
+    gate_pad(cell, 10.0, 1.5, "INP", 3)
+    if ringed:
+        ring(cell, PFET_HOLE, NSDM)
+    bias = (18.0, 0.0, 22.0, 4.0)
+    well(cell, bias, WELL_ENCLOSURE)
+    pfet(cell, 19.0, 1.5)
+    gate_pad(cell, 19.0, 1.5, "BIAS", 2)
+    box(cell, MET1, 15.0, 6.0, 16.0, 7.0)
+    cell.add(gdstk.Label("OTHER", (15.5, 6.5), layer=MET1[0], texttype=LABEL))
+
+
+def gated_present(cell):
+    gated(cell)
+
+
+def gated_absent(cell):
+    gated(cell, ringed=False)
+
+
 CASES = {
     "present": present,
     "absent": absent,
@@ -244,6 +285,8 @@ CASES = {
     "mim_absent": mim_absent,
     "mim_open": mim_open,
     "mim_wrong_type": mim_wrong_type,
+    "gated_present": gated_present,
+    "gated_absent": gated_absent,
 }
 
 

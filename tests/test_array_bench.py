@@ -82,6 +82,8 @@ def test_missing_file_fails(tmp_path):
     ("Cw4 TOP_A TOP_B 59.3f", "X4 TOP_A TOP_B sky130_fd_pr__cap_mim_m3_2 w=6.92 l=6.92", "cannot read 'X4"),
     ("Cw4 TOP_A TOP_B 59.3f", "X5 TOP_A TOP_B VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15", "cannot read 'X5"),
     ("Cw4 TOP_A TOP_B 59.3f", "X5 TOP_A TOP_B VSS VSS sky130_fd_pr__nfet_5v0 w=1 l=0.5", "cannot read 'X5"),
+    ("Cw4 TOP_A TOP_B 59.3f", "X6 TOP_A TOP_B sky130_fd_pr__res_xhigh_po_0p35 l=9", "cannot read 'X6"),
+    ("Cw4 TOP_A TOP_B 59.3f", "X6 TOP_A TOP_B VSS sky130_fd_pr__res_generic_po w=1 l=9", "cannot read 'X6"),
     (".ends small_array", "", "has no .ends"),
     (".subckt small_array", "Cw9 TOP_A VSS 1f\n.subckt small_array", "stands outside a .subckt"),
     (".ends small_array", ".subckt inner TOP_A\n.ends inner\n.ends small_array",
@@ -107,6 +109,15 @@ def test_transistors_add_no_wiring(tmp_path):
     netlist = capacitance.read(tmp_path / "devices.spice")
     assert netlist.capacitance_ff("TOP_B", "TOP_A") == pytest.approx(59.3, abs=1e-9)
     assert netlist.capacitance_ff("TOP_A", "BOTTOM_A") == pytest.approx(206.4396, abs=1e-9)
+
+
+def test_poly_resistor_adds_no_wiring(tmp_path):
+    print("capacitance: an xhigh_po resistor between the plates")
+    text = (CASES / "capacitance_array.spice").read_text()
+    device = "X10 TOP_A TOP_B VSS sky130_fd_pr__res_xhigh_po_0p35 l=9\n.ends"
+    (tmp_path / "resistor.spice").write_text(text.replace(".ends", device))
+    netlist = capacitance.read(tmp_path / "resistor.spice")
+    assert netlist.capacitance_ff("TOP_B", "TOP_A") == pytest.approx(59.3, abs=1e-9)
 
 
 def test_capacitor_from_a_net_to_itself_is_no_capacitance(tmp_path):

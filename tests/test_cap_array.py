@@ -280,7 +280,8 @@ def test_tie_keeps_the_mim_rules_and_stacks_on_the_rail():
 
 
 def test_library_arrays_pass_the_mim_ring_obligation(tmp_path, capsys):
-    tables = [entry for entry in obligations.read(ROOT / obligations.OBLIGATIONS).rings if entry["devices"] == "mim"]
+    tables = [entry for entry in obligations.read(ROOT / obligations.OBLIGATIONS).rings
+              if entry["devices"] == "mim" and entry["cell"].startswith("cap_array_")]
     cells = [f"cap_array_6_14_{arrangement}" for arrangement in ARRANGEMENTS]
     assert [(entry["cell"], entry["ring"]) for entry in tables] == [(cell, "p+") for cell in cells]
     for cell in cells:

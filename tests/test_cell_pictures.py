@@ -274,13 +274,31 @@ def test_picture_refuses_what_is_missing(drawn, tmp_path, case):
 
 
 def test_every_library_cell_has_a_committed_picture():
-    with (ROOT / "signoff/primitives.toml").open("rb") as file:
-        cells = tomllib.load(file)["library"]["cells"]
+    cells = CELL_PICTURES.library_cells()
+    assert {"ota", "cmfb"} <= set(cells) and "bias_splitter" not in cells
     print(f"pictures: looking for {len(cells)} committed pictures")
     for cell in cells:
         path = ROOT / f"doc/pictures/{cell}.png"
         assert path.is_file(), f"no picture of {cell} at {path.relative_to(ROOT)}"
         assert f"drew cell {cell} of build/gds/{cell}.gds" in comment(path)
+
+
+@pytest.mark.parametrize("library, entries, expected", [
+    ('layout = "build/gds/{cell}.gds"', '[[cell]]\nname = "b"\nlayout = ""\n', ["a", "c"]),
+    ('layout = ""', '[[cell]]\nname = "b"\nlayout = "build/gds/b.gds"\n', ["b"]),
+    ("", "", []),
+])
+def test_pictured_cells_have_a_layout(tmp_path, library, entries, expected):
+    configuration = tmp_path / "cells.toml"
+    configuration.write_text(f'[library]\ncells = ["a", "b", "c"]\n{library}\n\n{entries}')
+    assert CELL_PICTURES.library_cells([configuration]) == expected
+
+
+def test_pictured_cells_refuse_a_garbled_configuration(tmp_path):
+    configuration = tmp_path / "cells.toml"
+    configuration.write_text("[library\ncells = [")
+    with pytest.raises(tomllib.TOMLDecodeError):
+        CELL_PICTURES.library_cells([configuration])
 
 
 def schematic_units(cell):

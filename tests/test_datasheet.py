@@ -129,6 +129,31 @@ def test_page_from_a_signoff_run_names_that_command(tmp_path):
     assert ".. figure:: pictures/switch_nfet.png" in text
 
 
+@pytest.mark.parametrize("most, other, row", [
+    ("layout", "schematic", "switch_on_resistance"), ("schematic", "layout", "switch_pedestal")])
+def test_rows_on_two_netlists_are_named(tmp_path, most, other, row):
+    print(f"datasheet: {row} on the {other} netlist, the other rows on the {most}")
+    lines = VALUES.read_text().replace("schematic", most).splitlines(keepends=True)
+    text = "".join(line.replace(most, other) if line.startswith(f"{row},") else line for line in lines)
+    out = page_folder(tmp_path) / "switch.rst"
+    result = run(SOURCE, write_run(tmp_path / "primitives", text), out)
+    assert result.returncode == 0, result.stderr
+    where = {"layout": "the extracted layout", "schematic": "the schematics"}
+    assert (f"(signoff 1.6c, SIGNOFF PASS), on {where[most]}, at all 5 corners, except those of ``{row}`` on "
+            f"{where[other]}.") in " ".join(out.read_text().split())
+
+
+def test_unknown_netlist_is_refused(tmp_path):
+    text = VALUES.read_text().replace("schematic", "layout").replace("switch_pedestal,tt,-0.5,mV,layout",
+                                                                      "switch_pedestal,tt,-0.5,mV,drawn")
+    text = "".join(line.replace(",layout", ",drawn") if line.startswith("switch_pedestal,") else line
+                   for line in text.splitlines(keepends=True))
+    out = page_folder(tmp_path) / "switch.rst"
+    result = run(SOURCE, write_run(tmp_path / "primitives", text), out)
+    assert result.returncode != 0
+    assert "gives switch_pedestal the unknown netlist 'drawn'" in result.stderr
+
+
 def test_every_directive_is_replaced(tmp_path):
     out = page_folder(tmp_path) / "switch.rst"
     folder = write_run(tmp_path / "primitives", VALUES.read_text().replace("schematic", "layout"))
@@ -151,7 +176,7 @@ def without_corner(corner):
     ("garbled value", "'nan' is not a finite number"),
     ("duplicated row", "a second value of switch_pedestal at tt"),
     ("two values of one row", "holds 2 values of switch_pedestal at tt"),
-    ("mixed netlists", "mixes layout and schematic figures"),
+    ("mixed netlists", "mixes layout and schematic figures of switch_pedestal"),
     ("no values file", "values.csv does not exist"),
     ("no report", "report.json does not exist"),
     ("report without a cell", "the report holds no lvs item for switch_nfet"),
@@ -505,7 +530,7 @@ def test_results_table_as_written(tmp_path):
             "first   2.50   as written\n"
             "second  -1e-3  quoted, with a comma\n"
             "======  =====  ====================\n") in text
-    assert page.netlists == set()
+    assert page.netlists == {}
     assert "The figures below come from the run of" in text
 
 

@@ -92,10 +92,16 @@ def test_committed_obligations_list_the_rings():
                  ("mirror_sinks", "nfet", "p+"), ("mirror_loads", "pfet", "n+")]
     expected += [(f"cap_array_6_14_{arrangement}", "mim", "p+")
                  for arrangement in ("plain", "symmetric", "correlated", "centroid_correlated")]
+    expected += [("ota", "pfet", "n+"), ("ota", "pfet", "n+"), ("ota", "nfet", "p+")]
+    expected += [("cmfb", "mim", "p+"), ("cmfb", "nfet", "p+"), ("cmfb", "pfet", "n+")]
     assert [(entry["cell"], entry["devices"], entry["ring"]) for entry in listed.rings] == expected
-    assert {entry["cell"]: entry["rings"] for entry in listed.rings if "rings" in entry} == \
-        {"switch_nfet": 2, "mirror_tail": 2, "mirror_sinks": 2, "mirror_loads": 2}
+    blocks = ("ota", "cmfb")
+    assert {entry["cell"]: entry["rings"] for entry in listed.rings if "rings" in entry and entry["cell"] not in blocks} \
+        == {"switch_nfet": 2, "mirror_tail": 2, "mirror_sinks": 2, "mirror_loads": 2}
+    assert [entry.get("rings") for entry in listed.rings if entry["cell"] == "ota"] == [None, 6, 5]
+    assert [entry.get("rings") for entry in listed.rings if entry["cell"] == "cmfb"] == [None, 8, 8]
     assert all("layout" not in entry for entry in listed.rings)
+    assert {entry["cell"]: entry["gates"] for entry in listed.rings if "gates" in entry} == {"ota": ["INP", "INN"]}
     assert len(listed.arrays) == 2
 
 
@@ -388,6 +394,15 @@ RING = '[[ring]]\ncell = "guard_ring_present"\ndevices = "nfet"\nring = "p+"\n'
     ('[[ring]]\ncell = "guard_ring_present"\ndevices = "nfet"\nring = "p"\n',
      "ring 1 lists ring 'p'; ring must be p+ or n+"),
     (RING + "\n" + RING, "ring 2 repeats ring 1, guard_ring_present nfet in p+"),
+    (RING + 'gates = "INP"\n', "ring 1 needs a list of net names for gates, not 'INP'"),
+    (RING + "gates = []\n", "ring 1 needs a list of net names for gates, not []"),
+    (RING + 'gates = ["INP", ""]\n', "ring 1 needs a list of net names for gates"),
+    (RING + 'gates = [" INP"]\n', "ring 1 needs a list of net names for gates"),
+    (RING + 'gates = ["INP", "INP"]\n', "ring 1 repeats a net in gates"),
+    ('[[ring]]\ncell = "guard_ring_present"\ndevices = "mim"\nring = "p+"\ngates = ["TOP"]\n',
+     "ring 1 picks MIM units by gates, which they do not have"),
+    (RING + 'gates = ["INP", "INN"]\n\n' + RING + 'gates = ["INN", "INP"]\n',
+     "ring 2 repeats ring 1, guard_ring_present nfet in p+"),
     ('[ring]\ncell = "guard_ring_present"\ndevices = "nfet"\nring = "p+"\n', "ring is not a list of [[ring]] tables"),
     ('[[guard]]\ncell = "guard_ring_present"\n', "unknown keys guard"),
     ("", "lists no [[array]] or [[ring]] tables"),
@@ -462,3 +477,80 @@ def test_distances_to_edges_and_corners_by_hand():
     points = numpy.array([point for point, _ in known], dtype=float)
     found = guard_ring.distances(points, [bar, square])
     assert found.tolist() == pytest.approx([distance for _, distance in known], abs=1e-9)
+
+
+def gated(directory, cell, nets, ring="n+"):
+    """An obligations file of one pfet group picked by the nets of its gates."""
+    names = ", ".join(f'"{net}"' for net in nets)
+    return write(directory, f'[[ring]]\ncell = "{cell}"\ndevices = "pfet"\ngates = [{names}]\nring = "{ring}"\n')
+
+
+def test_group_picked_by_gate_net_passes(tmp_path, cases, capsys):
+    print("guard ring: the ringed pfet picked by INP, traced through li1, met1 and met2")
+    code, lines = check(capsys, gated(tmp_path, "guard_ring_gated_present", ["INP"]), layouts(cases))
+    assert code == 0
+    assert lines[0].startswith("midac: guard ring guard_ring_gated_present pfet on INP in n+ PASS: 1 pfet gate in one "
+                               "closed n+ ring, hole 4.000 x 4.000 um")
+    print("guard ring: every pfet of the same cell, the unringed one too")
+    code, lines = run_rings(capsys, tmp_path, ("guard_ring_gated_present", "pfet", "n+"), pattern=layouts(cases))
+    assert code == 1
+    assert lines[0].startswith("midac: guard ring guard_ring_gated_present pfet in n+ FAIL: 1 of 2 pfet gates lies ")
+
+
+def test_group_picked_by_gate_net_without_ring_fails(tmp_path, cases, capsys):
+    code, lines = check(capsys, gated(tmp_path, "guard_ring_gated_absent", ["INP"]), layouts(cases))
+    assert code == 1
+    assert lines[0] == ("midac: guard ring guard_ring_gated_absent pfet on INP in n+ FAIL: 1 pfet gate and no n+ tap "
+                        "in nwell in the cell")
+
+
+def test_unringed_group_picked_by_gate_net_fails(tmp_path, cases, capsys):
+    code, lines = check(capsys, gated(tmp_path, "guard_ring_gated_present", ["BIAS"]), layouts(cases))
+    assert code == 1
+    assert lines[0] == ("midac: guard ring guard_ring_gated_present pfet on BIAS in n+ FAIL: 1 of 1 pfet gate lies in "
+                        "free space that reaches the cell's border, so the n+ ring around the group is open or absent")
+
+
+@pytest.mark.parametrize("nets", [["INP", "BIAS"], ["BIAS", "INP"]])
+def test_groups_of_two_nets_in_either_order(tmp_path, cases, capsys, nets):
+    code, lines = check(capsys, gated(tmp_path, "guard_ring_gated_present", nets), layouts(cases))
+    assert code == 1
+    assert lines[0].startswith(f"midac: guard ring guard_ring_gated_present pfet on {' '.join(nets)} in n+ FAIL: 1 of 2 "
+                               f"pfet gates lies in free space")
+
+
+@pytest.mark.parametrize("nets, message", [
+    (["INN"], "no label INN on li1 or a metal"),
+    (["OTHER"], "no pfet gate of cell guard_ring_gated_present is on OTHER"),
+])
+def test_gate_net_without_gates_fails(tmp_path, cases, capsys, nets, message):
+    code, lines = check(capsys, gated(tmp_path, "guard_ring_gated_present", nets), layouts(cases))
+    assert code == 1
+    assert lines[0] == f"midac: guard ring guard_ring_gated_present pfet on {nets[0]} in n+ FAIL: {message}"
+
+
+def test_gate_net_broken_at_a_cut_fails(tmp_path, cases, capsys):
+    print("guard ring: the ringed pfet with its met1 to met2 via removed")
+
+    def drop_via(library, cell):
+        cell.filter([(68, 44)])
+
+    rewrite(cases / "guard_ring_gated_present.gds", "broken", tmp_path, drop_via)
+    code, lines = check(capsys, gated(tmp_path, "broken", ["INP"]), str(tmp_path / "{cell}.gds"))
+    assert code == 1
+    assert lines[0] == "midac: guard ring broken pfet on INP in n+ FAIL: no pfet gate of cell broken is on INP"
+
+
+def test_label_off_its_metal_fails(tmp_path, cases, capsys):
+    print("guard ring: the INP label moved off its met2")
+
+    def move_label(library, cell):
+        for text in cell.labels:
+            if text.text == "INP":
+                text.origin = (30.0, 30.0)
+
+    rewrite(cases / "guard_ring_gated_present.gds", "stray", tmp_path, move_label)
+    code, lines = check(capsys, gated(tmp_path, "stray", ["INP"]), str(tmp_path / "{cell}.gds"))
+    assert code == 1
+    assert lines[0] == ("midac: guard ring stray pfet on INP in n+ FAIL: label INP at (30.000, 30.000) um lies on no "
+                        "met2 shape")

@@ -415,8 +415,9 @@ Sign-off
 
 .. datasheet:: source
 
-In CI the configuration judges the OTA, its common-mode feedback and the bias splitter on their schematics
-(OTA page). The filter's locked rows wait in ``signoff/pending`` for its layout. On its schematic the null
-bench outside CI meets the first four at every corner and fails the fifth (Monte Carlo, above):
+In CI the configuration judges the OTA and its common-mode feedback on their extracted layouts, and the bias
+splitter on its schematic (OTA page). The filter's locked rows wait in ``signoff/pending`` for its layout. On
+its schematic the null bench outside CI meets the first four at every corner and fails the fifth (Monte Carlo,
+above):
 
 .. datasheet:: rows null_frequency recovered_ratio null_depth supply_current null_frequency_mc

@@ -5,8 +5,8 @@ Folded-cascode OTA
 
 The OTA drives every phase of the 6/14 filter. It is fully differential: an LVT pfet input pair folds into
 nfet folding cascodes, and pfet cascode loads set the outputs. A switched-capacitor common-mode feedback
-(``cmfb``) outside the cell drives its common-mode control, CMC. This page gives the schematics; the layout is
-not drawn yet.
+(``cmfb``) outside the cell drives its common-mode control, CMC. This page gives the schematics, the layouts of
+the OTA and the CMFB, and their figures on the extracted netlists beside those on the schematics.
 
 Currents at the operating point, each from its drawn mirror:
 
@@ -62,6 +62,102 @@ The CMFB's units are the array's MIM unit, about 100 fF each: two sense units an
 Its switches are the library's complementary switch with half-size dummies. The top-plate switches' charge,
 over the switched units, is part of the settled common mode, so more switched capacitance lowers it.
 
+Layout
+------
+
+``midac.blocks.ota.draw()`` stacks the OTA's parts in a column, each centred on the input pair's axis. From the
+bottom up: RN upright in its p+ ring, the bias branches, the sinks (``mirror_sinks``), the folding cell with the
+common-mode control fingers under the folding cascodes, the loads (``mirror_loads``), the input pair
+(``diff_pair``) in its n-well ring, and the tail (``mirror_tail``). Each NMOS group sits in a p+ ring and each PMOS
+group in an n+ ring. A met3 trunk a net runs in a channel on each side of the column, and a met2 stub joins each
+part's bus to its trunk. INP, OUTN and FOLDN take the left channel and their images INN, OUTP and FOLDP the right
+one, at the same distances from the column. The inputs lie next to the column, and beyond the folding nodes runs
+a quiet trunk (VSS on the left, VCMI on the right), so that TAIL and CMC run beside no image trunk. The ports are
+labelled on met3 at the top of their trunks.
+
+.. figure:: pictures/ota.png
+   :alt: Layout of the OTA, a column of its parts between two channels of met3 trunks
+
+   ``ota``
+
+``midac.blocks.cmfb.draw()`` puts the CMFB's eight MIM units in a row over its eight complementary switches, one
+switch under each unit. The OUTN half is the image of the OUTP half about the axis, where the CMC switches of
+both halves meet. The units sit in one p+ ring on VSS. Met4 lines carry the phases and the references across both
+halves, and met5 lines the switched units' top plates.
+
+.. figure:: pictures/cmfb.png
+   :alt: Layout of the CMFB, eight MIM units in a p+ ring over eight complementary switches
+
+   ``cmfb``
+
+.. datasheet:: cells ota cmfb
+
+The trunks are mirrored, but the parts are not images of themselves about the axis: each stacks its buses one
+above the other, so a net and its image lie at different heights, and a stub to the far channel runs along the
+buses that it passes. The two halves therefore see different wiring, most at the folding nodes:
+
+.. datasheet:: coupling ota
+
+   INP-TAIL       = INP TAIL
+   INN-TAIL       = INN TAIL
+   INP-VSS        = INP VSS
+   INN-VSS        = INN VSS
+   FOLDN-VSS      = FOLDN VSS
+   FOLDP-VSS      = FOLDP VSS
+   FOLDN-CMC      = FOLDN CMC
+   FOLDP-CMC      = FOLDP CMC
+   OUTN-VSS       = OUTN VSS
+   OUTP-VSS       = OUTP VSS
+
+``tests/test_ota_wiring.py`` compares every coupling of the INP half with its image's, against 0.1 fF. It fails,
+and stands as a listed miss. The inputs' difference comes from the pair cell itself, in which INN couples more to
+the well, and so to TAIL, than INP does. No moving net other than TAIL couples to one input alone. The CMFB's
+halves are images in their wiring too: the same test finds no coupling of its OUTP half, OUTP and the units'
+plates, that differs from its image's by more than 0.1 fF.
+
+Floorplan
+---------
+
+The stretch row ``area`` bounds the whole filter at 25,000 um2. The filter holds three OTAs with their CMFBs, the
+two arrays and 107 switches (``cells/sc_filter_6_14.spice``). Their cells alone, packed with no space between them,
+cover twice the row:
+
+======================================  =====  ==============  ==========
+Part                                    Count  Cell (um)       Area (um2)
+======================================  =====  ==============  ==========
+``ota``                                 3      61.87 x 155.09  28,786
+``cmfb``                                3      71.32 x 24.06   5,148
+``cap_array_6_14_centroid_correlated``  2      63.06 x 54.01   6,812
+``switch_complementary``                53     8.34 x 12.22    5,401
+``switch_nfet``                         54     7.54 x 10.67    4,344
+Total                                                          50,492
+======================================  =====  ==============  ==========
+
+One floorplan puts each OTA over its CMFB, side by side, the switches in rows under them and the two arrays at
+the bottom, 213.96 x 291.16 um (62,297 um2):
+
+::
+
+    |<----------------------- 213.96 um ----------------------->|
+    +-------------------+-------------------+-------------------+  ---
+    |                   |                   |                   |   ^
+    |      OTA 1        |      OTA 2        |      OTA 3        | 155.09 um
+    |  61.87 x 155.09   |                   |                   |   v
+    +-------------------+-------------------+-------------------+  ---
+    |      CMFB 1       |      CMFB 2       |      CMFB 3       |  24.06 um
+    +-------------------+-------------------+-------------------+
+    |   switch_complementary, 3 rows of up to 25                |  36.66 um
+    +-----------------------------------------------------------+
+    |   switch_nfet, 2 rows of up to 28                         |  21.34 um
+    +-----------------------------+-----------------------------+
+    |  array, half P              |  array, half N              |  54.01 um
+    |  63.06 x 54.01              |                             |
+    +-----------------------------+-----------------------------+
+
+The phase drivers, the logic, the hold and storage units, the bias splitter and the wiring between the parts come
+on top. The three OTAs alone exceed the row, so it is out of reach with this OTA: its column is as wide as the
+widest part and its channels, and the input pair's 25/1 um fingers and the loads set most of its height.
+
 Ports
 -----
 
@@ -110,9 +206,10 @@ The feedback factor is OTA1's in P3, beta = C_B/(C_B + C_A + C_in), with C_B = 1
 in, and C_in the pair's input capacitance a side. The bench measures C_in at 100 kHz, as the charge that the
 INP source delivers for its half of the input.
 
-Four budgets gate as the project's own rows: the supply current, the settling time, the tail headroom and the
-CMFB's common mode. Each is a stretch row with a ``[[goal]]`` on its schematic figure, because a
-gating row that fails for want of a layout would need a pending row that the locked list does not allow.
+The rows hold the extracted netlists of the OTA and the CMFB. Four budgets gate as the project's own rows: the
+supply current, the settling time, the tail headroom and the CMFB's common mode. Each is a stretch row with a
+``[[goal]]`` on its figure, because a gating row that fails for want of a layout would need a pending row that
+the locked list does not allow.
 
 .. datasheet:: rows ota_dc_gain ota_supply_current ota_settling ota_tail_headroom cmfb_common_mode
 
@@ -160,6 +257,13 @@ Operating point:
    IDD (uA)            = ota_supply_current
    CMC - CMREF (mV)    = cmc_minus_cmref_mv
 
+The same bench on the OTA's schematic, run outside CI, each gain at the swing the lesser of its two signs:
+
+.. datasheet:: results doc/results/ota_schematic.csv
+
+Extraction leaves the gains and the operating point as they are. The wiring and the junctions on the folding
+nodes and the outputs lower the phase margin by a few degrees and lengthen the settling time.
+
 The ``cmfb`` bench closes a gain of -1 around the OTA with 1 pF capacitors and the CMFB in place of the ideal
 loop, refreshing in the first half of each 10 us period and sensing in the second, its phases from ideal
 sources with 2 ns edges (in the filter the phase driver will drive them). A square wave at fs/2
@@ -174,6 +278,17 @@ highest and the lowest output common mode of the last period, against VCMO:
    Period 10 (mV)      = cm_period_10_mv
    CMC (V)             = cmc_v
 
+The same bench on the schematics of the OTA and the CMFB, run outside CI:
+
+.. datasheet:: results doc/results/cmfb_schematic.csv
+
+On the extracted netlists the common mode sits higher at 125 C, closest to the row's bound at ff_1v98_125c, and
+hardly moves at 27 C and -40 C. The switches' junctions move it: the extracted netlist gives each device its
+drain and source areas, which the schematic leaves out, and at 125 C they leak onto CMC and the units' plates.
+Runs of the bench at ff_1v98_125c made by hand outside CI, on the OTA's schematic and the extracted CMFB, bear
+this out: taking the devices' areas out brings the mean back near the schematic's, and taking out the wiring's
+capacitance from the phase lines to the plates does not.
+
 Gain at the swing
 -----------------
 
@@ -182,8 +297,8 @@ most of that room there (Loads' drop, above), so their cascodes leave saturation
 close to the folding node (Fold, above). The slope at the swing therefore falls well below the gain at VCMO at
 ss_1v62_125c (the gain table above), and the secant, which averages the transfer from VCMO outwards, less so.
 A smaller drop costs gain at VCMO at the hot corners, where the bottom devices, the drawn ``mirror_loads`` units
-of 4/2 um at 5 uA a finger, need it. The targets need wider bottom units in the loads, which the OTA layout can
-take up; the 60 dB row at VCMO holds (the margin at ss_1v62_125c in the gain table).
+of 4/2 um at 5 uA a finger, need it. The targets need wider bottom units in the loads, which the drawn OTA does
+not have yet; the 60 dB row at VCMO holds (the margin at ss_1v62_125c in the gain table).
 
 Checks against hand calculations
 --------------------------------

@@ -9,6 +9,7 @@ from midac.mimcap import model_capacitance_ff
 
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 MOSFET = re.compile(r"sky130_fd_pr__[np]fet_01v8(?:_lvt)?")
+POLY_RESISTOR = re.compile(r"sky130_fd_pr__res_x?high_po(?:_\d+p\d+)?")
 
 # SPICE scale suffixes; F is femto, as in ngspice
 SUFFIXES = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -113,6 +114,9 @@ def _sum(circuit, corner):
         elif kind == "X" and len(fields) >= 6 and MOSFET.fullmatch(fields[5].lower()):
             # The models hold a device's own capacitance; the netlist's capacitors are the wiring's
             continue
+        elif kind == "X" and len(fields) >= 5 and POLY_RESISTOR.fullmatch(fields[4].lower()):
+            # Its body's capacitance to the substrate is the model's too
+            continue
         elif kind == "R" and len(fields) == 4:
             number(fields[3], where)
             resistors.update(nets)
@@ -169,3 +173,33 @@ def unbalanced(netlist, terminals=("A", "B"), limit=CLOCK_BALANCE_FF):
         if abs(difference) > limit:
             found.append((terminal, difference))
     return found
+
+
+# Greatest difference between a net's coupling to another and its image's coupling to that net's image, fF
+IMAGE_BALANCE_FF = 0.1
+
+
+def unmatched_images(netlist, images, limit=IMAGE_BALANCE_FF):
+    """Couplings of a net that its image about the axis does not repeat within limit: each as the net, the
+    other net, and the two capacitances in fF, greatest difference first. images maps each net of one half
+    to its image in the other; a net not in it is its own image."""
+    mirror = {first.upper(): second.upper() for first, second in images.items()}
+    mirror |= {second: first for first, second in mirror.items()}
+    nets = set().union(*netlist.pairs) if netlist.pairs else set()
+    missing = sorted(net for net in mirror if net not in nets)
+    if missing:
+        raise CapacitanceError(f"{netlist.name} holds no capacitance on {', '.join(missing)}")
+    found, seen = [], set()
+    for first in sorted({first.upper() for first in images}):
+        image = mirror[first]
+        for other in sorted(nets - {first}):
+            # Judge a pair and its image once
+            key = frozenset((frozenset((first, other)), frozenset((image, mirror.get(other, other)))))
+            if key in seen:
+                continue
+            seen.add(key)
+            here = netlist.pairs.get(frozenset((first, other)), 0.0)
+            there = netlist.pairs.get(frozenset((image, mirror.get(other, other))), 0.0)
+            if abs(here - there) > limit:
+                found.append((first, other, here, there))
+    return sorted(found, key=lambda item: -abs(item[2] - item[3]))

@@ -22,6 +22,32 @@ LAYERS = {
     "capm": (89, 44),
 }
 
+# Conductors traced from a gate to a label, by GDS layer and datatype (drawing and pin purposes)
+TRACED = {
+    "poly": ((66, 20), (66, 16)),
+    "li1": ((67, 20), (67, 16)),
+    "met1": ((68, 20), (68, 16)),
+    "met2": ((69, 20), (69, 16)),
+    "met3": ((70, 20), (70, 16)),
+    "met4": ((71, 20), (71, 16)),
+    "met5": ((72, 20), (72, 16)),
+    "capm": ((89, 44),),
+}
+
+# Cuts and the conductors that each joins; a via3 over capm lands on the top plate instead of met3
+CUTS = {
+    (66, 44): ("poly", "li1"),
+    (67, 44): ("li1", "met1"),
+    (68, 44): ("met1", "met2"),
+    (69, 44): ("met2", "met3"),
+    (70, 44): ("met3", "met4"),
+    (71, 44): ("met4", "met5"),
+}
+
+# Labels on layer/5 name the conductor under them on the same GDS layer
+LABEL_PURPOSE = 5
+LABELLED = {67: "li1", 68: "met1", 69: "met2", 70: "met3", 71: "met4", 72: "met5"}
+
 # Contact reach along the ring's inner edge, um: cuts at 0.5 um pitch give about 0.2 um, 2 um of bare tap fails
 REACH = 1.0
 
@@ -61,9 +87,12 @@ class Result:
     distance: float = None
     farthest: tuple = None
 
+    nets: tuple = ()
+
     @property
     def name(self):
-        return f"{self.cell} {self.devices} in {self.ring}"
+        picked = f" on {' '.join(self.nets)}" if self.nets else ""
+        return f"{self.cell} {self.devices}{picked} in {self.ring}"
 
 
 class Layout:
@@ -125,6 +154,94 @@ class Layout:
         return found
 
 
+class Connectivity:
+    """Conductors of a cell merged by layer and joined through their cuts, for naming a gate's net."""
+
+    def __init__(self, polygons, labels):
+        layers = {pair: name for name, pairs in TRACED.items() for pair in pairs}
+        shapes, cuts = {name: [] for name in TRACED}, {pair: [] for pair in CUTS}
+        for polygon in polygons:
+            pair = (polygon.layer, polygon.datatype)
+            if pair in layers:
+                shapes[layers[pair]].append(polygon)
+            elif pair in cuts:
+                cuts[pair].append(polygon)
+
+        # Merge each layer; a node is one merged polygon
+        self.nodes = {name: gdstk.boolean(found, [], "or") if found else [] for name, found in shapes.items()}
+        self.first = {}
+        count = 0
+        for name, merged in self.nodes.items():
+            self.first[name] = count
+            count += len(merged)
+        self.parent = list(range(count))
+
+        # Join the two conductors under each cut
+        for pair, found in cuts.items():
+            if not found:
+                continue
+            centres = numpy.array([centre(polygon) for polygon in found])
+            lower, upper = CUTS[pair]
+            under = self.owners(lower, centres)
+            if pair == (70, 44):
+                on_capm = self.owners("capm", centres)
+                under = numpy.where(on_capm >= 0, on_capm, under)
+            over = self.owners(upper, centres)
+            for first, second in zip(under.tolist(), over.tolist()):
+                if first >= 0 and second >= 0:
+                    self.join(first, second)
+        self.labels = [(text.text, LABELLED[text.layer], text.origin) for text in labels
+                       if text.texttype == LABEL_PURPOSE and text.layer in LABELLED]
+
+    def owners(self, layer, points):
+        """The node of layer under each point, or -1."""
+        found = numpy.full(len(points), -1)
+        for number, polygon in enumerate(self.nodes[layer]):
+            (left, bottom), (right, top) = polygon.bounding_box()
+            near = numpy.flatnonzero((points[:, 0] >= left) & (points[:, 0] <= right)
+                                     & (points[:, 1] >= bottom) & (points[:, 1] <= top))
+            if len(near):
+                inside = numpy.array(gdstk.inside(points[near], [polygon]), dtype=bool)
+                found[near[inside]] = self.first[layer] + number
+        return found
+
+    def find(self, number):
+        while self.parent[number] != number:
+            self.parent[number] = self.parent[self.parent[number]]
+            number = self.parent[number]
+        return number
+
+    def join(self, first, second):
+        self.parent[self.find(first)] = self.find(second)
+
+    def nets(self, names):
+        """The roots of the nets that labels of each name mark; raises Failure for a name without a label."""
+        roots = set()
+        for name in names:
+            found = [(layer, origin) for text, layer, origin in self.labels if text == name]
+            if not found:
+                raise Failure(f"no label {name} on li1 or a metal")
+            for layer, origin in found:
+                node = self.owners(layer, numpy.array([origin], dtype=float))[0]
+                if node < 0:
+                    raise Failure(f"label {name} at ({origin[0]:.3f}, {origin[1]:.3f}) um lies on no {layer} shape")
+                roots.add(self.find(node))
+        return roots
+
+    def on_nets(self, gates, names):
+        """The gates whose poly is on a net of the names."""
+        roots = self.nets(names)
+        if not gates:
+            return []
+        nodes = self.owners("poly", numpy.array([centre(gate) for gate in gates]))
+        return [gate for gate, node in zip(gates, nodes.tolist()) if node >= 0 and self.find(node) in roots]
+
+
+def centre(polygon):
+    """A point inside a convex polygon: its vertices' mean."""
+    return polygon.points.mean(axis=0)
+
+
 def reaches_border(polygon, box):
     left, bottom, right, top = box
     x, y = polygon.points[:, 0], polygon.points[:, 1]
@@ -178,12 +295,17 @@ def bounding(hole, material):
 def measure(entry, path):
     """Closure and contacts of the ring around one device group; raises Failure."""
     cell, devices, ring = entry["cell"], entry["devices"], entry["ring"]
-    polygons, _, _ = read_cell(path, cell)
+    polygons, labels, _ = read_cell(path, cell)
     layout = Layout(polygons)
     gates = layout.gates[devices]
     one, several, absent = MEMBERS[devices]
     if not gates:
         raise Failure(f"no {absent} in cell {cell}")
+    nets = entry.get("gates", [])
+    if nets:
+        gates = Connectivity(polygons, labels).on_nets(gates, nets)
+        if not gates:
+            raise Failure(f"no {absent} gate of cell {cell} is on {' or '.join(nets)}")
     count = len(gates)
     noun = one if count == 1 else several
 
@@ -228,7 +350,7 @@ def measure(entry, path):
                f"({farthest[0]:.3f}, {farthest[1]:.3f}) um is {distance:.3f} um from a contact")
     state = "pass" if distance <= REACH else "fail"
     message += f" (reach {REACH} um)" if state == "pass" else f", past the reach of {REACH} um"
-    return Result(cell, devices, ring, state, message, count, size, contacts, distance, farthest)
+    return Result(cell, devices, ring, state, message, count, size, contacts, distance, farthest, tuple(nets))
 
 
 def reach(layout, hole, ring, count, noun):
@@ -260,7 +382,8 @@ def check_ring(entry, pattern=LAYOUT):
         return measure(entry, path)
     except Failure as failure:
         state = "unreadable" if failure.unreadable else "fail"
-        return Result(entry["cell"], entry["devices"], entry["ring"], state, str(failure))
+        return Result(entry["cell"], entry["devices"], entry["ring"], state, str(failure),
+                      nets=tuple(entry.get("gates", [])))
 
 
 def summary(results):

@@ -10,11 +10,12 @@ LAYOUT = "build/gds/{cell}.gds"
 # Keys of each table kind, required and optional
 KEYS = {
     "array": ({"cell", "a", "b"}, {"layout"}),
-    "ring": ({"cell", "devices", "ring"}, {"layout", "rings"}),
+    "ring": ({"cell", "devices", "ring"}, {"layout", "rings", "gates"}),
 }
 
-# Keys that hold a count rather than a name
+# Keys that hold a count, or a list of net names, rather than a name
 COUNTS = {"rings"}
+NAME_LISTS = {"gates"}
 DEVICES = ("nfet", "pfet", "mim")
 RINGS = ("p+", "n+")
 
@@ -74,7 +75,13 @@ def check_keys(path, kind, number, entry):
     if unknown:
         raise ObligationError(f"{path}: {kind} {number} has unknown keys {', '.join(unknown)}")
     for key, value in entry.items():
-        if key in COUNTS:
+        if key in NAME_LISTS:
+            if not isinstance(value, list) or not value or \
+                    any(not isinstance(name, str) or not name.strip() or name != name.strip() for name in value):
+                raise ObligationError(f"{path}: {kind} {number} needs a list of net names for {key}, not {value!r}")
+            if len(set(value)) != len(value):
+                raise ObligationError(f"{path}: {kind} {number} repeats a net in {key}")
+        elif key in COUNTS:
             if isinstance(value, bool) or not isinstance(value, int) or value < 1:
                 raise ObligationError(f"{path}: {kind} {number} needs a whole number of 1 or more for {key}, "
                                       f"not {value!r}")
@@ -92,7 +99,9 @@ def check_rings(path, rings):
         if entry["ring"] not in RINGS:
             raise ObligationError(f"{path}: ring {number} lists ring {entry['ring']!r}; "
                                   f"ring must be {' or '.join(RINGS)}")
-        key = (entry["cell"], entry["devices"], entry["ring"])
+        if "gates" in entry and entry["devices"] == "mim":
+            raise ObligationError(f"{path}: ring {number} picks MIM units by gates, which they do not have")
+        key = (entry["cell"], entry["devices"], entry["ring"], tuple(sorted(entry.get("gates", []))))
         if key in seen:
             raise ObligationError(f"{path}: ring {number} repeats ring {seen[key]}, "
                                   f"{entry['cell']} {entry['devices']} in {entry['ring']}")

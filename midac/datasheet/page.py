@@ -49,7 +49,7 @@ class Page:
     def __init__(self, source, run, root):
         self.source, self.run, self.root = Path(source), run, Path(root)
         self.specification = None
-        self.netlists = set()
+        self.netlists = {}
 
     def write(self, out):
         folder = Path(out).parent
@@ -91,15 +91,30 @@ class Page:
     SOURCE_MARK = "\x00source\x00"
 
     def fill_source(self, text):
-        if len(self.netlists) > 1:
-            raise DatasheetError(f"{self.run.values_path} mixes {' and '.join(sorted(self.netlists))} figures")
+        by_netlist = {}
+        for row, netlists in sorted(self.netlists.items()):
+            if len(netlists) > 1:
+                raise DatasheetError(f"{self.run.values_path} mixes {' and '.join(sorted(netlists))} figures "
+                                     f"of {row}")
+            netlist = next(iter(netlists))
+            if netlist not in self.WHERE:
+                raise DatasheetError(f"{self.run.values_path} gives {row} the unknown netlist '{netlist}'")
+            by_netlist.setdefault(netlist, []).append(row)
         named = self.run.named(self.specification.config)
-        if not self.netlists:
+        if not by_netlist:
             return text.replace(self.SOURCE_MARK, f"The figures below come from the run of {named}.")
-        where = "the schematics" if self.netlists == {"schematic"} else "the extracted layout"
         count = len(self.specification.corners)
-        sentence = f"The figures below were made by {named}, on {where}, at all {count} corners."
-        return text.replace(self.SOURCE_MARK, sentence)
+
+        # Name the netlist of most rows, and each other with its rows
+        order = sorted(by_netlist, key=lambda netlist: (-len(by_netlist[netlist]), netlist))
+        sentence = f"The figures below were made by {named}, on {self.WHERE[order[0]]}, at all {count} corners"
+        others = [f"those of {', '.join(f'``{row}``' for row in by_netlist[netlist])} on {self.WHERE[netlist]}"
+                  for netlist in order[1:]]
+        if others:
+            sentence += ", except " + " and ".join(others)
+        return text.replace(self.SOURCE_MARK, sentence + ".")
+
+    WHERE = {"schematic": "the schematics", "layout": "the extracted layout"}
 
     def directive(self, directive):
         if directive.kind not in KINDS:
@@ -111,13 +126,13 @@ class Page:
     def take(self, row, corner):
         """A row's values at one corner, each with its netlist, which the run sentence names."""
         found = self.run.row_values(row, corner)
-        self.netlists.update(netlist for _, netlist in found)
+        self.netlists.setdefault(row, set()).update(netlist for _, netlist in found)
         return found
 
     def sampled(self, row):
         """[(where, value), ...] of a Monte Carlo row, whose netlists the run sentence names."""
         found = self.run.sampled(row)
-        self.netlists.update(netlist for _, _, netlist in found)
+        self.netlists.setdefault(row, set()).update(netlist for _, _, netlist in found)
         return [(where, value) for where, value, _ in found]
 
 

@@ -1,0 +1,1 @@
+"""Blocks assembled from the primitives."""

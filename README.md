@@ -47,6 +47,8 @@ Makefile, and every post script and fault command that signoff starts, runs with
 | `mirror_tail_simple` | the same units without the replica, for comparison | `IN OUT VDD` | `doc/mirrors.rst` |
 | `mirror_sinks` | the OTA's folding sinks, 1:4:4 from 5 uA, the reference's drain held by a replica of the folding cascode at its length and current density | `IN OUTP OUTN CASCODE REPLICA VSS` | `doc/mirrors.rst` |
 | `mirror_loads` | the OTA's cascode loads, 1:2:2, with a wide-swing reference | `IN OUTP OUTN CASCODE VDD` | `doc/mirrors.rst` |
+| `ota` | the folded-cascode OTA: the cells above, its folding cascodes, common-mode control and bias in a column between two channels of met3 trunks | `INP INN OUTP OUTN CMC CMREF VCMI IREF VDD VSS` | `doc/ota.rst` |
+| `cmfb` | the OTA's switched-capacitor common-mode feedback: 8 MIM units in a p+ ring over 8 complementary switches | `OUTP OUTN CMC CMREF VCMO SENSE SENSEB REFRESH REFRESHB VDD VSS` | `doc/ota.rst` |
 
 You draw any of them by name, and `--list` names them all:
 
@@ -323,9 +325,9 @@ figures. `tests/test_pair_bench.py` holds the sigma to a Pelgrom estimate from t
 `cells/ota.spice` is the filter's folded-cascode OTA. It instantiates `diff_pair`, `mirror_tail`,
 `mirror_sinks` and `mirror_loads`, whose schematics it includes, and adds the folding cascodes, the
 common-mode control fingers and the bias branches fed from IREF. `cells/cmfb.spice` is its switched-capacitor
-common-mode feedback. Both are listed in `signoff/sc_filter_6_14.toml` without a layout, so signoff holds each
-row on their schematics (the item `ROW/schematic`) and leaves the row itself open in `signoff/pending` until the
-OTA is drawn.
+common-mode feedback. `midac/blocks/ota.py` and `midac/blocks/cmfb.py` draw them from the library's cells, and
+`signoff/sc_filter_6_14.toml` signs both off on their layouts: DRC, LVS, extraction, and every row on the
+extracted netlists. The bias splitter has no layout yet, so its row is held on its schematic.
 
 | Cell | Contents | Ports |
 | --- | --- | --- |
@@ -339,7 +341,7 @@ settling time and gain error at that factor, supply current, tail voltage, outpu
 replica against the folding node. The bench `cmfb` (`benches/cmfb.sp`) runs the OTA with
 its CMFB for 20 periods at 100 kHz with a 0.64 V differential output swing and prints `cm_error_mv`. The
 project's own budgets (supply current, settling, tail headroom, CMFB common mode) are stretch rows, each held by
-a `[[goal]]` on its schematic figure, because the locked pending list takes no new row. Run one bench while
+a `[[goal]]` on its figure, because the locked pending list takes no new row. Run one bench while
 working:
 
     signoff sim signoff/sc_filter_6_14.toml ota --corner tt --schematic
@@ -379,7 +381,10 @@ The project's own common-centroid and guard-ring checks read the GDS of each cel
 
 An `[[array]]` table names a cell and the nets `a` and `b` of its two top plates. A `[[ring]]` table names a
 cell, its `devices` (`nfet`, `pfet` or `mim`) and the `ring` that they need (`p+` or `n+`), and `rings`, the number of
-separate rings that the group sits in, where that is more than one. Either table may give its own `layout`. A list with unknown keys, a value of the wrong type, an unknown device or ring type, or no table at all
+separate rings that the group sits in, where that is more than one. `gates`, a list of net names, narrows the
+group to the devices whose gates are on those nets; the check follows each gate's poly through the cuts and the
+metals to a label of one of the names, on li1 or a metal, and fails when a name has no label or no gate is on
+them. Either table may give its own `layout`. A list with unknown keys, a value of the wrong type, an unknown device or ring type, or no table at all
 is refused. The paths are taken from the folder where you start the command, so start it in the repository's
 root. A list that does not exist is a usage error, not a failed check: the command names the path where it
 looked and exits with 2.
@@ -412,7 +417,12 @@ The command prints a line for each array and each ring, such as
 with 0 when every obligation passes, 1 when one fails, and 2 when the list or a GDS cannot be read. The list
 names the symmetric and the centroid-correlated 6/14 arrays, the p+ rings of all four arrays (`mim`), and the
 rings of the complementary switch and its bare twin, the nfet switch (two rings), the inverter, the NAND2, the
-phase driver, the pair and the four mirrors. `make test` runs the check. The GDS cases of
+phase driver, the pair and the four mirrors; the OTA's input pair (`gates = ["INP", "INN"]`) in one n+ ring, its
+pfet groups in six n+ rings and its nfet groups in five p+ rings; and the CMFB's units in one p+ ring and its
+eight switches' nfets and pfets, each in a ring of their own. `make test` runs the check, and the fault
+`guard_ring_removed` of `signoff/sc_filter_6_14.toml` draws the OTA with the pair's ring switched off
+(`tests/faults/ota_guard_ring_removed.patch`) and must see the line `midac: guard ring ota pfet on INP INN in n+
+FAIL`. The GDS cases of
 `tests/test_guard_ring_check.py` are drawn by `build/venv/bin/python scripts/guard_ring_cases.py --out FOLDER` into a folder
 of the test run; the project commits no GDS.
 
