@@ -504,23 +504,23 @@ Measured CI time by configuration. Each figure names the run that made it.
      - Minutes
      - Run
    * - primitives
-     - the project's environment built in ``build/venv`` from PyPI, pytest (785 tests in 804 s, among them the
-       placer's heuristic against every small optimum, the switch, logic, pair, mirror, OTA and splitter bench
-       tests, the layout pictures, the guide's commands, the filter proof's eight ngspice runs, 8/10 among
-       them, the filter schematic's and null bench's tests and the comparison script's ideal-deck run), the
-       centroid and guard-ring checks, then drc, lvs, pex of fifteen cells, the array bench of four 6/14
-       arrays, the switch bench, the logic and mirror benches at five corners and the pair bench over 30 seeds
-       at tt (the spec check took 301 s), the rebuilt placement and report, and the faults array_off_centroid
-       and guard_ring_removed; SIGNOFF PASS
-     - 24.2 with the next line
-     - ``.ci/run`` on a clean clone of bbeef41, the filter's schematic and null bench, with an empty HOME, pinned
-       to two cores of the developers' machine while two to four null runs used other cores (1449 s in all, both
-       configurations and the page check)
+     - the project's environment built in ``build/venv`` from PyPI, pytest (858 tests and one listed miss in
+       259 s, among them the placer's heuristic against every small optimum, the switch, logic, pair, mirror,
+       OTA and splitter bench tests, the layout pictures, the guide's commands, the filter proof's eight
+       ngspice runs, the filter schematic's and null bench's tests, the comparison script's ideal-deck run and
+       the image check of the OTA's and the CMFB's extracted halves), the centroid and guard-ring checks, then
+       drc, lvs, pex of fifteen cells, the array bench of four 6/14 arrays, the switch bench, the logic and
+       mirror benches at five corners and the pair bench over 30 seeds at tt (the spec check took 75 s), the
+       rebuilt placement and report, and the faults array_off_centroid and guard_ring_removed; SIGNOFF PASS
+     - 7.6 with the next line
+     - ``.ci/run`` on a clean clone of 713d74a with an empty HOME, pinned to two cores of the developers'
+       machine, no other run on it (457 s in all, both configurations and the page check)
    * - sc_filter_6_14
-     - the ``ota``, ``cmfb`` and ``splitter`` benches at five corners on the schematics (the spec check took
-       248 s), the goals, and the four faults, open until their patches are written; SIGNOFF OPEN. The null
-       bench is not in this configuration. Then every page and picture written again from both runs and
-       compared with the committed ones
+     - drc, lvs and pex of the OTA and the CMFB, the ``ota`` and ``cmfb`` benches at five corners on their
+       extracted netlists and the ``splitter`` bench on its schematic (the spec check took 79 s), the goals,
+       and the fault guard_ring_removed, with the three others open until their patches are written; SIGNOFF
+       OPEN. The null bench is not in this configuration. Then every page and picture written again from both
+       runs and compared with the committed ones
      - in the line above
      - the same run
    * - filter proof, one run
