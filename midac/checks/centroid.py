@@ -40,6 +40,22 @@ CONNECTIONS = {
 SQUARE = 1.0
 
 
+@dataclass(frozen=True)
+class Tracing:
+    """What a trace follows: conductors and vias by GDS layer and datatype, the layers that each via role
+    joins, the conductor that each label layer names, and those label layers in words."""
+
+    conductors: dict
+    vias: dict
+    connections: dict
+    labelled: dict
+    described: str
+
+
+# Top plates through the metals above them
+ARRAY_TRACING = Tracing(CONDUCTORS, VIAS, CONNECTIONS, LABELLED, "a traced metal")
+
+
 class Failure(Exception):
     """An array that cannot be measured; unreadable when its GDS cannot be read."""
 
@@ -190,16 +206,17 @@ def split_via3(via, capms):
                     for part in gdstk.boolean(operand, plates, "not")]
 
 
-def read_shapes(polygons, step):
+def read_shapes(polygons, step, tracing=ARRAY_TRACING):
     """Shapes of the traced layers, with each via3 split by capm."""
-    layers = {pair: name for name, pairs in CONDUCTORS.items() for pair in pairs}
-    layers |= {pair: name for name, pair in VIAS.items()}
+    layers = {pair: name for name, pairs in tracing.conductors.items() for pair in pairs}
+    layers |= {pair: name for name, pair in tracing.vias.items()}
     shapes, vias3 = [], []
     for polygon in polygons:
         name = layers.get((polygon.layer, polygon.datatype))
         if name is None:
             continue
-        shape = Shape(name, numpy.rint(polygon.points / step).astype(numpy.int64), name if name in VIAS else None)
+        role = name if name in tracing.vias else None
+        shape = Shape(name, numpy.rint(polygon.points / step).astype(numpy.int64), role)
         (vias3 if name == "via3" else shapes).append(shape)
     capms = [shape for shape in shapes if shape.layer == "capm"]
     capm_index = Index(capms, range(len(capms)), square(step))
@@ -215,9 +232,9 @@ def square(step):
 class Nets:
     """Shapes of one cell joined into nets, its units and its named nets."""
 
-    def __init__(self, polygons, labels, step):
-        self.step = step
-        self.shapes = read_shapes(polygons, step)
+    def __init__(self, polygons, labels, step, tracing=ARRAY_TRACING):
+        self.step, self.tracing = step, tracing
+        self.shapes = read_shapes(polygons, step, tracing)
         numbers = defaultdict(list)
         for number, shape in enumerate(self.shapes):
             numbers[shape.layer].append(number)
@@ -239,31 +256,40 @@ class Nets:
 
         # Join each via to the layers that it connects
         for number, shape in enumerate(self.shapes):
-            for layer in CONNECTIONS.get(shape.role, ()):
+            for layer in tracing.connections.get(shape.role, ()):
                 for other in self.near(layer, shape):
                     if touch(shape, self.shapes[other]):
                         join(self.parent, number, other)
 
         self.labels = defaultdict(list)
         for label in labels:
-            if label.texttype == LABEL_PURPOSE and label.layer in LABELLED:
-                self.labels[label.text].append((LABELLED[label.layer], label.origin))
+            if label.texttype == LABEL_PURPOSE and label.layer in tracing.labelled:
+                self.labels[label.text].append((tracing.labelled[label.layer], label.origin))
 
     def near(self, layer, shape):
         return self.indexes[layer].near(shape) if layer in self.indexes else set()
 
-    def net(self, name):
-        """The root of the one net that labels of name mark."""
+    def root_at(self, layer, point):
+        """The root of the net of a layer's shape under a point in um, or None."""
+        spot = Shape(layer, numpy.rint(numpy.array([point]) / self.step).astype(numpy.int64))
+        under = [number for number in self.near(layer, spot) if touch(spot, self.shapes[number])]
+        return find(self.parent, under[0]) if under else None
+
+    def roots(self, name):
+        """The roots of the nets that labels of name mark."""
         if name not in self.labels:
-            raise Failure(f"no label {name} on a traced metal")
+            raise Failure(f"no label {name} on {self.tracing.described}")
         roots = set()
         for layer, origin in self.labels[name]:
-            point = numpy.rint(numpy.array([origin]) / self.step).astype(numpy.int64)
-            spot = Shape(layer, point)
-            under = [number for number in self.near(layer, spot) if touch(spot, self.shapes[number])]
-            if not under:
+            root = self.root_at(layer, origin)
+            if root is None:
                 raise Failure(f"label {name} at ({origin[0]:.3f}, {origin[1]:.3f}) um lies on no {layer} shape")
-            roots.add(find(self.parent, under[0]))
+            roots.add(root)
+        return roots
+
+    def net(self, name):
+        """The root of the one net that labels of name mark."""
+        roots = self.roots(name)
         if len(roots) > 1:
             raise Failure(f"labels {name} mark {len(roots)} separate nets")
         return roots.pop()

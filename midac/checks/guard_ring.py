@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import gdstk
 import numpy
 
-from midac.checks.centroid import Failure, read_cell, severity
+from midac.checks.centroid import Failure, Nets, Tracing, read_cell, severity
 from midac.checks.obligations import LAYOUT, layout_path
 
 # Recognised layers by GDS layer and datatype
@@ -22,31 +22,18 @@ LAYERS = {
     "capm": (89, 44),
 }
 
-# Conductors traced from a gate to a label, by GDS layer and datatype (drawing and pin purposes)
-TRACED = {
-    "poly": ((66, 20), (66, 16)),
-    "li1": ((67, 20), (67, 16)),
-    "met1": ((68, 20), (68, 16)),
-    "met2": ((69, 20), (69, 16)),
-    "met3": ((70, 20), (70, 16)),
-    "met4": ((71, 20), (71, 16)),
-    "met5": ((72, 20), (72, 16)),
-    "capm": ((89, 44),),
-}
-
-# Cuts and the conductors that each joins; a via3 over capm lands on the top plate instead of met3
-CUTS = {
-    (66, 44): ("poly", "li1"),
-    (67, 44): ("li1", "met1"),
-    (68, 44): ("met1", "met2"),
-    (69, 44): ("met2", "met3"),
-    (70, 44): ("met3", "met4"),
-    (71, 44): ("met4", "met5"),
-}
-
-# Labels on layer/5 name the conductor under them on the same GDS layer
-LABEL_PURPOSE = 5
-LABELLED = {67: "li1", 68: "met1", 69: "met2", 70: "met3", 71: "met4", 72: "met5"}
+# Gates traced from poly through li1 and the metals to a label; a via3 over capm lands on the top plate
+GATE_TRACING = Tracing(
+    conductors={"poly": ((66, 20), (66, 16)), "li1": ((67, 20), (67, 16)), "met1": ((68, 20), (68, 16)),
+                "met2": ((69, 20), (69, 16)), "met3": ((70, 20), (70, 16)), "met4": ((71, 20), (71, 16)),
+                "met5": ((72, 20), (72, 16)), "capm": ((89, 44),)},
+    vias={"licon": (66, 44), "mcon": (67, 44), "via": (68, 44), "via2": (69, 44), "via3": (70, 44),
+          "via4": (71, 44)},
+    connections={"licon": ("poly", "li1"), "mcon": ("li1", "met1"), "via": ("met1", "met2"),
+                 "via2": ("met2", "met3"), "via3": ("met3", "met4"), "via3 on capm": ("capm", "met4"),
+                 "via4": ("met4", "met5")},
+    labelled={67: "li1", 68: "met1", 69: "met2", 70: "met3", 71: "met4", 72: "met5"},
+    described="li1 or a metal")
 
 # Contact reach along the ring's inner edge, um: cuts at 0.5 um pitch give about 0.2 um, 2 um of bare tap fails
 REACH = 1.0
@@ -154,87 +141,11 @@ class Layout:
         return found
 
 
-class Connectivity:
-    """Conductors of a cell merged by layer and joined through their cuts, for naming a gate's net."""
-
-    def __init__(self, polygons, labels):
-        layers = {pair: name for name, pairs in TRACED.items() for pair in pairs}
-        shapes, cuts = {name: [] for name in TRACED}, {pair: [] for pair in CUTS}
-        for polygon in polygons:
-            pair = (polygon.layer, polygon.datatype)
-            if pair in layers:
-                shapes[layers[pair]].append(polygon)
-            elif pair in cuts:
-                cuts[pair].append(polygon)
-
-        # Merge each layer; a node is one merged polygon
-        self.nodes = {name: gdstk.boolean(found, [], "or") if found else [] for name, found in shapes.items()}
-        self.first = {}
-        count = 0
-        for name, merged in self.nodes.items():
-            self.first[name] = count
-            count += len(merged)
-        self.parent = list(range(count))
-
-        # Join the two conductors under each cut
-        for pair, found in cuts.items():
-            if not found:
-                continue
-            centres = numpy.array([centre(polygon) for polygon in found])
-            lower, upper = CUTS[pair]
-            under = self.owners(lower, centres)
-            if pair == (70, 44):
-                on_capm = self.owners("capm", centres)
-                under = numpy.where(on_capm >= 0, on_capm, under)
-            over = self.owners(upper, centres)
-            for first, second in zip(under.tolist(), over.tolist()):
-                if first >= 0 and second >= 0:
-                    self.join(first, second)
-        self.labels = [(text.text, LABELLED[text.layer], text.origin) for text in labels
-                       if text.texttype == LABEL_PURPOSE and text.layer in LABELLED]
-
-    def owners(self, layer, points):
-        """The node of layer under each point, or -1."""
-        found = numpy.full(len(points), -1)
-        for number, polygon in enumerate(self.nodes[layer]):
-            (left, bottom), (right, top) = polygon.bounding_box()
-            near = numpy.flatnonzero((points[:, 0] >= left) & (points[:, 0] <= right)
-                                     & (points[:, 1] >= bottom) & (points[:, 1] <= top))
-            if len(near):
-                inside = numpy.array(gdstk.inside(points[near], [polygon]), dtype=bool)
-                found[near[inside]] = self.first[layer] + number
-        return found
-
-    def find(self, number):
-        while self.parent[number] != number:
-            self.parent[number] = self.parent[self.parent[number]]
-            number = self.parent[number]
-        return number
-
-    def join(self, first, second):
-        self.parent[self.find(first)] = self.find(second)
-
-    def nets(self, names):
-        """The roots of the nets that labels of each name mark; raises Failure for a name without a label."""
-        roots = set()
-        for name in names:
-            found = [(layer, origin) for text, layer, origin in self.labels if text == name]
-            if not found:
-                raise Failure(f"no label {name} on li1 or a metal")
-            for layer, origin in found:
-                node = self.owners(layer, numpy.array([origin], dtype=float))[0]
-                if node < 0:
-                    raise Failure(f"label {name} at ({origin[0]:.3f}, {origin[1]:.3f}) um lies on no {layer} shape")
-                roots.add(self.find(node))
-        return roots
-
-    def on_nets(self, gates, names):
-        """The gates whose poly is on a net of the names."""
-        roots = self.nets(names)
-        if not gates:
-            return []
-        nodes = self.owners("poly", numpy.array([centre(gate) for gate in gates]))
-        return [gate for gate, node in zip(gates, nodes.tolist()) if node >= 0 and self.find(node) in roots]
+def on_nets(gates, nets, names):
+    """The gates whose poly is on a net that labels of the names mark; raises Failure for a name without a
+    label."""
+    roots = set().union(*(nets.roots(name) for name in names))
+    return [gate for gate in gates if nets.root_at("poly", centre(gate)) in roots]
 
 
 def centre(polygon):
@@ -295,7 +206,7 @@ def bounding(hole, material):
 def measure(entry, path):
     """Closure and contacts of the ring around one device group; raises Failure."""
     cell, devices, ring = entry["cell"], entry["devices"], entry["ring"]
-    polygons, labels, _ = read_cell(path, cell)
+    polygons, labels, step = read_cell(path, cell)
     layout = Layout(polygons)
     gates = layout.gates[devices]
     one, several, absent = MEMBERS[devices]
@@ -303,7 +214,7 @@ def measure(entry, path):
         raise Failure(f"no {absent} in cell {cell}")
     nets = entry.get("gates", [])
     if nets:
-        gates = Connectivity(polygons, labels).on_nets(gates, nets)
+        gates = on_nets(gates, Nets(polygons, labels, step, GATE_TRACING), nets)
         if not gates:
             raise Failure(f"no {absent} gate of cell {cell} is on {' or '.join(nets)}")
     count = len(gates)
