@@ -53,28 +53,38 @@ class Stub:
     pin: Pin
 
 
+def labelled_pins(cell, layer_name):
+    """The (port, box) of each pin of a cell on one metal; a pin must carry exactly one label."""
+    pin_layer = tech.layer(layer_name, tech.PIN)
+    text_layer = tech.layer(layer_name, tech.LABEL)
+    found = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) != pin_layer:
+            continue
+        (left, bottom), (right, top) = polygon.bounding_box()
+        names = [text.text for text in cell.labels if (text.layer, text.texttype) == text_layer
+                 and left <= text.origin[0] <= right and bottom <= text.origin[1] <= top]
+        if len(names) != 1:
+            raise LayoutError(f"a pin of {cell.name} at ({left:.3f}, {bottom:.3f}) carries {len(names)} labels")
+        found.append((names[0], Box(left, bottom, right, top)))
+    return found
+
+
 def pins(cell, nets, dx, dy):
     """The pins of a sub-cell placed at (dx, dy), one a net: its met2 bus where it has one, else its lowest met1
     pin. nets maps the sub-cell's port names to the block's nets; a port mapped to None is left unrouted."""
     found = {}
-    shapes = {68: "met1", 69: "met2"}
-    for polygon in cell.polygons:
-        if polygon.datatype != tech.PIN or polygon.layer not in shapes:
-            continue
-        (left, bottom), (right, top) = polygon.bounding_box()
-        names = [text.text for text in cell.labels if text.layer == polygon.layer and text.texttype == tech.LABEL
-                 and left <= text.origin[0] <= right and bottom <= text.origin[1] <= top]
-        if len(names) != 1:
-            raise LayoutError(f"a pin of {cell.name} at ({left:.3f}, {bottom:.3f}) carries {len(names)} labels")
-        if names[0] not in nets:
-            raise LayoutError(f"{cell.name} has a port {names[0]} that the block does not map")
-        net = nets[names[0]]
-        if net is None:
-            continue
-        pin = Pin(net, shapes[polygon.layer], Box(left + dx, bottom + dy, right + dx, top + dy))
-        earlier = found.get(names[0])
-        if earlier is None or preference(pin) < preference(earlier):
-            found[names[0]] = pin
+    for layer_name in ("met1", "met2"):
+        for port, box in labelled_pins(cell, layer_name):
+            if port not in nets:
+                raise LayoutError(f"{cell.name} has a port {port} that the block does not map")
+            net = nets[port]
+            if net is None:
+                continue
+            pin = Pin(net, layer_name, Box(box.left + dx, box.bottom + dy, box.right + dx, box.top + dy))
+            earlier = found.get(port)
+            if earlier is None or preference(pin) < preference(earlier):
+                found[port] = pin
     missing = [port for port, net in nets.items() if net is not None and port not in found]
     if missing:
         raise LayoutError(f"{cell.name} has no pin for {', '.join(missing)}")

@@ -5,6 +5,7 @@ import math
 import gdstk
 
 from midac import guard_ring, switch, tech
+from midac.blocks.channel import labelled_pins
 from midac.cap_array import BOTTOM_LINE_WIDTH, TOP_LINE_WIDTH
 from midac.mimcap import Unit
 from midac.shapes import Box, LayoutError, check_name, cut, cut_array, label, rect, snap
@@ -57,20 +58,6 @@ def box_of(polygon):
     return Box(left, bottom, right, top)
 
 
-def pins(cell, layer_name):
-    """Pin boxes of a cell's labels on one metal, by port."""
-    pin_layer, pin_type = tech.layer(layer_name, tech.PIN)
-    text_layer, text_type = tech.layer(layer_name, tech.LABEL)
-    boxes = [box_of(polygon) for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (pin_layer, pin_type)]
-    found = {}
-    for text in cell.labels:
-        if (text.layer, text.texttype) != (text_layer, text_type):
-            continue
-        x, y = text.origin
-        found[text.text] = next(box for box in boxes if box.left <= x <= box.right and box.bottom <= y <= box.top)
-    return found
-
-
 def hang(bus, x, metal2, downward):
     """A met2 pad hung from a bus at x, as far as PAD_REACH or the switch's next met2 allows; returns the pad and
     the height of its via2, VIA_INSET from the pad's far end."""
@@ -92,7 +79,7 @@ class Contacts:
 
     def __init__(self, cell):
         metal2 = [box_of(polygon) for polygon in cell.polygons if (polygon.layer, polygon.datatype) == tech.layer("met2")]
-        buses, rails = pins(cell, "met2"), pins(cell, "met1")
+        buses, rails = dict(labelled_pins(cell, "met2")), dict(labelled_pins(cell, "met1"))
         (left, bottom), (right, top) = cell.bounding_box()
         self.outline = Box(left, bottom, right, top)
         # A and CLK hang below their lower-half buses, B and CLKB rise above them; B at its bus's right end
