@@ -194,12 +194,11 @@ def unmatched_images(netlist, images, limit=IMAGE_BALANCE_FF):
         image = mirror[first]
         for other in sorted(nets - {first}):
             # Judge a pair and its image once
-            key = frozenset((frozenset((first, other)), frozenset((image, mirror.get(other, other)))))
-            if key in seen:
+            pair, imaged = frozenset((first, other)), frozenset((image, mirror.get(other, other)))
+            if frozenset((pair, imaged)) in seen:
                 continue
-            seen.add(key)
-            here = netlist.pairs.get(frozenset((first, other)), 0.0)
-            there = netlist.pairs.get(frozenset((image, mirror.get(other, other))), 0.0)
+            seen.add(frozenset((pair, imaged)))
+            here, there = netlist.pairs.get(pair, 0.0), netlist.pairs.get(imaged, 0.0)
             if abs(here - there) > limit:
                 found.append((first, other, here, there))
     return sorted(found, key=lambda item: -abs(item[2] - item[3]))
