@@ -325,7 +325,9 @@ These cases were worked on copies of the ideal deck and on closed-form records t
        at 1 fF in the filter layout.
      - OTA bench at five corners, and the coupling read from the extracted filter (OTA schematic and layout,
        filter layout). ``signoff run signoff/sc_filter_6_14.toml`` gives at least 64.11 dB of gain on the OTA's
-       schematic (ss_1v62_125c). The extracted OTA and the filter layout are not built, so the row stays open.
+       schematic (ss_1v62_125c). The drawn OTA couples each input to the opposite output by more than four
+       times this budget, and with the drawn cells extracted the filter's ratio fails its row, so the row stays
+       open.
      - open
 
 Cases of the review of the OTA and mirrors

@@ -315,12 +315,15 @@ ff_1v98_m40c   36.587156   0.4290337  65.82  368.21  40.615, 40.607, 40.607     
 ff_1v98_125c   36.612532   0.4285963  67.89  482.80  40.641, 40.634, 40.634         1.313
 =============  ==========  =========  =====  ======  =============================  ==============
 
-Every row that the bench judges is met at every corner. The ratio reads -0.034 % (tt) to +0.240 %
-(ss_1v62_m40c) from 6/14, so its nearest limit is 0.0011122 away, 0.26 % of the ratio, at ss_1v62_m40c, and the
-null's is 0.123 kHz there. The depth is least at ss_1v62_125c, 19.4 dB above the row's 40 dB, and the supply
-current greatest at ff_1v98_125c, under half the 1 mA limit and inside the plan's target of 500 uA. OTA2
-keeps 0.490 V from VDD to its tail in reset at ss_1v62_m40c, against the 0.2 V budget (Design review, R10), and
-each OTA's tail carries its 40 uA within 1.6 %, from its own output of the bias splitter (R11).
+Every row that the bench judges is met at every corner. These figures hold for the schematic. With the drawn
+cells extracted, the ratio reads high, fails its row at ff_1v98_125c and lies at its limit at tt, the largest
+share from the OTA's coupling from each input to the opposite output (Design review, R9). The ratio reads
+-0.034 % (tt) to +0.240 % (ss_1v62_m40c) from 6/14, so its nearest limit is 0.0011122 away, 0.26 % of the
+ratio, at ss_1v62_m40c, and the null's is 0.123 kHz there. The depth is least at ss_1v62_125c, 19.4 dB above
+the row's 40 dB, and the supply current greatest at ff_1v98_125c, under half the 1 mA limit and inside the
+plan's target of 500 uA. OTA2 keeps 0.490 V from VDD to its tail in reset at ss_1v62_m40c, against the 0.2 V
+budget (Design review, R10), and each OTA's tail carries its 40 uA within 1.6 %, from its own output of the
+bias splitter (R11).
 
 At tt the supply current divides as below. The OTAs' and the splitter's shares are their own benches' figures
 at tt (``signoff sim signoff/sc_filter_6_14.toml ota splitter --corner tt --schematic``), and the rest is what
@@ -416,8 +419,8 @@ Sign-off
 .. datasheet:: source
 
 In CI the configuration judges the OTA and its common-mode feedback on their extracted layouts, and the bias
-splitter on its schematic (OTA page). The filter's locked rows wait in ``signoff/pending`` for its layout. On
-its schematic the null bench outside CI meets the first four at every corner and fails the fifth (Monte Carlo,
-above):
+splitter on its schematic (OTA page). The filter's locked rows wait in ``signoff/pending`` for its layout. The
+null bench outside CI meets the first four at every corner on its schematic, while with the drawn cells
+extracted recovered_ratio fails. On the schematic it fails the fifth (Monte Carlo, above):
 
 .. datasheet:: rows null_frequency recovered_ratio null_depth supply_current null_frequency_mc
