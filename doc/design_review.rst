@@ -507,22 +507,24 @@ Measured CI time by configuration. Each figure names the run that made it.
      - Run
    * - primitives
      - the project's environment built in ``build/venv`` from PyPI, pytest (858 tests and one listed miss in
-       259 s, among them the placer's heuristic against every small optimum, the switch, logic, pair, mirror,
-       OTA and splitter bench tests, the layout pictures, the guide's commands, the filter proof's eight
-       ngspice runs, the filter schematic's and null bench's tests, the comparison script's ideal-deck run and
-       the image check of the OTA's and the CMFB's extracted halves), the centroid and guard-ring checks, then
-       drc, lvs, pex of fifteen cells, the array bench of four 6/14 arrays, the switch bench, the logic and
-       mirror benches at five corners and the pair bench over 30 seeds at tt (the spec check took 75 s), the
-       rebuilt placement and report, and the faults array_off_centroid and guard_ring_removed; SIGNOFF PASS
-     - 7.6 with the next line
-     - ``.ci/run`` on a clean clone of 713d74a with an empty HOME, pinned to two cores of the developers'
-       machine, no other run on it (457 s in all, both configurations and the page check)
+       452 s on all cores and 429 s on two, among them the placer's heuristic against every small optimum, the
+       switch, logic, pair, mirror, OTA and splitter bench tests, the layout pictures, the guide's commands,
+       the filter proof's eight ngspice runs, the filter schematic's and null bench's tests, the comparison
+       script's ideal-deck run and the image check of the OTA's and the CMFB's extracted halves), the centroid
+       and guard-ring checks, then drc, lvs, pex of fifteen cells, the array bench of four 6/14 arrays, the
+       switch bench, the logic and mirror benches at five corners and the pair bench over 30 seeds at tt (the
+       spec check took 55 s on all cores and 122 s on two), the rebuilt placement and report, and the faults
+       array_off_centroid and guard_ring_removed; SIGNOFF PASS
+     - 10.9 on all cores, 12.9 on two, with the next line
+     - ``.ci/run`` on two clean clones of 854d9cd with an empty HOME, one after the other with no other run on
+       the developers' 8-core machine: one on all cores (656 s in all, both configurations and the page
+       check), one pinned to two cores with ``taskset -c 0,1`` (772 s)
    * - sc_filter_6_14
      - drc, lvs and pex of the OTA and the CMFB, the ``ota`` and ``cmfb`` benches at five corners on their
-       extracted netlists and the ``splitter`` bench on its schematic (the spec check took 79 s), the goals,
-       and the fault guard_ring_removed, with the three others open until their patches are written; SIGNOFF
-       OPEN. The null bench is not in this configuration. Then every page and picture written again from both
-       runs and compared with the committed ones
+       extracted netlists and the ``splitter`` bench on its schematic (the spec check took 59 s on all cores
+       and 140 s on two), the goals, and the fault guard_ring_removed, with the three others open until their
+       patches are written; SIGNOFF OPEN. The null bench is not in this configuration. Then every page and
+       picture written again from both runs and compared with the committed ones
      - in the line above
      - the same run
    * - filter proof, one run
